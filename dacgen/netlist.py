@@ -1,0 +1,25 @@
+# ------------------------------------------------------------------------------
+# netlist.py  SPICE subcircuits from cell descriptions
+# ------------------------------------------------------------------------------
+"""Writes one .subckt per cell.  Kit devices are X instances of the kit's
+sky130_fd_pr subcircuits with w and l; a device of several fingers becomes
+one instance per finger, never an m= multiplier."""
+
+KIT_PREFIX = "sky130_fd_pr__"
+
+
+def device_lines(device):
+    size = device.size
+    for finger in range(size.fingers):
+        name = f"X{device.name}" if size.fingers == 1 else f"X{device.name}_{finger}"
+        yield (f"{name} {device.d} {device.g} {device.s} {device.b} "
+               f"{KIT_PREFIX}{device.kind} w={size.w:g} l={size.l:g}")
+
+
+def subckt(cell, source="dacgen"):
+    lines = [f"* {cell.name}: written by {source}; do not edit",
+             f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for device in cell.devices:
+        lines.extend(device_lines(device))
+    lines.append(f".ends {cell.name}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# test_layout.py  drawn geometry of the leaf cells
+# ------------------------------------------------------------------------------
+
+import klayout.db as kdb
+import pytest
+
+from dacgen import cells, sizes
+from dacgen.layout import site, switch
+from dacgen.layout.canvas import new_layout
+from dacgen.layout.tech import DIFF, POLY, LABEL, PIN, MET1, MET2
+
+
+@pytest.fixture
+def table(good_sizes):
+    return sizes.parse(good_sizes)
+
+
+def region(layout, cell, layer):
+    return kdb.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def gate_area_um2(layout, cell):
+    gates = region(layout, cell, POLY) & region(layout, cell, DIFF)
+    return gates.area() * layout.dbu ** 2
+
+
+def labels(layout, cell, layer):
+    found = set()
+    for shape in cell.shapes(layout.layer(*layer)).each():
+        if shape.is_text():
+            found.add(shape.text_string)
+    return found
+
+
+def test_site_gate_area_is_sixteen_units(table):
+    layout = new_layout()
+    top = site.draw(cells.dac_site(table), layout)
+    # 16 units of W = 4.3 um and L = 20 um: 16 * 4.3 * 20 = 1376 um2
+    assert gate_area_um2(layout, top) == pytest.approx(1376.0, abs=1e-6)
+
+
+def test_site_gate_area_follows_the_unit(good_sizes):
+    good_sizes["unit"] = {"w": 2.0, "l": 10.0, "fingers": 1}
+    layout = new_layout()
+    top = site.draw(cells.dac_site(sizes.parse(good_sizes)), layout)
+    # 16 * 2.0 * 10.0 = 320 um2
+    assert gate_area_um2(layout, top) == pytest.approx(320.0, abs=1e-6)
+
+
+def test_switch_gate_area_matches_description(table):
+    layout = new_layout()
+    top = switch.draw(cells.dac_switch(table), layout)
+    # by hand: cascode 2 * 4 * 0.5 = 4; switches 2 * 2 * 0.15 = 0.6;
+    # M3, M4 2 * 0.5 * 0.15 = 0.15; M5, M6 2 * 1 * 0.15 = 0.3;
+    # five latch NMOS 5 * 0.65 * 0.15 = 0.4875; seven PMOS 7 * 1 * 0.15 = 1.05
+    assert gate_area_um2(layout, top) == pytest.approx(6.5875, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, writer", [("dac_site", site.draw), ("dac_switch", switch.draw)])
+def test_every_port_is_labelled_on_metal(table, name, writer):
+    description = cells.CELLS[name](table)
+    layout = new_layout()
+    top = writer(description, layout)
+    found = set()
+    for layer in (MET1, MET2):
+        found |= labels(layout, top, LABEL[layer]) & labels(layout, top, PIN[layer])
+    assert found == set(description.ports)

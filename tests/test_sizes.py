@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------------------
+# test_sizes.py  the sizes file: faults name their key and stop the build
+# ------------------------------------------------------------------------------
+
+import os
+
+import pytest
+
+from dacgen import sizes
+from dacgen.build import build
+from dacgen.layout.canvas import LayoutError
+from dacgen.layout.devices import check_size
+
+
+def test_good_file_loads(good_sizes, write_sizes):
+    table = sizes.load(write_sizes(good_sizes))
+    assert table["unit"] == sizes.Size(4.3, 20.0, 1)
+    assert table["cascode"].w * table["cascode"].fingers == 8.0
+
+
+def test_missing_entry_names_key_and_writes_nothing(good_sizes, write_sizes, tmp_path):
+    del good_sizes["cascode"]
+    out = tmp_path / "out"
+    with pytest.raises(sizes.SizeError, match="'cascode' is missing"):
+        build(write_sizes(good_sizes), str(out))
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("role, key, value", [
+    ("switch", "w", "two"),
+    ("switch", "l", None),
+    ("unit", "w", 0),
+    ("unit", "l", -20.0),
+    ("latch_n", "w", True),
+])
+def test_garbled_size_names_key(good_sizes, write_sizes, role, key, value):
+    good_sizes[role][key] = value
+    with pytest.raises(sizes.SizeError, match=f"'{role}.{key}'"):
+        sizes.load(write_sizes(good_sizes))
+
+
+@pytest.mark.parametrize("fingers", [0, 1.5, "2"])
+def test_garbled_fingers_names_key(good_sizes, write_sizes, fingers):
+    good_sizes["cascode"]["fingers"] = fingers
+    with pytest.raises(sizes.SizeError, match="'cascode.fingers'"):
+        sizes.load(write_sizes(good_sizes))
+
+
+def test_entry_with_extra_field_is_refused(good_sizes, write_sizes):
+    good_sizes["switch"]["m"] = 2
+    with pytest.raises(sizes.SizeError, match="'switch' needs exactly"):
+        sizes.load(write_sizes(good_sizes))
+
+
+def test_unknown_role_is_refused(good_sizes, write_sizes):
+    good_sizes["swtich"] = dict(good_sizes["switch"])
+    with pytest.raises(sizes.SizeError, match="'swtich'"):
+        sizes.load(write_sizes(good_sizes))
+
+
+def test_wrong_kit_is_refused(good_sizes, write_sizes, tmp_path):
+    good_sizes["kit"] = "nokit"
+    out = tmp_path / "out"
+    with pytest.raises(sizes.SizeError, match="'kit' names 'nokit'"):
+        build(write_sizes(good_sizes), str(out))
+    assert not out.exists()
+
+
+def test_missing_kit_is_refused(good_sizes, write_sizes):
+    del good_sizes["kit"]
+    with pytest.raises(sizes.SizeError, match="'kit' is missing"):
+        sizes.load(write_sizes(good_sizes))
+
+
+def test_unreadable_and_garbled_files_fail(tmp_path):
+    with pytest.raises(sizes.SizeError, match="cannot read"):
+        sizes.load(str(tmp_path / "absent.yaml"))
+    path = tmp_path / "bad.yaml"
+    path.write_text("unit: {w: 4.3, l: [\n")
+    with pytest.raises(sizes.SizeError, match="not YAML"):
+        sizes.load(str(path))
+    path.write_text("- a list\n")
+    with pytest.raises(sizes.SizeError, match="mapping"):
+        sizes.load(str(path))
+
+
+def test_length_just_past_the_lvt_bin_stops_the_layout(good_sizes, write_sizes, tmp_path):
+    check_size("nfet_01v8_lvt", 4.3, 20.2)
+    with pytest.raises(LayoutError, match="length 20.25"):
+        check_size("nfet_01v8_lvt", 4.3, 20.25)
+    with pytest.raises(LayoutError, match="finger width 0.415"):
+        check_size("nfet_01v8_lvt", 0.415, 1.0)
+    good_sizes["unit"]["l"] = 20.25
+    out = tmp_path / "out"
+    with pytest.raises(LayoutError):
+        build(write_sizes(good_sizes), str(out))
+    assert not out.exists()
+    assert not os.path.exists(out / "dac_site.spice")

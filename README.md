@@ -1,0 +1,37 @@
+# dacgen
+
+`dacgen` is a sizing tool and array compiler for segmented current-steering
+DACs on SKY130.  It describes each leaf cell once and writes both its SPICE
+netlist and its layout (klayout.db) from that description.  Its first block
+is `dac10_core`, a 10-bit DAC of 63 thermometer MSB cells, 3 unary cells and
+2 binary cells.
+
+## 1. Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.10 or newer with PyYAML and the `klayout` module | the generators |
+| pytest | the unit tests |
+| ngspice | benches, run by `signoff` |
+| `signoff` (runs Magic, Netgen and KLayout's kit deck) | DRC, LVS, extraction and the specification rows |
+| the sky130A kit under `$PDK_ROOT` | rules, device models, extraction |
+
+The project needs the `signoff` command; only a `signoff run` whose last line
+is `SIGNOFF PASS` is signed off.  `SIGNOFF OPEN` means every failure stands
+on the pending list `signoff/pending`.
+
+## 2. Commands
+
+    make          # writes build/dac10/{dac_site,dac_switch}.{gds,spice}
+    make test     # unit tests, then signoff run signoff/dac10.toml, whole
+
+## 3. Layout
+
+| Path | Holds |
+|---|---|
+| `dacgen/sizes.py` | reads `specs/provisional_sizes.yaml` |
+| `dacgen/cells.py` | the cell descriptions: devices, nets, ports |
+| `dacgen/netlist.py` | the SPICE writer |
+| `dacgen/layout/` | layers and rules, devices and taps, one writer per cell |
+| `signoff/` | the sign-off configuration, the locked limits and pending list |
+| `doc/cells.md` | the leaf cells' datasheet |
