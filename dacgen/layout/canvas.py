@@ -81,23 +81,6 @@ class Canvas:
             kdb.DBox(placed.x1, placed.y1, placed.x2, placed.y2))
         return placed
 
-    def cuts(self, layer, region, size, space):
-        """Fill a region with square cuts, centred, at least one."""
-        pitch = size + space
-        columns = int((region.width - size) / pitch + 1e-9) + 1
-        rows = int((region.height - size) / pitch + 1e-9) + 1
-        if region.width < size - 1e-9 or region.height < size - 1e-9:
-            raise LayoutError(f"no {layer} cut fits in {region}")
-        x0 = _half_grid(region.x1 + (region.width - (columns - 1) * pitch - size) / 2)
-        y0 = _half_grid(region.y1 + (region.height - (rows - 1) * pitch - size) / 2)
-        placed = []
-        for column in range(columns):
-            for row in range(rows):
-                x = round(x0 + column * pitch, 3)
-                y = round(y0 + row * pitch, 3)
-                placed.append(self.box(layer, Box(x, y, x + size, y + size)))
-        return placed
-
     def port(self, layer, name, box):
         """A pin shape with its text, on metal of the top cell."""
         placed = self.box(PIN[layer], box)

@@ -13,11 +13,11 @@ import klayout.db as kdb
 
 from ..cells import NMOS_LVT
 from .canvas import Box, Canvas, LayoutError
-from .devices import SD_ROW, STRIP, contact_strip, device_height, mosfet, tap
+from .devices import SD_ROW, STRIP, TAP_HEIGHT, device_height, mosfet, tap
 from .tech import BOUNDARY, MCON, MET1, MET2, RULES, snap
 
 TAP_GAP = 0.37       # tap column to diffusion, above difftap.3 with the implants apart
-TAP_WIDTH = 0.41     # tap column, licon with tap enclosure on both sides
+TAP_WIDTH = TAP_HEIGHT  # tap column across, the devices' tap strip
 PAIR_GAP = 1.5       # diffusion to the next pair's diffusion, room for bar, npc and tap
 GATE_Y = -0.295      # centre of the gate contact row below the diffusion
 

@@ -15,14 +15,13 @@ import klayout.db as kdb
 
 from ..cells import PMOS
 from .canvas import Box, Canvas, LayoutError
-from .devices import STRIP, device_extent, mosfet, tap
+from .devices import STRIP, TAP_HEIGHT, device_extent, mosfet, tap
 from .tech import BOUNDARY, MCON, MET1, MET2, NWELL, RULES
 
 COLUMN_PITCH = 0.40     # met2 column pitch: 0.26 wide, m2.2 space 0.14
 COLUMN_WIDTH = 0.26
 GAP = 0.6               # outline to outline between stacked elements
 TAP_LENGTH = 1.5        # tap element along x, four contacts
-TAP_HEIGHT = 0.41       # tap element across, licon with 0.12 enclosure
 TAPS_EVERY = 4          # NMOS devices between substrate taps
 WELL_MARGIN = 0.2       # n-well beyond the outlines of its elements
 VIA_LAND = RULES.via1 / 2 + RULES.m1_via1_enc_end

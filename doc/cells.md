@@ -78,7 +78,7 @@ and density rules were not run on them.
 
 ## 5. Open
 
-- The switch cell is about 3.4 times the architecture's 156 um2 per switch
+- The switch cell is about 3.3 times the architecture's 156 um2 per switch
   place (section 4.6: 0.015 mm2 for 96 places); it is drawn as one stack and
   is to be folded into two stacks before the switch rows are tiled.
 - No bench has measured either cell yet.
