@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# Makefile  build the leaf cells of dac10 and test them
+# Makefile  build the cells of dac10 and test them
 # ------------------------------------------------------------------------------
 
 PYTHON ?= python3

@@ -23,10 +23,22 @@ class Device:
     g: str
     s: str
     b: str
+    stack: int = 0        # layout column of a folded cell
 
     @property
     def nets(self):
         return (self.d, self.g, self.s, self.b)
+
+
+@dataclass(frozen=True)
+class Instance:
+    """A placed copy of another cell, its ports joined to nets of the parent."""
+    name: str
+    master: "Cell"
+    nets: dict            # port of the master -> net of the parent
+
+    def net_list(self):
+        return [self.nets[port] for port in self.master.ports]
 
 
 @dataclass
@@ -34,14 +46,20 @@ class Cell:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
 
-    def add(self, name, kind, size, d, g, s, b):
-        self.devices.append(Device(name, kind, size, d, g, s, b))
+    def add(self, name, kind, size, d, g, s, b, stack=0):
+        self.devices.append(Device(name, kind, size, d, g, s, b, stack))
+
+    def place(self, name, master, **nets):
+        if set(nets) != set(master.ports):
+            raise ValueError(f"{self.name}.{name}: ports {sorted(nets)} are not those of {master.name}")
+        self.instances.append(Instance(name, master, nets))
 
     def nets(self):
         seen = []
-        for device in self.devices:
-            for net in device.nets:
+        for nets in [d.nets for d in self.devices] + [i.net_list() for i in self.instances]:
+            for net in nets:
                 if net not in seen:
                     seen.append(net)
         return seen
@@ -72,40 +90,61 @@ def dac_site(sizes):
 def dac_switch(sizes):
     """Cascode, switch pair, deglitch driver and static latch of one current cell.
 
-    Devices are listed bottom to top as the layout stacks them: the tail
-    devices first so the tail node stays short, then the NMOS of driver and
-    latch, then every PMOS under one n-well.
+    The layout folds the cell into two stacks, each listed bottom to top:
+    the tail devices and the driver in stack 0, so the tail node and the
+    switch gates stay short, and the latch in stack 1.  In each stack every
+    NMOS comes before every PMOS.
     """
     cell = Cell("dac_switch", ["NS", "VCAS", "D", "CLK", "IOUTP", "IOUTN", "DVDD", "VSS"])
     add = cell.add
 
-    # cascode and switches on the local tail
-    add("MC",  NMOS_LVT, sizes["cascode"], "TAIL", "VCAS", "NS", "VSS")
+    # cascode and switches on the local tail; the cascode's drain and source
+    # are given swapped so that its fingers put NS on the inner rows and TAIL
+    # on the outer ones, which keeps NS away from the switch-gate strips
+    add("MC",  NMOS_LVT, sizes["cascode"], "NS", "VCAS", "TAIL", "VSS")
     add("MSP", NMOS_LVT, sizes["switch"], "IOUTP", "GP", "TAIL", "VSS")
     add("MSN", NMOS_LVT, sizes["switch"], "IOUTN", "GN", "TAIL", "VSS")
 
-    # deglitch driver NMOS: input device M5/M6 under delay device M3/M4
+    # deglitch driver: delay device M3/M4 over input device M5/M6, pull-ups M1/M2
     add("M3", NMOS, sizes["driver_delay"], "GP", "GN", "MP", "VSS")
-    add("M5", NMOS, sizes["driver_input"], "MP", "QB", "VSS", "VSS")
     add("M4", NMOS, sizes["driver_delay"], "GN", "GP", "MN", "VSS")
+    add("M5", NMOS, sizes["driver_input"], "MP", "QB", "VSS", "VSS")
     add("M6", NMOS, sizes["driver_input"], "MN", "Q", "VSS", "VSS")
+    add("M1", PMOS, sizes["driver_pullup"], "GP", "QB", "DVDD", "DVDD")
+    add("M2", PMOS, sizes["driver_pullup"], "GN", "Q", "DVDD", "DVDD")
 
-    # latch NMOS: clock inverter, input gate, two inverters, feedback gate
-    add("MCKN", NMOS, sizes["latch_n"], "CLKB", "CLK", "VSS", "VSS")
-    add("MTIN", NMOS, sizes["latch_n"], "A", "CLKB", "D", "VSS")
-    add("MIAN", NMOS, sizes["latch_n"], "QB", "A", "VSS", "VSS")
-    add("MIBN", NMOS, sizes["latch_n"], "Q", "QB", "VSS", "VSS")
-    add("MTFN", NMOS, sizes["latch_n"], "A", "CLK", "Q", "VSS")
+    # latch NMOS: clock inverter, input gate, feedback gate, two inverters
+    latch = 1
+    add("MCKN", NMOS, sizes["latch_n"], "CLKB", "CLK", "VSS", "VSS", latch)
+    add("MTIN", NMOS, sizes["latch_n"], "A", "CLKB", "D", "VSS", latch)
+    add("MTFN", NMOS, sizes["latch_n"], "A", "CLK", "Q", "VSS", latch)
+    add("MIAN", NMOS, sizes["latch_n"], "QB", "A", "VSS", "VSS", latch)
+    add("MIBN", NMOS, sizes["latch_n"], "Q", "QB", "VSS", "VSS", latch)
 
-    # every PMOS, in one n-well on DVDD
-    add("MTFP", PMOS, sizes["latch_p"], "A", "CLKB", "Q", "DVDD")
-    add("MIBP", PMOS, sizes["latch_p"], "Q", "QB", "DVDD", "DVDD")
-    add("MIAP", PMOS, sizes["latch_p"], "QB", "A", "DVDD", "DVDD")
-    add("MTIP", PMOS, sizes["latch_p"], "A", "CLK", "D", "DVDD")
-    add("MCKP", PMOS, sizes["latch_p"], "CLKB", "CLK", "DVDD", "DVDD")
-    add("M1",   PMOS, sizes["driver_pullup"], "GP", "QB", "DVDD", "DVDD")
-    add("M2",   PMOS, sizes["driver_pullup"], "GN", "Q", "DVDD", "DVDD")
+    # latch PMOS in the same order, one n-well on DVDD
+    add("MCKP", PMOS, sizes["latch_p"], "CLKB", "CLK", "DVDD", "DVDD", latch)
+    add("MTIP", PMOS, sizes["latch_p"], "A", "CLK", "D", "DVDD", latch)
+    add("MTFP", PMOS, sizes["latch_p"], "A", "CLKB", "Q", "DVDD", latch)
+    add("MIAP", PMOS, sizes["latch_p"], "QB", "A", "DVDD", "DVDD", latch)
+    add("MIBP", PMOS, sizes["latch_p"], "Q", "QB", "DVDD", "DVDD", latch)
     return cell
 
 
-CELLS = {"dac_site": dac_site, "dac_switch": dac_switch}
+# ------------------------------------------------------------------------------
+# Current cell: site and switch joined by the NS line
+# ------------------------------------------------------------------------------
+
+def dac_cell(sizes):
+    """One MSB current cell as the matrix builds it: source site, long NS line, switch cell.
+
+    The NS line is drawn in layout only; its capacitance reaches the
+    simulation through extraction.
+    """
+    cell = Cell("dac_cell", ["IOUTP", "IOUTN", "D", "CLK", "VB", "VCAS", "DVDD", "VSS"])
+    cell.place("Xsite", dac_site(sizes), NS="NS", VB="VB", VSS="VSS")
+    cell.place("Xswitch", dac_switch(sizes), NS="NS", VCAS="VCAS", D="D", CLK="CLK",
+               IOUTP="IOUTP", IOUTN="IOUTN", DVDD="DVDD", VSS="VSS")
+    return cell
+
+
+CELLS = {"dac_site": dac_site, "dac_switch": dac_switch, "dac_cell": dac_cell}

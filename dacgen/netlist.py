@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 """Writes one .subckt per cell.  Kit devices are X instances of the kit's
 sky130_fd_pr subcircuits with w and l; a device of several fingers becomes
-one instance per finger, never an m= multiplier."""
+one instance per finger, never an m= multiplier.  A cell built of other
+cells names them as X instances and leaves their definitions to their own
+files."""
 
 KIT_PREFIX = "sky130_fd_pr__"
 
@@ -21,5 +23,7 @@ def subckt(cell, source="dacgen"):
              f".subckt {cell.name} {' '.join(cell.ports)}"]
     for device in cell.devices:
         lines.extend(device_lines(device))
+    for instance in cell.instances:
+        lines.append(f"{instance.name} {' '.join(instance.net_list())} {instance.master.name}")
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"

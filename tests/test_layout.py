@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from dacgen import cells, sizes
-from dacgen.layout import site, switch
+from dacgen.layout import cell, site, switch
 from dacgen.layout.canvas import new_layout
 from dacgen.layout.tech import DIFF, POLY, LABEL, PIN, MET1, MET2
 
@@ -57,7 +57,8 @@ def test_switch_gate_area_matches_description(table):
     assert gate_area_um2(layout, top) == pytest.approx(6.5875, abs=1e-6)
 
 
-@pytest.mark.parametrize("name, writer", [("dac_site", site.draw), ("dac_switch", switch.draw)])
+@pytest.mark.parametrize("name, writer", [("dac_site", site.draw), ("dac_switch", switch.draw),
+                                          ("dac_cell", cell.draw)])
 def test_every_port_is_labelled_on_metal(table, name, writer):
     description = cells.CELLS[name](table)
     layout = new_layout()
@@ -66,3 +67,24 @@ def test_every_port_is_labelled_on_metal(table, name, writer):
     for layer in (MET1, MET2):
         found |= labels(layout, top, LABEL[layer]) & labels(layout, top, PIN[layer])
     assert found == set(description.ports)
+
+
+def test_cell_holds_site_and_switch_gates(table):
+    layout = new_layout()
+    top = cell.draw(cells.dac_cell(table), layout)
+    # 1376 um2 of the site and 6.5875 um2 of the switch, as above
+    assert gate_area_um2(layout, top) == pytest.approx(1376.0 + 6.5875, abs=1e-6)
+
+
+def test_cell_ns_line_is_one_straight_run_of_the_column_length(table):
+    layout = new_layout()
+    top = cell.draw(cells.dac_cell(table), layout)
+    site_box = layout.cell("dac_site").dbbox()
+    switch_box = layout.cell("dac_switch").dbbox()
+    length = cell.ns_line_length(site_box.height(), switch_box.height(), table["unit"])
+    # the NS line is the tallest met2 box drawn in the top cell itself
+    boxes = [s.dbbox() for s in top.shapes(layout.find_layer(*MET2)).each()]
+    line = max(boxes, key=lambda box: box.height())
+    landing = 0.15 / 2 + 0.085
+    assert line.height() == pytest.approx(length + landing + 0.01, abs=1e-6)
+    assert 300 < length < 420

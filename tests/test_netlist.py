@@ -24,7 +24,7 @@ def test_no_multiplier_and_every_device_once(table, name):
     text = netlist.subckt(description)
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
     lines = instance_lines(text)
-    expected = sum(d.size.fingers for d in description.devices)
+    expected = sum(d.size.fingers for d in description.devices) + len(description.instances)
     assert len(lines) == expected
     for device in description.devices:
         mine = [l for l in lines if re.match(rf"X{device.name}(_\d+)? ", l)]
@@ -48,5 +48,18 @@ def test_switch_ports_and_cascode(table):
     text = netlist.subckt(cells.dac_switch(table))
     assert text.splitlines()[1] == ".subckt dac_switch NS VCAS D CLK IOUTP IOUTN DVDD VSS"
     cascode = [l for l in instance_lines(text) if l.startswith("XMC_")]
-    assert cascode == ["XMC_0 TAIL VCAS NS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5",
-                       "XMC_1 TAIL VCAS NS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5"]
+    assert cascode == ["XMC_0 NS VCAS TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5",
+                       "XMC_1 NS VCAS TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5"]
+
+
+def test_cell_joins_site_and_switch_on_ns(table):
+    text = netlist.subckt(cells.dac_cell(table))
+    assert text.splitlines()[1] == ".subckt dac_cell IOUTP IOUTN D CLK VB VCAS DVDD VSS"
+    assert instance_lines(text) == ["Xsite NS VB VSS dac_site",
+                                    "Xswitch NS VCAS D CLK IOUTP IOUTN DVDD VSS dac_switch"]
+
+
+def test_instance_with_wrong_ports_is_refused(table):
+    cell = cells.Cell("broken", ["A"])
+    with pytest.raises(ValueError, match="not those of dac_site"):
+        cell.place("Xsite", cells.dac_site(table), NS="A", VB="A")

@@ -1,0 +1,80 @@
+* cell.sp  one MSB current cell, operating point, output resistance and switching
+* ------------------------------------------------------------------------------
+* A template: dacgen.measure.cell fills each placeholder between @ signs from the
+* extracted netlist and the corner, runs it, and turns what it prints and writes
+* into the cell's figures.  xdc holds IOUTP at full-scale output voltage for the
+* DC and AC parts; xtr drives the 500 ohm and 1 pF loads for the transient.
+* ------------------------------------------------------------------------------
+
+.include "@HEADER@"
+.include "@NETLIST@"
+
+.param iref = 15.64u
+.param period = 20n
+.param edge = 100p
+.param launch = 1n
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+vvcas vcas 0 1.0
+
+* Reference: IREF into 16 units and their cascode, wide-swing diode on VB
+iiref avdd vb {iref}
+@REFERENCE@
+
+* ------------------------------------------------------------------------------
+* DC and AC: D high, latch open, IOUTP at AVDD - 0.5 V
+* ------------------------------------------------------------------------------
+vdc_d dc_d 0 {vdd}
+vdc_p dc_p 0 dc {vdd-0.5} ac 1
+vdc_n dc_n 0 {vdd}
+xdc dc_p dc_n dc_d 0 vb vcas dvdd 0 dac_cell
+
+* ------------------------------------------------------------------------------
+* Transient: D launched after each rising CLK edge, latched at the falling one
+* ------------------------------------------------------------------------------
+vclk clk 0 pulse(0 {vdd} {period/4} {edge} {edge} {period/2-edge} {period})
+vd d 0 pulse(0 {vdd} {period/4+launch} {edge} {edge} {period-edge} {2*period})
+vip pl ioutp 0
+vin nl ioutn 0
+rp avdd pl 500
+cp avdd pl 1p
+rn avdd nl 500
+cn avdd nl 1p
+xtr ioutp ioutn d clk vb vcas dvdd 0 dac_cell
+
+.control
+* VCAS by the balanced-margin rule, unless the run fixes it
+let vcas_fixed = @VCAS_FIXED@
+if vcas_fixed > 0
+  alter vvcas dc = vcas_fixed
+else
+  repeat 8
+    op
+    let vdsat_source = @UNIT@[vdsat]
+    let vdsat_cascode = @CASCODE@[vdsat]
+    let ns_target = (v(xdc.@TAIL@) + vdsat_source - vdsat_cascode) / 2
+    let vcas_next = v(vcas) + ns_target - v(xdc.@NS@)
+    alter vvcas dc = vcas_next
+  end
+end
+
+* operating point of xdc
+op
+print v(vcas) v(vb) v(xdc.@NS@) v(xdc.@TAIL@)
+print i(vdc_p)
+@PRINT_MARGINS@
+
+* output resistance at IOUTP
+ac lin 1 1 1
+let ac_current = real(i(vdc_p))
+print ac_current
+
+* four transitions of xtr, the last two measured; the stop time is 4.5 periods
+tran 2p 90n
+wrdata @WAVES@ v(clk) v(xtr.@TAIL@) v(xtr.@NS@) v(xtr.@GP@) v(xtr.@GN@) i(vip) i(vin)
+.endc
+.end

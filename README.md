@@ -10,7 +10,7 @@ is `dac10_core`, a 10-bit DAC of 63 thermometer MSB cells, 3 unary cells and
 
 | Tool | Used for |
 |---|---|
-| Python 3.10 or newer with PyYAML and the `klayout` module | the generators |
+| Python 3.10 or newer with PyYAML, NumPy and the `klayout` module | the generators and the bench's measurement code |
 | pytest | the unit tests |
 | ngspice | benches, run by `signoff` |
 | `signoff` (runs Magic, Netgen and KLayout's kit deck) | DRC, LVS, extraction and the specification rows |
@@ -22,7 +22,7 @@ on the pending list `signoff/pending`.
 
 ## 2. Commands
 
-    make          # writes build/dac10/{dac_site,dac_switch}.{gds,spice}
+    make          # writes build/dac10/{dac_site,dac_switch,dac_cell}.{gds,spice}
     make test     # unit tests, then signoff run signoff/dac10.toml, whole
 
 ## 3. Layout
@@ -33,5 +33,8 @@ on the pending list `signoff/pending`.
 | `dacgen/cells.py` | the cell descriptions: devices, nets, ports |
 | `dacgen/netlist.py` | the SPICE writer |
 | `dacgen/layout/` | layers and rules, devices and taps, one writer per cell |
-| `signoff/` | the sign-off configuration, the locked limits and pending list |
-| `doc/cells.md` | the leaf cells' datasheet |
+| `dacgen/measure/` | measurement code of the benches |
+| `benches/` | ngspice decks of the benches |
+| `signoff/` | the sign-off configuration, the locked limits and pending list; `crossings.toml` for the corner crossings, run by hand |
+| `doc/cells.md` | the current cell's datasheet |
+| `doc/design_review.rst` | the review findings and what covers each |

@@ -1,29 +1,34 @@
-# Leaf cells of dac10: datasheet
+# Current cell of dac10: datasheet
 
 ## 1. Scope
 
-The two leaf cells of the current cell, `dac_site` and `dac_switch`, as
-written by `make` (`python -m dacgen build`) from
-`specs/provisional_sizes.yaml`.  Sizes are provisional (architecture,
-sections 4.1 and 5.1) until the sizer writes `sizes.json`.  Nothing here is
-characterised yet; the cell bench comes with the assembled cell `dac_cell`.
+The MSB current cell `dac_cell` and its two leaf cells, `dac_site` and
+`dac_switch`, as written by `make` (`python -m dacgen build`) from
+`specs/provisional_sizes.yaml`.  Unit, cascode and switch sizes are
+provisional (architecture, sections 4.1 and 5.1) until the sizer writes
+`sizes.json`.  The driver and latch sizes were chosen with the cell bench of
+section 5 on the extracted `dac_cell`.
 
 ## 2. dac_site: MSB source site
 
 Sixteen unit `nfet_01v8_lvt`, gates on VB, sources and bodies on VSS, drains
-joined on NS (architecture, sections 4.1, 4.2 and 4.4).  Drawn as eight
-gate pairs side by side; each pair is two 20 um gates along the channel axis
-sharing the drain row between them (the architecture's 8 rows of 2, turned so
-that the rows run along y).  A p+ tap column with li1 stands between every two
-pairs and at both ends; met1 buses carry VB (below the gates), VSS (both
-outer source rows) and NS (middle drain row); a met2 strap over each tap
-column joins the two VSS buses and the tap.
+joined on NS (architecture, sections 4.1, 4.2 and 4.4).  The site is drawn as
+eight gate pairs side by side.  Each pair is two 20 um gates along the
+channel axis that share the drain row between them (the architecture's 8 rows
+of 2, turned so that the rows run along y).  A p+ tap column with li1 stands
+between every two pairs and at both ends.  Met1 buses carry VB below the
+gates, VSS on both outer source rows and NS on the middle drain row.  A met2
+strap over each tap column joins the two VSS buses and the tap.
+
+The ports are listed below.
 
 | Port | Layer | Net |
 |---|---|---|
 | NS | met1 | drains of all 16 units, to the cascode in `dac_switch` |
 | VB | met1 | gates of all 16 units |
 | VSS | met2 | sources, bodies, substrate taps |
+
+The site holds one kind of device.
 
 | Device | Kind | W (um) | L (um) | Count |
 |---|---|---|---|---|
@@ -33,10 +38,18 @@ column joins the two VSS buses and the tap.
 
 Cascode, switch pair, six-transistor deglitch driver (10-bit 210 MHz DAC
 paper, section II.3) and a static latch, transparent while CLK is low
-(architecture, section 4.2).  Devices stand in one stack, tail devices at the
-bottom so the tail node is a single short met2 column; every terminal runs on
-met1 to a met2 column of its net.  All PMOS share one n-well with an n+ tap
-on DVDD; p+ taps on VSS stand below every four NMOS.
+(architecture, section 4.2).  The cell is folded into two stacks.  The left
+stack holds the cascode, the switches and the driver, so the tail node and
+the switch gates stay short, and the right stack holds the latch.  In each
+stack every terminal runs on met1 to a met2 column of its net right of the
+stack.  The nets of both stacks (VSS, DVDD, Q, QB) are joined by met3 jumpers
+above the stacks.  Each stack has its PMOS in one n-well with an n+ tap on
+DVDD and p+ taps on VSS below every four NMOS.
+
+The cascode's fingers are drawn with NS on the inner row and TAIL on the two
+outer rows, so that no switch-gate strip passes the NS column (section 5.4).
+
+The ports are listed below.
 
 | Port | Layer | Net |
 |---|---|---|
@@ -46,39 +59,212 @@ on DVDD; p+ taps on VSS stand below every four NMOS.
 | CLK | met2 | latch clock; the latch holds while CLK is high |
 | IOUTP | met2 | drain of MSP, on when the latched D is 1 |
 | IOUTN | met2 | drain of MSN, on when the latched D is 0 |
-| DVDD | met2 | driver and latch supply, n-well |
+| DVDD | met2 | driver and latch supply, n-wells |
 | VSS | met2 | sources of driver and latch NMOS, substrate taps |
 
-| Device | Kind | W per finger (um) | L (um) | Fingers | Nets d g s |
-|---|---|---|---|---|---|
-| MC | nfet_01v8_lvt | 4.0 | 0.5 | 2 | TAIL VCAS NS |
-| MSP | nfet_01v8_lvt | 2.0 | 0.15 | 1 | IOUTP GP TAIL |
-| MSN | nfet_01v8_lvt | 2.0 | 0.15 | 1 | IOUTN GN TAIL |
-| M1, M2 | pfet_01v8 | 1.0 | 0.15 | 1 | GP QB DVDD; GN Q DVDD |
-| M3, M4 | nfet_01v8 | 0.5 | 0.15 | 1 | GP GN MP; GN GP MN |
-| M5, M6 | nfet_01v8 | 1.0 | 0.15 | 1 | MP QB VSS; MN Q VSS |
-| latch NMOS (5) | nfet_01v8 | 0.65 | 0.15 | 1 | clock inverter, two gates, two inverters |
-| latch PMOS (5) | pfet_01v8 | 1.0 | 0.15 | 1 | the same |
+The devices are listed below.  Widths are per finger.
 
-## 4. Size and sign-off
+| Device | Kind | W (um) | L (um) | Fingers | Nets d g s |
+|---|---|---|---|---|---|
+| MC | nfet_01v8_lvt | 4.0 | 0.5 | 2 | NS VCAS TAIL |
+| MSP | nfet_01v8_lvt | 0.9 | 0.15 | 1 | IOUTP GP TAIL |
+| MSN | nfet_01v8_lvt | 0.9 | 0.15 | 1 | IOUTN GN TAIL |
+| M1, M2 | pfet_01v8 | 3.0 | 0.15 | 1 | GP QB DVDD; GN Q DVDD |
+| M3, M4 | nfet_01v8 | 0.42 | 0.15 | 1 | GP GN MP; GN GP MN |
+| M5, M6 | nfet_01v8 | 0.5 | 0.15 | 1 | MP QB VSS; MN Q VSS |
+| latch NMOS (5) | nfet_01v8 | 1.0 | 0.15 | 1 | clock inverter, two gates, two inverters |
+| latch PMOS (5) | pfet_01v8 | 1.5 | 0.15 | 1 | the same |
+
+The switch was narrowed from 2/0.15 to 0.9/0.15.  Its margin is
+V_gs - 0.5 V - V_dsat when the gate is at DVDD and the drain at AVDD - 0.5 V,
+so it is least where V_th is lowest.  Trial operating points of the schematic
+cell, run by hand before the bench existed, gave 22 mV at ff_hot with
+2/0.15 and 27 mV at ff, 125 C, 1.4 V with 1.5/0.15.  With 0.9/0.15 the
+extracted cell keeps 77 mV at that crossing (section 7).
+
+## 4. dac_cell: current cell
+
+One `dac_site` above one `dac_switch`, joined by one straight met2 NS line.
+The switch cell is mirrored so that its cascode faces the site and the line
+never crosses the driver or the latch.  A VSS line runs beside the NS line at
+the minimum met2 spacing, as the quiet neighbouring lines of a column channel
+would, and joins the grounds of both cells on metal.
+
+The line is drawn 364.5 um long, from the top of the switch's NS column to
+the site's NS row.  That is the longest NS run of the 8 x 8 matrix as
+`dacgen/layout/cell.py` computes it: from the middle of the top site of a
+column through seven more sites (41.97 um each), the dummy row (21.6 um) and
+the guard ring (2 um), and across the near switch row to the far one (one
+switch cell, 26.2 um).  It is shorter than the architecture's 400 um because
+the folded switch cell is 26.2 um tall instead of 43.8 um.  Extraction gives
+42.3 fF on NS.
+
+The ports are listed below.
+
+| Port | Layer | From | Net |
+|---|---|---|---|
+| IOUTP, IOUTN | met2 | dac_switch | outputs |
+| D, CLK | met2 | dac_switch | latch data and clock |
+| VB | met1 | dac_site | unit gates |
+| VCAS | met2 | dac_switch | cascode gate |
+| DVDD | met2 | dac_switch | digital supply |
+| VSS | met2 | dac_switch | ground of both cells |
+
+## 5. Cell bench
+
+### 5.1 Circuit and VCAS rule
+
+The bench is `benches/cell.sp`, filled and run by the command
+`python3 -m dacgen.measure.cell` that `signoff` calls once per corner on the
+extracted `dac_cell`.  The command finds the source units (gate on VB), the
+cascode (gate on VCAS), the tail and the switches from the ports alone,
+because extraction renumbers devices and may swap source and drain.  VB comes
+from a wide-swing reference diode of copies of the cell's 16 units and its
+cascode fingers, fed by an ideal 15.64 uA.  AVDD and DVDD are the corner's
+supply.  The reference current, VCAS and the loads are ideal, because the
+bias is not built yet.
+
+VCAS is set by the balanced-margin rule: NS is placed so that the source
+units and the cascode get equal margin,
+V_NS - V_dsat,source = V_tail - V_NS - V_dsat,cascode, with the tail set by
+the switch whose gate is at DVDD.  The bench reaches it in eight operating
+points, each moving VCAS by the error of NS.  The replica bias (architecture,
+section 4.3) must reproduce this rule, since its replica switch is gated from
+DVDD.
+
+The extracted wiring capacitance is nominal, and `signoff`'s res and cap
+settings select only the kit's passive device models.  The command therefore
+multiplies every extracted capacitor by the kit's field-oxide factor
+`sw_fox_cap` of the corner's cap setting: 1.19 at high (ss corners), 0.81 at
+low (ff corners) and 1 at tt.
+
+### 5.2 Figures
+
+The bench prints the figures below.  V_dsat is BSIM's `vdsat` at the
+operating point, and a device with negative V_ds (swapped terminals) counts
+by its magnitude.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| i_cell_ua | uA | current into IOUTP with IOUTP at AVDD - 0.5 V and D high |
+| margin_mv | mV | least V_ds - V_dsat of the 16 units, both cascode fingers and the on switch |
+| margin_source_mv, margin_cascode_mv, margin_switch_mv | mV | the same per device group |
+| rout_mohm | Mohm | 1 / Re(Y) at IOUTP at 1 Hz, from an AC run at that operating point |
+| tail_dip_mv | mV | largest fall of the tail below its value settled before the falling CLK edge, within 10 ns, over both directions of D |
+| tail_rise_mv | mV | largest rise of the tail above that value, same windows |
+| q_tail_fc | fC | largest integral over one window of max(0, I_P + I_N - I_cell), with I_cell the summed output current settled before the edge |
+| ns_move_mv | mV | largest movement of NS either way, same windows |
+| clk_to_cross_ns | ns | CLK falling through DVDD/2 to the crossing of GP and GN, the larger of both transitions |
+| vcas_v, tail_v | V | VCAS from the rule and the tail at the DC operating point |
+| wire_cap_scale | | the factor applied to the extracted capacitors |
+
+The transient loads IOUTP and IOUTN with 500 ohm and 1 pF to AVDD.  CLK has
+a period of 20 ns and 0.1 ns edges.  D is launched 1 ns after each rising CLK
+edge and is latched at the falling one.  Four transitions are run and the
+last two (D rising, then falling) are measured, because the first two start
+from the DC state, in which the driver's inner nodes MP and MN hold no charge.
+
+### 5.3 Results at the five corners
+
+The table below is from `signoff run signoff/dac10.toml` on 2026-12-22
+(`build/signoff/dac10/spec/values.csv` and each corner's `command.log`).
+Every row of the bench is met at every corner.
+
+| Figure | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| i_cell_ua | 15.33 to 15.95 | 15.643 | 15.636 | 15.637 | 15.649 | 15.682 |
+| margin_mv | at least 50 | 209.6 | 141.4 | 98.2 | 222.0 | 99.9 |
+| margin_source_mv | | 249.4 | 141.6 | 98.4 | 390.9 | 353.1 |
+| margin_cascode_mv | | 249.2 | 141.4 | 98.2 | 390.7 | 352.9 |
+| margin_switch_mv | | 209.6 | 298.4 | 172.6 | 222.0 | 99.9 |
+| rout_mohm | at least 100 | 947 | 555 | 272 | 908 | 887 |
+| tail_dip_mv | at most 50 | 29.8 | 22.1 | 20.3 | 40.8 | 37.2 |
+| tail_rise_mv | reported | 185.3 | 171.8 | 160.9 | 202.5 | 182.3 |
+| q_tail_fc | reported | 2.05 | 2.36 | 2.10 | 1.94 | 1.95 |
+| ns_move_mv | at most 2 | 1.32 | 0.85 | 0.58 | 1.74 | 1.46 |
+| clk_to_cross_ns | at most 1.5 | 0.563 | 1.221 | 0.937 | 0.354 | 0.346 |
+| vcas_v | | 1.069 | 0.970 | 0.942 | 1.196 | 1.171 |
+| tail_v | | 0.766 | 0.498 | 0.549 | 0.991 | 1.049 |
+
+The tail rises by 160 mV to 200 mV at every corner.  While both gates are
+high the switches share the current and the floating falling gate is lifted
+above DVDD by its input's edge.  This charge (about 2 fC per cell and
+transition) is returned after the edge and is judged by the block's glitch
+row.
+
+### 5.4 Driver and latch sizing
+
+With the first drawing of the switch cell (one stack, 14 met2 columns 40 um
+long) the extracted cell missed three rows at the first run: tail dip 76 mV
+to 160 mV, NS movement up to 3.2 mV and 1.98 ns from CLK to the crossing at
+ss_cold.  The gate and latch nets carried 11 fF to 16 fF of wiring each.
+Folding the cell into two stacks brought the crossing to 1.57 ns.  A sweep of
+driver and latch widths on the extracted cell (14 candidates, five corners
+each, each run as `signoff sim signoff/dac10.toml cell` in a copy of the
+project with the sizes edited; the sweep script is not kept) then showed that the dip is set by the rising gate, which must reach
+DVDD before the falling gate turns its switch off.  A stronger pull-up and a
+slower input device lower the dip and raise the tail's rise.  A latch of
+1.0/1.5 brought the crossing to 1.09 ns.  NS movement did not follow the
+driver sizes; it came from the GP strip passing the NS column, and the
+swapped cascode terminals of section 3 removed most of it (3.2 mV to
+3.4 mV at ff_cold for every candidate before, 1.8 mV after).  The chosen sizes keep the
+largest dip at 40.8 mV (ff_cold) and the largest NS movement at 1.74 mV.
+
+## 6. Fixed VCAS at ss_cold
+
+Review finding 2 states that a fixed VCAS of 1.11 V puts the cascode in
+triode at ss_cold.  `tests/test_cell_bench.py` runs
+`signoff sim signoff/dac10.toml cell --corner ss_cold --at vcas_fixed=1.11`
+and expects a negative margin on the cascode.  On the extracted cell the
+bench reports the cascode as the least margin but at +20.7 mV (rout 169 Mohm
+against 555 Mohm under the rule), so the test is a listed miss.  At that
+point NS is 0.397 V, the cascode's V_gs is 0.713 V against a V_th of 0.666 V,
+and its V_ds of 0.101 V is above both BSIM's V_dsat (0.080 V) and
+V_gs - V_th (0.047 V).  The cascode is near weak inversion rather than in
+triode, with 21 mV to spare.  A fixed VCAS still leaves far less margin than
+the rule's 141 mV.
+
+## 7. Corner crossings
+
+The crossings that the specification's ranges allow were run once with
+`signoff sim signoff/crossings.toml cell --corner NAME` on 2026-12-22.  Each
+process corner meets the opposite parasitic corner through the capacitor
+factor of section 5.1.  Every row is met at every crossing.
+
+| Crossing | Process, temp, supply, R and C | i_cell_ua | margin_mv | rout_mohm | tail_dip_mv | tail_rise_mv | q_tail_fc | ns_move_mv | clk_to_cross_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high_supply | ss, -40 C, 1.8 V, high | 15.644 | 326.6 | 1244 | 34.2 | 198.8 | 2.69 | 1.84 | 0.600 |
+| ff_hot_low_supply | ff, 125 C, 1.4 V, low | 15.643 | 77.0 | 360 | 25.2 | 159.9 | 1.52 | 0.67 | 0.512 |
+| ss_cold_low_rc | ss, -40 C, 1.4 V, low | 15.636 | 141.4 | 555 | 20.5 | 181.9 | 1.80 | 0.74 | 0.963 |
+| ss_hot_low_rc | ss, 125 C, 1.4 V, low | 15.637 | 98.2 | 272 | 18.5 | 169.2 | 1.57 | 0.48 | 0.746 |
+| ff_cold_high_rc | ff, -40 C, 1.8 V, high | 15.649 | 222.0 | 908 | 43.5 | 185.6 | 2.72 | 1.91 | 0.443 |
+| ff_hot_high_rc | ff, 125 C, 1.8 V, high | 15.682 | 99.9 | 887 | 39.6 | 172.3 | 2.68 | 1.69 | 0.432 |
+
+The least margin of all, 77 mV, is the switch's at ff, 125 C, 1.4 V.  The
+tightest rows are the NS movement (1.91 mV against 2 mV) and the tail dip
+(43.5 mV against 50 mV) at ff_cold with high capacitance.
+
+## 8. Size and sign-off
+
+The area is the `signoff run signoff/dac10.toml` figure `CELL.area_um2`, and
+the box is the cell's bounding box read from `build/dac10/CELL.gds` with
+klayout.db after `make`, both on 2026-12-22.
 
 | Cell | Bounding box (um) | Area (um2) |
 |---|---|---|
 | dac_site | 47.06 x 41.97 | 1975.1 |
-| dac_switch | 11.91 x 43.79 | 521.5 |
+| dac_switch | 18.47 x 26.17 | 483.3 |
+| dac_cell | 55.69 x 408.78 | 22765 |
 
-The area is `signoff run signoff/dac10.toml` figure `CELL.area_um2`; the box
-is the cell's bounding box read with
-`python -c "import klayout.db as k; l=k.Layout(); l.read('build/dac10/CELL.gds'); print(l.top_cell().dbbox())"`
-after `make`, run on 2026-12-22.
-
-In that run both cells pass `drc` (KLayout's kit deck and Magic's full
+In that run the three cells pass `drc` (KLayout's kit deck and Magic's full
 rules), `lvs` (Magic and Netgen, device kinds and sizes) and `pex`.  Antenna
 and density rules were not run on them.
 
-## 5. Open
+## 9. Open
 
-- The switch cell is about 3.3 times the architecture's 156 um2 per switch
-  place (section 4.6: 0.015 mm2 for 96 places); it is drawn as one stack and
-  is to be folded into two stacks before the switch rows are tiled.
-- No bench has measured either cell yet.
+- The switch cell is about 3.1 times the architecture's 156 um2 per switch
+  place (section 4.6).
+- The VCAS rule is ideal in the bench; the replica bias that realises it is
+  not built.
+- The fixed-VCAS case of review finding 2 is a listed miss (section 6).
+- Mismatch was not simulated on the cell; no row of the cell has samples.
