@@ -14,7 +14,7 @@ met3 jumper above the stacks.
 
 import klayout.db as kdb
 
-from ..cells import PMOS
+from ..cells import PMOS, Cell
 from .canvas import Box, Canvas, LayoutError
 from .devices import STRIP, TAP_HEIGHT, device_extent, mosfet, tap
 from .tech import BOUNDARY, MCON, MET1, MET2, MET3, NWELL, RULES
@@ -32,12 +32,7 @@ VIA2_LAND = RULES.via2 / 2 + RULES.m2_via2_enc_end
 
 
 def _nets(devices):
-    seen = []
-    for device in devices:
-        for net in device.nets:
-            if net not in seen:
-                seen.append(net)
-    return seen
+    return Cell("", [], list(devices)).nets()
 
 
 def _elements(devices):
