@@ -10,7 +10,7 @@
 .include "@NETLIST@"
 
 .param iref = 15.64u
-.param period = 20n
+.param period = @PERIOD@
 .param edge = 100p
 .param launch = 1n
 
@@ -73,8 +73,8 @@ ac lin 1 1 1
 let ac_current = real(i(vdc_p))
 print ac_current
 
-* four transitions of xtr, the last two measured; the stop time is 4.5 periods
-tran 2p 90n
+* four transitions of xtr, the last two measured
+tran 2p @STOP@
 wrdata @WAVES@ v(clk) v(xtr.@TAIL@) v(xtr.@NS@) v(xtr.@GP@) v(xtr.@GN@) i(vip) i(vin)
 .endc
 .end

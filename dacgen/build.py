@@ -5,10 +5,10 @@
 import os
 
 from . import cells, netlist, sizes
-from .layout import cell, site, switch
+from .layout import cell
 from .layout.canvas import new_layout
 
-WRITERS = {"dac_site": site.draw, "dac_switch": switch.draw, "dac_cell": cell.draw}
+WRITERS = {**cell.WRITERS, "dac_cell": cell.draw}
 
 
 def build(sizes_path, out, names=None):

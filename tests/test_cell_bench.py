@@ -50,6 +50,7 @@ def test_deck_is_filled_completely(flat):
     assert not re.search(r"@[A-Z_]+@", deck)
     assert "@m.xdc.x0.msky130_fd_pr__nfet_01v8_lvt[vdsat]" in deck
     assert "let vcas_fixed = 1.11" in deck
+    assert ".param period = 2e-08" in deck and "tran 2p 9e-08" in deck
     assert "v(xtr.xswitch_tail)" in deck
 
 
@@ -213,7 +214,14 @@ def test_missing_headroom_of_a_role_stops():
     printed = {"vds_source_0": 0.3, "vdsat_source_0": 0.15, "vds_switch_0": 0.3, "vdsat_switch_0": 0.1}
     time, waves = synthetic()
     with pytest.raises(bench.BenchError, match="cascode"):
-        bench.figures(printed, time, waves, 1.6)
+        bench.figures(printed, time, waves, 1.6, 2)
+
+
+def test_headroom_of_too_few_devices_stops():
+    printed = {f"{kind}_{role}_0": 0.2 for kind in ("vds", "vdsat") for role in ("source", "cascode", "switch")}
+    time, waves = synthetic()
+    with pytest.raises(bench.BenchError, match="headroom of 3 devices, not 4"):
+        bench.figures(printed, time, waves, 1.6, 4)
 
 
 # ------------------------------------------------------------------------------

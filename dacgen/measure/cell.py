@@ -26,8 +26,9 @@ PORTS = ("IOUTP", "IOUTN", "D", "CLK", "VB", "VCAS", "DVDD", "VSS")
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
 INNER = "msky130_fd_pr__nfet_01v8_lvt"
 
-# transient timing, as benches/cell.sp sets it
+# transient timing, filled into benches/cell.sp
 PERIOD = 20e-9
+STOP = 4.5 * PERIOD
 # The first two transitions only set the driver's inner nodes as normal
 # operation leaves them; the last two are measured.
 FALLING_EDGES = (2.75 * PERIOD, 3.75 * PERIOD)
@@ -193,7 +194,7 @@ def write_deck(roles, header, netlist, waves, vcas_fixed=0.0):
     return fill(TEMPLATE.read_text(), {
         "HEADER": header, "NETLIST": netlist, "WAVES": waves,
         "REFERENCE": reference_lines(roles), "PRINT_MARGINS": margin_lines(roles),
-        "VCAS_FIXED": f"{vcas_fixed:g}",
+        "VCAS_FIXED": f"{vcas_fixed:g}", "PERIOD": f"{PERIOD:g}", "STOP": f"{STOP:g}",
         "UNIT": probe("xdc", roles.units[0]), "CASCODE": probe("xdc", roles.cascode[0]),
         "NS": roles.ns, "TAIL": roles.tail, "GP": roles.gp, "GN": roles.gn,
     })
@@ -314,8 +315,11 @@ def clock_to_cross(time, clk, gp, gn, vdd, edges, window=WINDOW):
     return worst
 
 
-def figures(printed, time, waves, vdd):
-    """Every figure of the cell bench, from ngspice's printout and waveforms."""
+def figures(printed, time, waves, vdd, devices):
+    """Every figure of the cell bench, from ngspice's printout and waveforms.
+
+    devices is the number of devices whose headroom the deck prints.
+    """
     pairs = {}
     for name in printed:
         match = re.fullmatch(r"vds_(\w+_\d+)", name)
@@ -324,6 +328,8 @@ def figures(printed, time, waves, vdd):
     for role in ("source", "cascode", "switch"):
         if not any(k.startswith(role + "_") for k in pairs):
             raise BenchError(f"ngspice printed no headroom of the {role}")
+    if len(pairs) != devices:
+        raise BenchError(f"ngspice printed the headroom of {len(pairs)} devices, not {devices}")
     margin, device = least_margin(pairs)
     by_role = {role: least_margin({k: v for k, v in pairs.items() if k.startswith(role + "_")})[0]
                for role in ("source", "cascode", "switch")}
@@ -385,7 +391,8 @@ def run(folder, netlist, header, vdd, vcas_fixed=0.0, cap="typ", pdk_root=""):
     tail_key = f"v(xdc.{roles.tail})".lower()
     printed["tail_v"] = need(printed, tail_key)[0]
     time, wave = read_waves(waves)
-    result, device = figures(printed, time, wave, vdd)
+    counted = len(roles.units) + len(roles.cascode) + len(roles.switch_on)
+    result, device = figures(printed, time, wave, vdd, counted)
     result["wire_cap_scale"] = scale
     return result, device
 
