@@ -1,29 +1,53 @@
 # ------------------------------------------------------------------------------
-# __main__.py  command line: python -m dacgen build --sizes FILE --out DIR
+# __main__.py  command line of dacgen
 # ------------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 
+from . import mismatch, spec
 from .build import build
 from .layout.canvas import LayoutError
 from .sizes import SizeError
 
 
+def run_build(args):
+    written = build(args.sizes, args.out, args.cells or None)
+    print(f"dacgen: wrote {', '.join(written)} into {args.out}")
+
+
+def run_extract(args):
+    table = spec.load(args.spec)
+    corners = mismatch.read_corners(args.corners)
+    result = mismatch.extract(table, corners, args.out, args.jobs)
+    print(mismatch.report(result))
+    print(f"dacgen: wrote {os.path.join(args.out, 'mismatch.json')}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dacgen")
     commands = parser.add_subparsers(dest="command", required=True)
+
     make = commands.add_parser("build", help="write GDS and SPICE of the leaf cells")
     make.add_argument("--sizes", default="specs/provisional_sizes.yaml")
     make.add_argument("--out", default="build/dac10")
     make.add_argument("cells", nargs="*")
+    make.set_defaults(run=run_build)
+
+    extract = commands.add_parser("extract", help="pair Monte Carlo and the A_VT, A_beta fit")
+    extract.add_argument("--spec", default="specs/dac10.yaml")
+    extract.add_argument("--corners", default="signoff/dac10.limits.toml")
+    extract.add_argument("--out", default="build/dac10")
+    extract.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    extract.set_defaults(run=run_extract)
+
     args = parser.parse_args(argv)
     try:
-        written = build(args.sizes, args.out, args.cells or None)
-    except (SizeError, LayoutError, KeyError) as error:
+        args.run(args)
+    except (SizeError, LayoutError, KeyError, spec.SpecError, mismatch.MismatchError) as error:
         print(f"dacgen: {error}", file=sys.stderr)
         return 1
-    print(f"dacgen: wrote {', '.join(written)} into {args.out}")
     return 0
 
 

@@ -10,7 +10,7 @@ is `dac10_core`, a 10-bit DAC of 63 thermometer MSB cells, 3 unary cells and
 
 | Tool | Used for |
 |---|---|
-| Python 3.10 or newer with PyYAML, NumPy and the `klayout` module | the generators and the bench's measurement code |
+| Python 3.11 or newer with PyYAML, NumPy and the `klayout` module | the generators and the bench's measurement code |
 | pytest | the unit tests |
 | ngspice | benches, run by `signoff` |
 | `signoff` (runs Magic, Netgen and KLayout's kit deck) | DRC, LVS, extraction and the specification rows |
@@ -22,13 +22,16 @@ on the pending list `signoff/pending`.
 
 ## 2. Commands
 
-    make          # writes build/dac10/{dac_site,dac_switch,dac_cell}.{gds,spice}
+    make          # build/dac10/mismatch.json, then {dac_site,dac_switch,dac_cell}.{gds,spice}
     make test     # unit tests, then signoff run signoff/dac10.toml, whole
 
 ## 3. Layout
 
 | Path | Holds |
 |---|---|
+| `specs/dac10.yaml` | the specification and the mismatch plan |
+| `dacgen/spec.py` | loads and checks the specification |
+| `dacgen/mismatch.py` | pair Monte Carlo, A_VT and A_beta fit, K' and V_th per corner (`python -m dacgen extract`) |
 | `dacgen/sizes.py` | reads `specs/provisional_sizes.yaml` |
 | `dacgen/cells.py` | the cell descriptions: devices, nets, ports |
 | `dacgen/netlist.py` | the SPICE writer |
@@ -37,4 +40,5 @@ on the pending list `signoff/pending`.
 | `benches/` | ngspice decks of the benches |
 | `signoff/` | the sign-off configuration, the locked limits and pending list; `crossings.toml` for the corner crossings, run by hand |
 | `doc/cells.md` | the current cell's datasheet |
+| `doc/mismatch.md` | the unit device's matching and square-law figures |
 | `doc/design_review.rst` | the review findings and what covers each |

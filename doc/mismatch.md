@@ -1,0 +1,150 @@
+# Mismatch of the unit device: datasheet
+
+## 1. Method
+
+The matching of `nfet_01v8_lvt` is measured on the kit by `dacgen extract`
+(`dacgen/mismatch.py`) from the plan in `specs/dac10.yaml`.  No mismatch
+coefficient, K' or threshold voltage is typed into the project.  The sizer
+reads the result, `build/dac10/mismatch.json`.
+
+Each geometry of the plan gets one ngspice deck that holds all of its pairs,
+300 pairs (600 devices) as separate instances of the kit subcircuit, with no
+`m=`.  The deck loads the `tt_mm` section of `combined/sky130.lib.spice`,
+where the kit's mismatch switch is on and its process spread is off.  The
+deck of geometry k carries `.option seed=S+k`, where S is the plan's seed
+(2213), so that no two geometries share a draw.  Every deck runs in its own
+ngspice process, started with `-D ngbehavior=hsa` and `set num_threads=1`, at
+most `-j` at a time.  A run whose log holds "No compatibility mode selected"
+is refused.
+
+V_th and beta of every device are found by one method for all geometries,
+two-point linear extrapolation at 27 C.  All devices share one gate and one
+drain source, V_ds is 0.05 V, and the drain current is read at V_gs = 0.8 V
+and 1.2 V through a 0 V source per device.  Then
+
+    beta = (I_2 - I_1) / ((V_gs2 - V_gs1) V_ds)
+    V_th = V_gs1 - V_ds / 2 - I_1 / (beta V_ds)
+
+Devices 2k and 2k+1 form pair k.  For each geometry the tool reports the
+standard deviation of the pair differences of V_th (mV) and of beta
+(per cent of the pair's mean), each with its standard error
+sigma / sqrt(2 (n - 1)) for n pairs, and the correlation between the two.
+
+A_VT and A_beta are defined on pair differences.  Each is fitted by weighted
+least squares of sigma against 1 / sqrt(W L) through the origin, with weights
+1 / SE^2.  The standard error of a coefficient is 1 / sqrt(sum of w x^2),
+raised by the root of the reduced chi-square when the geometries scatter
+more than their own errors allow.  A fit of fewer than two geometries is
+refused.
+
+K' and V_th of the unit geometry (4.3 um x 20 um) are measured at each corner
+of the sign-off limits file, with the corner's process section (`tt`, `ss`
+or `ff`, without mismatch), temperature and supply.  V_gs is swept from 0 V to
+the corner's supply in 5 mV steps at V_ds = 0.4 V.  A straight line is fitted
+to sqrt(I_d) over the points between 0.5 LSB and 2 LSB (LSB = 0.9775 uA), and
+
+    K' = 2 slope^2 L / W        V_th = -intercept / slope
+
+so that I_d = K'/2 (W/L) (V_gs - V_th)^2 holds near the unit current.  The
+gate voltage at one LSB is read off the sweep and reported beside them.
+
+## 2. Geometries
+
+The sigmas of the six geometries are listed below, from the run of section 7.
+The residual is the measured sigma less the fitted A_VT / sqrt(W L).
+
+| W (um) | L (um) | W L (um2) | Pairs | sigma dV_th (mV) | sigma dV_th sqrt(W L) (mV um) | Residual (mV) | sigma dbeta (%) | Correlation |
+|---|---|---|---|---|---|---|---|---|
+| 1.0 | 1.0 | 1.0 | 300 | 7.383 +- 0.302 | 7.38 | -0.682 | 0.1139 +- 0.0047 | -1.000 |
+| 2.0 | 2.0 | 4.0 | 300 | 4.270 +- 0.175 | 8.54 | 0.238 | 0.0739 +- 0.0030 | -1.000 |
+| 3.0 | 3.0 | 9.0 | 300 | 2.651 +- 0.108 | 7.95 | -0.037 | 0.0494 +- 0.0020 | -1.000 |
+| 1.5 | 8.0 | 12.0 | 300 | 2.513 +- 0.103 | 8.71 | 0.185 | 0.0561 +- 0.0023 | -1.000 |
+| 3.0 | 12.0 | 36.0 | 300 | 1.347 +- 0.055 | 8.08 | 0.003 | 0.0298 +- 0.0012 | -1.000 |
+| 4.3 | 20.0 | 86.0 | 300 | 0.863 +- 0.035 | 8.00 | -0.007 | 0.0210 +- 0.0009 | -1.000 |
+
+## 3. Fitted coefficients
+
+The fitted coefficients are given below.
+
+| Coefficient | Value | Standard error | Reduced chi-square |
+|---|---|---|---|
+| A_VT, pair difference | 8.065 mV um | 0.194 mV um | 2.07 |
+| A_beta, pair difference | 0.151 % um | 0.014 % um | 27.7 |
+
+The kit card gives the threshold mismatch of one `nfet_01v8_lvt` as a
+`delvto` term of `sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt` = 5.456 mV um
+divided by sqrt(W L).  A pair difference is sqrt(2) wider, 7.716 mV um.  The
+fitted A_VT is 4.5 % above it (1.8 standard errors), inside the 10 % that the
+test on the kit allows.  In one exploratory run on 600 devices of the unit
+geometry (a script that is not kept), the V_th of this method moved by 1.04
+times the `delvto` that ngspice reported for each device.  Most of the excess
+is therefore the method's, not the draw's.  The smallest geometry
+(1 um x 1 um) lies 2.3 standard errors below the line and gives about half
+of the chi-square.
+
+The card holds no beta mismatch.  In the `nfet_01v8_lvt` subcircuit the only
+line that uses the mismatch switch is `delvto`; the mobility term (`mulu0`)
+and the oxide term (`deltox`) are commented out.  The fitted A_beta is
+therefore the threshold draw seen through the method.  The model uses
+mobility model 0 of BSIM4, whose effective field grows with V_th at a fixed
+V_gs, so a device with a higher V_th shows a lower extracted beta.  The
+correlation of -1.000 in every geometry shows this, as does the reduced
+chi-square of 27.7, because the conversion from dV_th to dbeta differs from
+geometry to geometry and the apparent beta spread does not scale as
+1 / sqrt(W L).  A_beta is 1.9 % of 2 A_VT / V_ov (7.83 % um at the unit's
+V_ov of 0.206 V at tt), so it adds nothing that matters to equation (2).
+
+## 4. K' and V_th per corner
+
+The unit's square-law figures at the five sign-off corners are given below.
+
+| Corner | Process | Supply (V) | Temperature (C) | K' (uA/V2) | V_th (V) | V_gs at 1 LSB (V) | V_gs - V_th (V) |
+|---|---|---|---|---|---|---|---|
+| tt | tt | 1.6 | 27 | 214.7 | 0.4110 | 0.6172 | 0.206 |
+| ss_cold | ss | 1.4 | -40 | 318.2 | 0.4869 | 0.6564 | 0.170 |
+| ss_hot | ss | 1.4 | 125 | 138.3 | 0.3555 | 0.6121 | 0.257 |
+| ff_cold | ff | 1.8 | -40 | 325.8 | 0.4490 | 0.6165 | 0.168 |
+| ff_hot | ff | 1.8 | 125 | 142.7 | 0.3178 | 0.5704 | 0.253 |
+
+The architecture's table gives about 226 uA/V2 at tt from a DC sweep whose
+bias it does not state, 5 % more than this sweep.  The corner's supply sets
+only the end of the sweep.
+
+## 5. Checks
+
+Every figure of this page has a test in `tests/test_mismatch.py` or
+`tests/test_spec.py`, run by `make test`.  The comparisons are listed below.
+
+| Figure | Compared with | Result |
+|---|---|---|
+| A_VT and A_beta fit | synthetic pairs made in Python (seed 7, 5 geometries, 300 pairs) of known A_VT = 7.7 mV um and A_beta = 0.5 % um | 7.49 +- 0.14 mV um and 0.486 +- 0.009 % um, both within 10 % and 3 standard errors |
+| Fit | two geometries by hand | exact |
+| A_VT on the kit | card coefficient times sqrt(2), 7.716 mV um | +4.5 %, limit 10 % |
+| A_beta on the kit | 5 % of 2 A_VT / V_ov at tt | 0.151 against 0.391 % um; correlation below -0.99 in every geometry |
+| K' and V_th at tt | an ngspice operating point of the unit at V_gs = V_th + sqrt(2 LSB L / (K' W)) = 0.6168 V | 0.9736 uA against 0.9775 uA, -0.4 %, limit 10 % |
+| Compatibility mode | a 4-device deck: the log holds "hs a" and no "No compatibility mode selected"; the same deck started without `-D` is refused | as stated |
+
+The parser refuses a truncated row, a NaN, a missing device column, a
+garbled number and a short sweep (`tests/cases/mismatch_*.txt`), and a deck
+that makes ngspice exit non-zero (`tests/cases/mismatch_exit.sp`).  A missing
+ngspice and a failed run leave no `mismatch.json` behind.
+
+## 6. Run time
+
+The extraction runs in every CI build, 3,600 devices in six decks and five
+corner sweeps.  The wall times below were measured from an empty build
+folder on the 8-core development machine, not on a 2-core machine.
+
+| Command | Wall time |
+|---|---|
+| `time make build/dac10/mismatch.json` (8 jobs) | 8.7 s |
+| `time make JOBS=2 build/dac10/mismatch.json` | 25.9 s |
+
+## 7. Run of record
+
+Every figure on this page comes from `make build/dac10/mismatch.json`
+(`python3 -m dacgen extract --spec specs/dac10.yaml --corners
+signoff/dac10.limits.toml --out build/dac10`) run on 2026-12-22 with ngspice 45
+and the sky130A kit under `/opt/pdk`.  The synthetic figures of section 5 come
+from `fit_synthetic(7)` in `tests/test_mismatch.py`, and the operating point
+from the deck of `test_k_prime_by_square_law_against_a_second_simulation`.
