@@ -5,7 +5,6 @@
 PYTHON  ?= python3
 SPEC    ?= specs/dac10.yaml
 LIMITS  ?= signoff/dac10.limits.toml
-SIZES   ?= specs/provisional_sizes.yaml
 OUT     ?= build/dac10
 JOBS    ?= $(shell nproc)
 
@@ -15,17 +14,20 @@ SOURCES := $(wildcard dacgen/*.py dacgen/layout/*.py)
 
 .PHONY: all test unit signoff clean
 
-all: $(OUT)/mismatch.json $(VIEWS)
+all: $(VIEWS)
 
 $(OUT)/mismatch.json: $(SPEC) $(LIMITS) dacgen/spec.py dacgen/mismatch.py
 	$(PYTHON) -m dacgen extract --spec $(SPEC) --corners $(LIMITS) --out $(OUT) -j $(JOBS)
 
-$(VIEWS) &: $(OUT)/mismatch.json $(SIZES) $(SOURCES)
-	$(PYTHON) -m dacgen build --sizes $(SIZES) --out $(OUT)
+$(OUT)/sizes.json: $(OUT)/mismatch.json $(SPEC) $(LIMITS) dacgen/sizing.py dacgen/driver.py
+	$(PYTHON) -m dacgen size --spec $(SPEC) --mismatch $(OUT)/mismatch.json --corners $(LIMITS) --out $(OUT) -j $(JOBS)
+
+$(VIEWS) &: $(OUT)/sizes.json $(SOURCES)
+	$(PYTHON) -m dacgen build --sizes $(OUT)/sizes.json --out $(OUT)
 
 test: unit signoff
 
-unit: $(OUT)/mismatch.json
+unit: $(OUT)/sizes.json
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

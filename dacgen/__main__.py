@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from . import mismatch, spec
+from . import mismatch, sizing, spec
 from .build import build
 from .layout.canvas import LayoutError
 from .sizes import SizeError
@@ -25,12 +25,20 @@ def run_extract(args):
     print(f"dacgen: wrote {os.path.join(args.out, 'mismatch.json')}")
 
 
+def run_size(args):
+    table = spec.load(args.spec)
+    corners = mismatch.read_corners(args.corners)
+    result = sizing.size(table, args.mismatch, corners, args.out, args.jobs)
+    print(sizing.report(result))
+    print(f"dacgen: wrote {os.path.join(args.out, 'sizes.json')}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dacgen")
     commands = parser.add_subparsers(dest="command", required=True)
 
     make = commands.add_parser("build", help="write GDS and SPICE of the leaf cells")
-    make.add_argument("--sizes", default="specs/provisional_sizes.yaml")
+    make.add_argument("--sizes", default="build/dac10/sizes.json")
     make.add_argument("--out", default="build/dac10")
     make.add_argument("cells", nargs="*")
     make.set_defaults(run=run_build)
@@ -42,10 +50,19 @@ def main(argv=None):
     extract.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     extract.set_defaults(run=run_extract)
 
+    sizer = commands.add_parser("size", help="size the cells from the specification and the mismatch")
+    sizer.add_argument("--spec", default="specs/dac10.yaml")
+    sizer.add_argument("--mismatch", default="build/dac10/mismatch.json")
+    sizer.add_argument("--corners", default="signoff/dac10.limits.toml")
+    sizer.add_argument("--out", default="build/dac10")
+    sizer.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    sizer.set_defaults(run=run_size)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (SizeError, LayoutError, KeyError, spec.SpecError, mismatch.MismatchError) as error:
+    except (SizeError, LayoutError, KeyError, spec.SpecError, mismatch.MismatchError,
+            sizing.SizingError) as error:
         print(f"dacgen: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,8 +4,9 @@
 
 import os
 
+import json
+
 import pytest
-import yaml
 
 HERE = os.path.dirname(__file__)
 CASES = os.path.join(HERE, "cases")
@@ -13,15 +14,15 @@ CASES = os.path.join(HERE, "cases")
 
 @pytest.fixture
 def good_sizes():
-    with open(os.path.join(CASES, "sizes_good.yaml")) as handle:
-        return yaml.safe_load(handle)
+    with open(os.path.join(CASES, "sizes_good.json")) as handle:
+        return json.load(handle)
 
 
 @pytest.fixture
 def write_sizes(tmp_path):
-    """Write a sizes mapping to a YAML file and return its path."""
+    """Write a sizes mapping to a JSON file and return its path."""
     def write(data):
-        path = tmp_path / "sizes.yaml"
-        path.write_text(yaml.safe_dump(data))
+        path = tmp_path / "sizes.json"
+        path.write_text(json.dumps(data))
         return str(path)
     return write

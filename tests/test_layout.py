@@ -41,7 +41,7 @@ def test_site_gate_area_is_sixteen_units(table):
 
 
 def test_site_gate_area_follows_the_unit(good_sizes):
-    good_sizes["unit"] = {"w": 2.0, "l": 10.0, "fingers": 1}
+    good_sizes["unit"] = {"w_um": 2.0, "l_um": 10.0, "fingers": 1, "rule": "test case"}
     layout = new_layout()
     top = site.draw(cells.dac_site(sizes.parse(good_sizes)), layout)
     # 16 * 2.0 * 10.0 = 320 um2

@@ -27,11 +27,12 @@ def test_missing_entry_names_key_and_writes_nothing(good_sizes, write_sizes, tmp
 
 
 @pytest.mark.parametrize("role, key, value", [
-    ("switch", "w", "two"),
-    ("switch", "l", None),
-    ("unit", "w", 0),
-    ("unit", "l", -20.0),
-    ("latch_n", "w", True),
+    ("switch", "w_um", "two"),
+    ("switch", "l_um", None),
+    ("unit", "w_um", 0),
+    ("unit", "l_um", -20.0),
+    ("latch_n", "w_um", True),
+    ("unary_switch", "l_um", 0),
 ])
 def test_garbled_size_names_key(good_sizes, write_sizes, role, key, value):
     good_sizes[role][key] = value
@@ -72,14 +73,20 @@ def test_missing_kit_is_refused(good_sizes, write_sizes):
         sizes.load(write_sizes(good_sizes))
 
 
+def test_entry_without_a_rule_is_refused(good_sizes, write_sizes):
+    good_sizes["switch"]["rule"] = " "
+    with pytest.raises(sizes.SizeError, match="'switch.rule'"):
+        sizes.load(write_sizes(good_sizes))
+
+
 def test_unreadable_and_garbled_files_fail(tmp_path):
     with pytest.raises(sizes.SizeError, match="cannot read"):
-        sizes.load(str(tmp_path / "absent.yaml"))
-    path = tmp_path / "bad.yaml"
-    path.write_text("unit: {w: 4.3, l: [\n")
-    with pytest.raises(sizes.SizeError, match="not YAML"):
+        sizes.load(str(tmp_path / "absent.json"))
+    path = tmp_path / "bad.json"
+    path.write_text('{"unit": {"w_um": 4.3, "l_um": [')
+    with pytest.raises(sizes.SizeError, match="not JSON"):
         sizes.load(str(path))
-    path.write_text("- a list\n")
+    path.write_text('["a list"]')
     with pytest.raises(sizes.SizeError, match="mapping"):
         sizes.load(str(path))
 
@@ -90,7 +97,7 @@ def test_length_just_past_the_lvt_bin_stops_the_layout(good_sizes, write_sizes, 
         check_size("nfet_01v8_lvt", 4.3, 20.25)
     with pytest.raises(LayoutError, match="finger width 0.415"):
         check_size("nfet_01v8_lvt", 0.415, 1.0)
-    good_sizes["unit"]["l"] = 20.25
+    good_sizes["unit"]["l_um"] = 20.25
     out = tmp_path / "out"
     with pytest.raises(LayoutError):
         build(write_sizes(good_sizes), str(out))

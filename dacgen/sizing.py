@@ -1,0 +1,479 @@
+# ------------------------------------------------------------------------------
+# sizing.py  device sizes of the current cells from the measured kit
+# ------------------------------------------------------------------------------
+"""Run as python -m dacgen size --spec FILE --mismatch FILE --out DIR.
+
+The unit follows from equations (1) to (3) of the 10-bit 210 MHz DAC paper
+(section II.2) with the kit's own A_VT, A_beta and K'.  Cascode and switch
+start from seed sizes and are widened until every device of every cell keeps
+50 mV of V_ds - V_dsat at every corner.  The unary and binary switches get
+the MSB switch's tail voltage at their own current.
+"""
+
+import json
+import math
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from statistics import NormalDist
+
+import numpy as np
+
+from . import driver
+from .measure.cell import read_printed
+from .mismatch import MismatchError, library, run_decks
+from .spec import KITS
+
+
+class SizingError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Design targets
+# ------------------------------------------------------------------------------
+
+PAPER_SIGMA_PCT = 0.26        # printed beside equation (1) in the paper
+UNIT_OVERDRIVE_V = 0.2        # source V_dsat target at tt
+UNIT_L_MAX_UM = 20.0          # drawn, inside the 20.2 um top bin
+UNIT_MATCH = 0.01             # measured unit against the drawn one, W
+LEAST_MARGIN_MV = 50.0
+GRID_UM = 0.01
+SITE_UNITS = 16
+LOW_ORDER = {"unary": 4, "binary2": 2, "binary1": 1}
+VCAS_PASSES = 8
+WIDENING_PASSES = 12
+CASCODE_MAX_FINGERS = 4
+SWITCH_STEP_UM = 0.1
+LOW_ORDER_CANDIDATES = 16
+LOW_ORDER_SHORT_UM = 0.3
+LOW_ORDER_REACH = 4.0         # longest candidate L over the W/L-scaled guess
+LVT = "nfet_01v8_lvt"
+INNER = "msky130_fd_pr__nfet_01v8_lvt"
+
+
+@dataclass(frozen=True)
+class Device:
+    w_um: float
+    l_um: float
+    fingers: int
+    rule: str
+
+    def entry(self):
+        return {"w_um": self.w_um, "l_um": self.l_um, "fingers": self.fingers, "rule": self.rule}
+
+
+CASCODE_SEED = Device(4.0, 0.5, 2, "seed 8/0.5 in two fingers, L 0.5 um for output resistance "
+                                   "(architecture, section 5.1)")
+SWITCH_SEED = Device(0.9, 0.15, 1, "seed 0.9/0.15, shortest L, width from the switch study of the "
+                                   "extracted cell (current-cell datasheet, section 5.4)")
+FIXED = {
+    "driver_pullup": Device(3.0, 0.15, 1, "chosen with the cell bench on the extracted cell: the rising "
+                                          "gate reaches DVDD before the other turns the switch off"),
+    "latch_n": Device(1.0, 0.15, 1, "chosen with the cell bench: drives the wiring of two stacks"),
+    "latch_p": Device(1.5, 0.15, 1, "1.5 times the latch NMOS for equal edges"),
+}
+
+
+def snap(value):
+    return round(round(value / GRID_UM) * GRID_UM, 4)
+
+
+# ------------------------------------------------------------------------------
+# Equations (1) to (3)
+# ------------------------------------------------------------------------------
+
+def required_sigma(inl_yield, bits):
+    """Equation (1): sigma(I)/I (fraction) and C for an INL yield and resolution."""
+    if not 0 < inl_yield < 1:
+        raise SizingError(f"INL yield {inl_yield!r} must lie between 0 and 1")
+    c = NormalDist().inv_cdf(0.5 + inl_yield / 2)
+    return 1 / (2 * c * math.sqrt(2 ** bits)), c
+
+
+def unit_length(a_vt, a_beta, k_prime, lsb, sigma, overdrive):
+    """L (um) from equations (2) and (3) with pair coefficients.
+
+    a_vt in V um, a_beta as a fraction um, k_prime in A/V2, lsb in A.
+    """
+    return math.sqrt((a_beta ** 2 * overdrive ** 2 + 4 * a_vt ** 2) * k_prime
+                     / (4 * sigma ** 2 * lsb))
+
+
+def unit_width(lsb, length, k_prime, overdrive):
+    """W (um) from equation (3): one LSB at the overdrive."""
+    return 2 * lsb * length / (k_prime * overdrive ** 2)
+
+
+def unit_sigma(width, length, a_vt, a_beta, overdrive):
+    """sigma(I)/I (fraction) of one device from equation (2) solved for sigma."""
+    return math.sqrt((a_beta ** 2 + 4 * a_vt ** 2 / overdrive ** 2) / (2 * width * length))
+
+
+def clip_length(length, bins):
+    """The drawn L and a note; L above the top bin is clipped, below it refused."""
+    low, high = bins.l_um
+    if length < low:
+        raise SizingError(f"L of {length:.3f} um is below the device's {low:g} um bin")
+    if length > UNIT_L_MAX_UM:
+        return UNIT_L_MAX_UM, (f"L of {length:.2f} um clipped to {UNIT_L_MAX_UM:g} um "
+                               f"(top bin ends at {high:g} um)")
+    return snap(length), ""
+
+
+def check_width(width, bins, role):
+    low, high = bins.w_um
+    if not low <= width <= high:
+        raise SizingError(f"{role}: W of {width:.3f} um is outside the device's bins "
+                          f"({low:g} um to {high:g} um)")
+    return width
+
+
+# ------------------------------------------------------------------------------
+# Headroom
+# ------------------------------------------------------------------------------
+
+def least_margin(margins):
+    """(least margin, its device) over {device: margin}."""
+    if not margins:
+        raise SizingError("no margin to judge")
+    device = min(margins, key=margins.get)
+    return margins[device], device
+
+
+def probe(name, field):
+    return f"@m.{name}.{INNER}[{field}]"
+
+
+def chain_lines(name, units, unit, cascode, switch, model, tail=None):
+    """k units, the cascode and the switch pair of one cell; returns lines and devices."""
+    ns, tail = f"{name}_ns", tail or f"{name}_tail"
+    devices = {"source": [], "cascode": [], "switch": []}
+    lines = [f"* {name}: {units} units"]
+    for k in range(units):
+        lines.append(f"x{name}_u{k} {ns} vb 0 0 {model} w={unit.w_um:g} l={unit.l_um:g}")
+        devices["source"].append(f"x{name}_u{k}")
+    for f in range(cascode.fingers):
+        lines.append(f"x{name}_c{f} {ns} vcas {tail} 0 {model} w={cascode.w_um:g} l={cascode.l_um:g}")
+        devices["cascode"].append(f"x{name}_c{f}")
+    lines.append(f"x{name}_sp out dvdd {tail} 0 {model} w={switch.w_um:g} l={switch.l_um:g}")
+    lines.append(f"x{name}_sn avdd 0 {tail} 0 {model} w={switch.w_um:g} l={switch.l_um:g}")
+    devices["switch"].append(f"x{name}_sp")
+    return lines, devices
+
+
+def headroom_deck(corner, plan, lsb, models, extra=()):
+    """One operating point of every chain in plan {name: (units, unit, cascode, switch)}.
+
+    VB comes from a reference of 16 units and the MSB cascode fed by 16 LSB;
+    VCAS is set on the MSB chain by the balanced-margin rule, which the
+    replica bias must reproduce: V_NS - V_dsat,source = V_tail - V_NS - V_dsat,cascode.
+    """
+    model = KITS["sky130A"].prefix + LVT
+    units, unit, cascode, switch = plan["msb"]
+    lines = [f"* headroom at {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C",
+             f".lib {models} {corner.process}",
+             f".temp {corner.temp:g}",
+             f"vavdd avdd 0 {corner.vdd:g}",
+             f"vdvdd dvdd 0 {corner.vdd:g}",
+             f"vout out 0 {corner.vdd - 0.5:g}",
+             "vvcas vcas 0 1.0",
+             f"iref avdd vb {SITE_UNITS * lsb:.6e}"]
+    for k in range(SITE_UNITS):
+        lines.append(f"xref_u{k} ref_ns vb 0 0 {model} w={unit.w_um:g} l={unit.l_um:g}")
+    for f in range(cascode.fingers):
+        lines.append(f"xref_c{f} vb vcas ref_ns 0 {model} w={cascode.w_um:g} l={cascode.l_um:g}")
+    devices = {}
+    for name, (count, unit_size, cascode_size, switch_size) in plan.items():
+        chain, members = chain_lines(name, count, unit_size, cascode_size, switch_size, model)
+        lines += chain
+        devices[name] = members
+    lines += list(extra)
+    lines += [".control",
+              "set num_threads=1",
+              f"repeat {VCAS_PASSES}",
+              "  op",
+              f"  let vdsat_source = {probe('xmsb_u0', 'vdsat')}",
+              f"  let vdsat_cascode = {probe('xmsb_c0', 'vdsat')}",
+              "  let ns_target = (v(msb_tail) + vdsat_source - vdsat_cascode) / 2",
+              "  let vcas_next = v(vcas) + ns_target - v(msb_ns)",
+              "  alter vvcas dc = vcas_next",
+              "end",
+              "op",
+              "print v(vcas) v(vb)"]
+    for name in plan:
+        lines.append(f"print v({name}_ns) v({name}_tail)")
+    for name, members in devices.items():
+        for role, names in members.items():
+            for device in names:
+                lines += [f"let vds_{device} = abs({probe(device, 'vds')})",
+                          f"let vdsat_{device} = {probe(device, 'vdsat')}",
+                          f"print vds_{device} vdsat_{device}"]
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n", devices
+
+
+def read_headroom(log, plan, devices):
+    """Voltages and margins (mV) per chain and role from the printed log."""
+    values = read_printed(log)
+
+    def value(name):
+        key = name.lower()
+        if key not in values or not math.isfinite(values[key]):
+            raise SizingError(f"ngspice printed no {name}")
+        return values[key]
+
+    figures = {"vcas_v": value("v(vcas)"), "vb_v": value("v(vb)"), "cells": {}}
+    for name in plan:
+        margins = {}
+        for role, names in devices[name].items():
+            role_margins = {device: 1e3 * (value(f"vds_{device}") - value(f"vdsat_{device}"))
+                            for device in names}
+            least, _ = least_margin(role_margins)
+            margins[role] = least
+        least, role = least_margin(margins)
+        figures["cells"][name] = {"ns_v": value(f"v({name}_ns)"), "tail_v": value(f"v({name}_tail)"),
+                                  "margins_mv": margins, "least_mv": least, "least_device": role}
+    return figures
+
+
+def run_headroom(corners, plan, lsb, folder, jobs, tag="headroom"):
+    models = library("sky130A")
+    decks, devices = [], None
+    for corner in corners:
+        text, devices = headroom_deck(corner, plan, lsb, models)
+        decks.append((f"{tag}_{corner.name}", text))
+    logs = run_decks(folder, decks, jobs)
+    return {corner.name: read_headroom(log, plan, devices) for corner, log in zip(corners, logs)}
+
+
+# ------------------------------------------------------------------------------
+# Unary and binary switches
+# ------------------------------------------------------------------------------
+
+def scaled_cascode(cascode, units, bins):
+    total = cascode.w_um * cascode.fingers * units / SITE_UNITS
+    width = check_width(snap(total), bins, "scaled cascode")
+    return Device(width, cascode.l_um, 1,
+                  f"MSB cascode scaled to {units} of {SITE_UNITS} units, one finger")
+
+
+def switch_guess(switch, units, bins):
+    """W at the MSB W/L scaled by the current, held at the narrowest bin."""
+    width = max(bins.w_um[0], snap(switch.w_um * units / SITE_UNITS))
+    length = switch.l_um * width / switch.w_um * SITE_UNITS / units
+    return width, length
+
+
+def candidate_lengths(switch, units, bins):
+    """Every 0.01 um over the kit's short-channel region, then a geometric run."""
+    width, guess = switch_guess(switch, units, bins)
+    short = np.arange(bins.l_um[0], LOW_ORDER_SHORT_UM + GRID_UM / 2, GRID_UM)
+    top = max(guess * LOW_ORDER_REACH, 2 * LOW_ORDER_SHORT_UM)
+    longer = np.geomspace(LOW_ORDER_SHORT_UM, top, LOW_ORDER_CANDIDATES)
+    return width, sorted({snap(length) for length in np.concatenate([short, longer])})
+
+
+def choose_low_order(name, units, width, lengths, figures, reference="tt"):
+    """The candidate whose tail is nearest the MSB tail at the reference corner,
+    among those that keep every margin at every corner."""
+    fit = []
+    for index, length in enumerate(lengths):
+        chain = f"{name}_{index}"
+        least = min(corner["cells"][chain]["least_mv"] for corner in figures.values())
+        if least < LEAST_MARGIN_MV:
+            continue
+        cells = figures[reference]["cells"]
+        fit.append((abs(cells[chain]["tail_v"] - cells["msb"]["tail_v"]), index, length))
+    if not fit:
+        raise SizingError(f"{name}: no switch L from {lengths[0]:g} to {lengths[-1]:g} um keeps "
+                          f"{LEAST_MARGIN_MV:g} mV at every corner")
+    offset, index, length = min(fit)
+    tail = figures[reference]["cells"]["msb"]["tail_v"]
+    rule = (f"W at the narrowest bin, L the candidate whose tail is nearest the MSB tail "
+            f"({1e3 * offset:.0f} mV from {tail:.3f} V at {reference}) with every margin at every corner")
+    return Device(width, length, 1, rule), index
+
+
+def size_cells(corners, unit, cascode, switch, lsb, bins, folder, jobs):
+    """Headroom of the MSB cell and the fitted low-order cells at every corner."""
+    plan = {"msb": (SITE_UNITS, unit, cascode, switch)}
+    candidates = {}
+    for name, units in LOW_ORDER.items():
+        width, lengths = candidate_lengths(switch, units, bins)
+        candidates[name] = (width, lengths)
+        for index, length in enumerate(lengths):
+            plan[f"{name}_{index}"] = (units, unit, scaled_cascode(cascode, units, bins),
+                                       Device(width, length, 1, ""))
+    figures = run_headroom(corners, plan, lsb, folder, jobs)
+
+    msb_least = min(corner["cells"]["msb"]["least_mv"] for corner in figures.values())
+    if msb_least < LEAST_MARGIN_MV:
+        return None, figures, None
+    chosen, table = {}, {}
+    for name, (width, lengths) in candidates.items():
+        chosen[name], index = choose_low_order(name, LOW_ORDER[name], width, lengths, figures)
+        table[name] = index
+    headroom = {}
+    for corner, values in figures.items():
+        cells = {"msb": values["cells"]["msb"]}
+        cells.update({name: values["cells"][f"{name}_{index}"] for name, index in table.items()})
+        headroom[corner] = {"vcas_v": values["vcas_v"], "vb_v": values["vb_v"], "cells": cells}
+    return chosen, figures, headroom
+
+
+# ------------------------------------------------------------------------------
+# Sizer
+# ------------------------------------------------------------------------------
+
+def load_mismatch(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not JSON: {error}") from None
+    for key in ("a_vt_mv_um", "a_beta_pct_um", "corners", "unit"):
+        if key not in data:
+            raise SizingError(f"{path}: key '{key}' is missing")
+    if "tt" not in data["corners"]:
+        raise SizingError(f"{path}: no figures at the tt corner")
+    for key in ("k_prime_ua_per_v2", "vth_v", "vgs_lsb_v"):
+        if key not in data["corners"]["tt"]:
+            raise SizingError(f"{path}: corners.tt.{key} is missing")
+    return data
+
+
+def check_measured_unit(measured, width, length):
+    """K' and V_th must come from the unit that is drawn."""
+    if abs(measured["w_um"] - width) > UNIT_MATCH * width or measured["l_um"] != length:
+        raise SizingError(f"the extraction measured a {measured['w_um']:g} x {measured['l_um']:g} um unit, "
+                          f"the sizer draws {width:g} x {length:g} um; set mismatch.unit and its "
+                          f"geometry to {{w_um: {width:g}, l_um: {length:g}}}")
+
+
+def size_unit(spec, measured):
+    bins = spec.bins
+    sigma, c = required_sigma(spec.inl_yield, spec.resolution)
+    tt = measured["corners"]["tt"]
+    a_vt = measured["a_vt_mv_um"] * 1e-3
+    a_beta = measured["a_beta_pct_um"] * 1e-2
+    k_prime = tt["k_prime_ua_per_v2"] * 1e-6
+    lsb = spec.lsb_a
+
+    unclipped = unit_length(a_vt, a_beta, k_prime, lsb, sigma, UNIT_OVERDRIVE_V)
+    length, note = clip_length(unclipped, bins)
+    width = check_width(snap(unit_width(lsb, length, k_prime, UNIT_OVERDRIVE_V)), bins, "unit")
+    achieved = unit_sigma(width, length, a_vt, a_beta, UNIT_OVERDRIVE_V)
+    check_measured_unit(measured["unit"], width, length)
+    rule = (f"L from equations (2) and (3) for sigma(I)/I {100 * sigma:.3f} %"
+            + (f", {note}" if note else "")
+            + f"; W from equation (3) at V_ov {UNIT_OVERDRIVE_V:g} V with K' at tt")
+    equations = {
+        "inl_yield": spec.inl_yield, "bits": spec.resolution, "c": round(c, 4),
+        "a_vt_mv_um": measured["a_vt_mv_um"], "a_beta_pct_um": measured["a_beta_pct_um"],
+        "k_prime_ua_per_v2": tt["k_prime_ua_per_v2"], "lsb_ua": round(lsb * 1e6, 6),
+        "overdrive_v": UNIT_OVERDRIVE_V, "l_unclipped_um": round(unclipped, 3),
+        "l_note": note or "not clipped",
+        "measured_unit_um": measured["unit"],
+    }
+    sigmas = {"required": round(100 * sigma, 4), "paper": PAPER_SIGMA_PCT,
+              "unit": round(100 * achieved, 4), "msb_cell": round(100 * achieved / math.sqrt(SITE_UNITS), 4)}
+    return Device(width, length, 1, rule), sigmas, equations
+
+
+def size(spec, mismatch_path, corners, out, jobs):
+    """Every size of the cells; writes out/sizes.json, nothing on a fault."""
+    out = Path(out)
+    result_path = out / "sizes.json"
+    if result_path.exists():
+        result_path.unlink()
+    measured = load_mismatch(mismatch_path)
+    bins = spec.bins
+    lsb = spec.lsb_a
+    folder = out / "sizing"
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+
+    unit, sigmas, equations = size_unit(spec, measured)
+    tt = next((corner for corner in corners if corner.name == "tt"), None)
+    if tt is None:
+        raise SizingError("the corner list has no tt corner")
+
+    # widen cascode, then switch, until every margin holds
+    cascode, switch = CASCODE_SEED, SWITCH_SEED
+    widened = []
+    for attempt in range(WIDENING_PASSES):
+        low_order, figures, headroom = size_cells(corners, unit, cascode, switch, lsb, bins, folder, jobs)
+        if low_order is not None:
+            break
+        worst = min(figures, key=lambda name: figures[name]["cells"]["msb"]["least_mv"])
+        cell = figures[worst]["cells"]["msb"]
+        if cell["least_device"] == "switch":
+            raise SizingError(f"the MSB switch keeps {cell['least_mv']:.1f} mV at {worst}; "
+                              "widening cannot raise it")
+        if cascode.fingers < CASCODE_MAX_FINGERS:
+            cascode = Device(cascode.w_um, cascode.l_um, cascode.fingers + 1,
+                             cascode.rule + f"; widened to {cascode.fingers + 1} fingers for headroom")
+        else:
+            wider = snap(switch.w_um + SWITCH_STEP_UM)
+            switch = Device(wider, switch.l_um, 1, switch.rule + f"; widened to {wider:g} um for headroom")
+        widened.append(f"pass {attempt + 1}: MSB cell {cell['least_mv']:.1f} mV at {worst}")
+    else:
+        raise SizingError(f"no size met {LEAST_MARGIN_MV:g} mV in {WIDENING_PASSES} passes")
+    check_width(switch.w_um, bins, "switch")
+
+    drive = driver.design(corners, folder, jobs, switch.entry())
+    devices = {"unit": unit, "cascode": cascode, "switch": switch}
+    for name, units in LOW_ORDER.items():
+        devices[f"{name}_cascode"] = scaled_cascode(cascode, units, bins)
+        devices[f"{name}_switch"] = low_order[name]
+    devices["reference_unit"] = Device(unit.w_um, unit.l_um, 1,
+                                       "the unit; 16 of them sink IREF (architecture, section 4.3)")
+    devices["reference_cascode"] = Device(cascode.w_um, cascode.l_um, cascode.fingers,
+                                          "the MSB cascode, wide-swing arrangement (architecture, section 4.3)")
+    devices.update(FIXED)
+
+    result = {"kit": spec.kit, "source": {"spec": spec.source, "mismatch": str(mismatch_path)},
+              "sigma_i_pct": sigmas, "equations": equations}
+    result.update({role: device.entry() for role, device in devices.items()})
+    result["driver_delay"] = drive["driver_delay"]
+    result["driver_input"] = drive["driver_input"]
+    result["driver"] = drive["report"]
+    result["reference_units"] = SITE_UNITS
+    result["headroom"] = {
+        "rule": "VCAS by the balanced-margin rule on the MSB chain; switch gate at DVDD, IOUTP at AVDD - 0.5 V",
+        "least_margin_mv": LEAST_MARGIN_MV, "widening": widened or ["none needed"],
+        "corners": {name: {"vcas_v": round(figures["vcas_v"], 4), "vb_v": round(figures["vb_v"], 4),
+                           "cells": {cell: {"ns_v": round(values["ns_v"], 4), "tail_v": round(values["tail_v"], 4),
+                                            "margins_mv": {role: round(margin, 1)
+                                                           for role, margin in values["margins_mv"].items()},
+                                            "least_mv": round(values["least_mv"], 1),
+                                            "least_device": values["least_device"]}
+                                     for cell, values in figures["cells"].items()}}
+                    for name, figures in headroom.items()}}
+    result["ngspice_seconds"] = round(time.monotonic() - start, 1)
+    staging = out / "sizes.json.partial"
+    staging.write_text(json.dumps(result, indent=2) + "\n")
+    staging.replace(result_path)
+    return result
+
+
+def report(result):
+    sigmas = result["sigma_i_pct"]
+    equations = result["equations"]
+    unit = result["unit"]
+    lines = [f"equation (1): sigma(I)/I {sigmas['required']:.3f} % at {100 * equations['inl_yield']:g} % "
+             f"yield (paper prints {sigmas['paper']:g} %)",
+             f"unit {unit['w_um']:g}/{unit['l_um']:g} um, W L {unit['w_um'] * unit['l_um']:.1f} um2, "
+             f"L unclipped {equations['l_unclipped_um']:.2f} um; sigma(I)/I {sigmas['unit']:.3f} % "
+             f"(MSB cell {sigmas['msb_cell']:.3f} %)"]
+    for role in ("cascode", "switch", "unary_cascode", "unary_switch", "binary2_cascode",
+                 "binary2_switch", "binary1_cascode", "binary1_switch", "driver_delay", "driver_input"):
+        device = result[role]
+        lines.append(f"{role:16} {device['w_um']:g}/{device['l_um']:g} x {device['fingers']}")
+    for name, figures in result["headroom"]["corners"].items():
+        cells = "  ".join(f"{cell} {values['least_mv']:.0f} ({values['least_device']}, tail "
+                          f"{values['tail_v']:.3f})" for cell, values in figures["cells"].items())
+        lines.append(f"{name:8} VCAS {figures['vcas_v']:.3f} V  {cells}")
+    return "\n".join(lines)

@@ -1,0 +1,229 @@
+# ------------------------------------------------------------------------------
+# test_sizing.py  equations (1) to (3), bin limits, margins, sizes.json
+# ------------------------------------------------------------------------------
+
+import json
+import math
+from pathlib import Path
+from statistics import NormalDist
+
+import pytest
+
+from dacgen import sizing, spec, sizes
+from dacgen.spec import Bins
+
+ROOT = Path(__file__).parent.parent
+RESULT = ROOT / "build" / "dac10" / "sizes.json"
+BINS = Bins(l_um=(0.15, 20.2), w_um=(0.42, 1010.0))
+
+
+# ------------------------------------------------------------------------------
+# Equation (1)
+# ------------------------------------------------------------------------------
+
+def test_equation_one_by_hand():
+    # C = inv_norm(0.5 + 0.995 / 2) = inv_norm(0.9975) = 2.807
+    # sigma = 1 / (2 x 2.807 x sqrt(1024)) = 1 / 179.65 = 0.557 %
+    sigma, c = sizing.required_sigma(0.995, 10)
+    assert c == pytest.approx(2.807, abs=1e-3)
+    assert 100 * sigma == pytest.approx(0.557, abs=5e-4)
+    assert sigma == pytest.approx(1 / (2 * NormalDist().inv_cdf(0.9975) * 32))
+
+
+def test_equation_one_moves_the_right_way():
+    low, _ = sizing.required_sigma(0.994, 10)
+    mid, _ = sizing.required_sigma(0.995, 10)
+    high, _ = sizing.required_sigma(0.996, 10)
+    assert low > mid > high
+    assert sizing.required_sigma(0.995, 8)[0] == pytest.approx(2 * mid)
+
+
+@pytest.mark.parametrize("value", [1.0, 0.0, -0.5])
+def test_equation_one_refuses_a_yield_outside_zero_to_one(value):
+    with pytest.raises(sizing.SizingError, match="yield"):
+        sizing.required_sigma(value, 10)
+
+
+# ------------------------------------------------------------------------------
+# Equations (2) and (3)
+# ------------------------------------------------------------------------------
+
+LSB = 1e-3 / 1023
+
+
+def test_unit_length_against_the_hand_calculation():
+    # L = A_VT,device sqrt(2 K' / I) / sigma = 5.459e-3 x sqrt(2 x 226 / 0.9775) / 0.00557 = 21.1 um
+    sigma, _ = sizing.required_sigma(0.995, 10)
+    length = sizing.unit_length(7.72e-3, 0.0, 226e-6, LSB, sigma, 0.2)
+    assert length == pytest.approx(21.1, abs=0.05)
+    drawn, note = sizing.clip_length(length, BINS)
+    assert drawn == 20.0 and "clipped" in note
+    achieved = sizing.unit_sigma(sizing.unit_width(LSB, drawn, 226e-6, 0.2), drawn, 7.72e-3, 0.0, 0.2)
+    assert 100 * achieved == pytest.approx(0.587, abs=0.002)
+
+
+def test_achieved_sigma_does_not_depend_on_width_at_fixed_length():
+    first = sizing.unit_sigma(sizing.unit_width(LSB, 20.0, 226e-6, 0.2), 20.0, 7.72e-3, 0.0, 0.2)
+    second = sizing.unit_sigma(sizing.unit_width(LSB, 20.0, 226e-6, 0.15), 20.0, 7.72e-3, 0.0, 0.15)
+    assert first == pytest.approx(second)
+
+
+def test_beta_term_adds_in_quadrature():
+    # A_beta = 0.5 % um alone at W L = 100 um2: sigma = 0.005 / sqrt(200) = 0.0354 %
+    assert sizing.unit_sigma(10.0, 10.0, 0.0, 0.005, 0.2) == pytest.approx(0.005 / math.sqrt(200))
+
+
+def test_unit_width_by_hand():
+    # W = 2 I L / (K' V_ov^2) = 2 x 0.9775 uA x 20 / (226 uA/V2 x 0.04) = 4.325 um
+    assert sizing.unit_width(LSB, 20.0, 226e-6, 0.2) == pytest.approx(4.325, abs=1e-3)
+
+
+def test_length_just_past_the_top_bin_is_clipped():
+    drawn, note = sizing.clip_length(20.21, BINS)
+    assert drawn == 20.0 and "20.21 um clipped" in note
+    assert sizing.clip_length(19.99, BINS) == (19.99, "")
+
+
+def test_length_below_the_bottom_bin_is_refused():
+    with pytest.raises(sizing.SizingError, match="below"):
+        sizing.clip_length(0.14, BINS)
+
+
+def test_width_just_past_the_bin_is_refused():
+    assert sizing.check_width(0.42, BINS, "unit") == 0.42
+    with pytest.raises(sizing.SizingError, match="unit: W of 0.410 um is outside"):
+        sizing.check_width(0.41, BINS, "unit")
+
+
+def test_unit_measured_at_another_width_is_refused():
+    sizing.check_measured_unit({"w_um": 4.58, "l_um": 20.0}, 4.60, 20.0)
+    with pytest.raises(sizing.SizingError, match="set mismatch.unit"):
+        sizing.check_measured_unit({"w_um": 4.3, "l_um": 20.0}, 4.58, 20.0)
+
+
+# ------------------------------------------------------------------------------
+# Margins
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("margins", [
+    {"source": 120.0, "cascode": 80.0, "switch": 95.0},
+    {"switch": 95.0, "cascode": 80.0, "source": 120.0},
+    {"cascode": 80.0, "source": 120.0, "switch": 95.0},
+])
+def test_least_margin_names_its_device_in_any_order(margins):
+    assert sizing.least_margin(margins) == (80.0, "cascode")
+
+
+def test_no_margin_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.least_margin({})
+
+
+def headroom_log(vcas=1.0, drop=None, garble=None):
+    names = ["v(vcas)", "v(vb)", "v(msb_ns)", "v(msb_tail)"]
+    lines = [f"{name} = 0.5" for name in names]
+    lines[0] = f"v(vcas) = {vcas}"
+    for device, vds, vdsat in (("xmsb_u0", 0.40, 0.20), ("xmsb_c0", 0.35, 0.12), ("xmsb_sp", 0.25, 0.15)):
+        lines += [f"vds_{device} = {vds}", f"vdsat_{device} = {vdsat}"]
+    if drop:
+        lines = [line for line in lines if not line.startswith(drop)]
+    if garble:
+        lines = [line.replace("= 0.25", "= nan") if line.startswith(garble) else line for line in lines]
+    return "\n".join(lines) + "\n"
+
+
+DEVICES = {"msb": {"source": ["xmsb_u0"], "cascode": ["xmsb_c0"], "switch": ["xmsb_sp"]}}
+PLAN = {"msb": None}
+
+
+def test_headroom_log_is_read():
+    figures = sizing.read_headroom(headroom_log(), PLAN, DEVICES)
+    cell = figures["cells"]["msb"]
+    assert cell["margins_mv"] == pytest.approx({"source": 200.0, "cascode": 230.0, "switch": 100.0})
+    assert (cell["least_mv"], cell["least_device"]) == (pytest.approx(100.0), "switch")
+
+
+def test_headroom_log_missing_a_value_fails():
+    with pytest.raises(sizing.SizingError, match="vdsat_xmsb_c0"):
+        sizing.read_headroom(headroom_log(drop="vdsat_xmsb_c0"), PLAN, DEVICES)
+
+
+def test_headroom_log_with_a_garbled_value_fails():
+    with pytest.raises(sizing.SizingError, match="vds_xmsb_sp"):
+        sizing.read_headroom(headroom_log(garble="vds_xmsb_sp"), PLAN, DEVICES)
+
+
+def test_low_order_choice_keeps_every_margin():
+    # candidate 1 is nearest the MSB tail but fails at one corner, so candidate 0 is taken
+    def corner(tails, margins):
+        cells = {"msb": {"tail_v": 0.80, "least_mv": 100.0}}
+        for index, (tail, margin) in enumerate(zip(tails, margins)):
+            cells[f"unary_{index}"] = {"tail_v": tail, "least_mv": margin}
+        return {"cells": cells}
+    figures = {"tt": corner([0.84, 0.81, 0.70], [90, 90, 90]),
+               "ff_hot": corner([0.90, 0.88, 0.75], [60, 49, 55])}
+    device, index = sizing.choose_low_order("unary", 4, 0.42, [0.18, 0.30, 0.60], figures)
+    assert (index, device.l_um) == (0, 0.18)
+    figures["ff_hot"]["cells"]["unary_0"]["least_mv"] = 20
+    device, index = sizing.choose_low_order("unary", 4, 0.42, [0.18, 0.30, 0.60], figures)
+    assert index == 2
+    figures["ff_hot"]["cells"]["unary_2"]["least_mv"] = 20
+    with pytest.raises(sizing.SizingError, match="no switch L"):
+        sizing.choose_low_order("unary", 4, 0.42, [0.18, 0.30, 0.60], figures)
+
+
+def test_bad_mismatch_file_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.load_mismatch(tmp_path / "absent.json")
+    path = tmp_path / "mismatch.json"
+    path.write_text("{")
+    with pytest.raises(sizing.SizingError, match="not JSON"):
+        sizing.load_mismatch(path)
+    path.write_text(json.dumps({"a_vt_mv_um": 8.0, "a_beta_pct_um": 0.1, "unit": {}, "corners": {"tt": {}}}))
+    with pytest.raises(sizing.SizingError, match="corners.tt.k_prime_ua_per_v2"):
+        sizing.load_mismatch(path)
+
+
+# ------------------------------------------------------------------------------
+# The sizer's output, from make
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def result():
+    if not RESULT.is_file():
+        pytest.fail(f"{RESULT} is missing; run make first")
+    return json.loads(RESULT.read_text())
+
+
+def test_sizes_file_is_complete(result):
+    table = sizes.load(RESULT)
+    for role in sizes.DEVICE_ROLES:
+        assert role in table, role
+        assert result[role]["rule"]
+    for key in ("required", "unit", "msb_cell"):
+        assert key in result["sigma_i_pct"]
+    assert result["sigma_i_pct"]["msb_cell"] == pytest.approx(result["sigma_i_pct"]["unit"] / 4, rel=1e-3)
+
+
+def test_every_margin_holds_at_every_corner(result):
+    corners = result["headroom"]["corners"]
+    assert list(corners) == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+    for name, figures in corners.items():
+        assert set(figures["cells"]) == {"msb", "unary", "binary2", "binary1"}
+        for cell, values in figures["cells"].items():
+            assert values["least_mv"] >= sizing.LEAST_MARGIN_MV, (name, cell)
+
+
+def test_unit_follows_the_specification(result):
+    table = spec.load(ROOT / "specs" / "dac10.yaml")
+    assert result["unit"]["w_um"] == table.mismatch.unit.w_um
+    assert result["unit"]["l_um"] == table.mismatch.unit.l_um
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with W at the 0.42 um bin the unary and binary "
+                   "switches sit 22 mV, 61 mV and 94 mV above the MSB tail at tt (build/dac10/sizes.json); "
+                   "every L that brings them down leaves the switch under 50 mV at ff_hot")
+def test_low_order_tails_sit_at_the_msb_tail(result):
+    cells = result["headroom"]["corners"]["tt"]["cells"]
+    for name in ("unary", "binary2", "binary1"):
+        assert abs(cells[name]["tail_v"] - cells["msb"]["tail_v"]) <= 0.010, name

@@ -22,7 +22,7 @@ on the pending list `signoff/pending`.
 
 ## 2. Commands
 
-    make          # build/dac10/mismatch.json, then {dac_site,dac_switch,dac_cell}.{gds,spice}
+    make          # build/dac10: mismatch.json, sizes.json, then {dac_site,dac_switch,dac_cell}.{gds,spice}
     make test     # unit tests, then signoff run signoff/dac10.toml, whole
 
 ## 3. Layout
@@ -32,13 +32,16 @@ on the pending list `signoff/pending`.
 | `specs/dac10.yaml` | the specification and the mismatch plan |
 | `dacgen/spec.py` | loads and checks the specification |
 | `dacgen/mismatch.py` | pair Monte Carlo, A_VT and A_beta fit, K' and V_th per corner (`python -m dacgen extract`) |
-| `dacgen/sizes.py` | reads `specs/provisional_sizes.yaml` |
+| `dacgen/sizing.py` | equations (1) to (3), headroom at every corner, low-order switches (`python -m dacgen size`) |
+| `dacgen/driver.py` | the deglitch driver's fall-delay equation and its sizes |
+| `dacgen/sizes.py` | reads the sizer's `sizes.json` for the cell generators |
 | `dacgen/cells.py` | the cell descriptions: devices, nets, ports |
 | `dacgen/netlist.py` | the SPICE writer |
 | `dacgen/layout/` | layers and rules, devices and taps, one writer per cell |
-| `dacgen/measure/` | measurement code of the benches |
+| `dacgen/measure/` | measurement code of the benches; `sigma.py` runs the sigma(I)/I Monte Carlo |
 | `benches/` | ngspice decks of the benches |
 | `signoff/` | the sign-off configuration, the locked limits and pending list; `crossings.toml` for the corner crossings, run by hand |
 | `doc/cells.md` | the current cell's datasheet |
 | `doc/mismatch.md` | the unit device's matching and square-law figures |
+| `doc/sizing.md` | the sizer's equations, sizes, headroom and the sigma(I)/I check |
 | `doc/design_review.rst` | the review findings and what covers each |

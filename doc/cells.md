@@ -3,11 +3,10 @@
 ## 1. Scope
 
 The MSB current cell `dac_cell` and its two leaf cells, `dac_site` and
-`dac_switch`, as written by `make` (`python -m dacgen build`) from
-`specs/provisional_sizes.yaml`.  Unit, cascode and switch sizes are
-provisional (architecture, sections 4.1 and 5.1) until the sizer writes
-`sizes.json`.  The driver and latch sizes were chosen with the cell bench of
-section 5 on the extracted `dac_cell`.
+`dac_switch`, as written by `make` (`python -m dacgen build`) from the
+sizer's `build/dac10/sizes.json`.  The sizing datasheet gives the rule that
+set each size.  The driver pull-up and latch sizes were chosen with the cell
+bench of section 5 on the extracted `dac_cell`, and the sizer carries them.
 
 ## 2. dac_site: MSB source site
 
@@ -32,7 +31,7 @@ The site holds one kind of device.
 
 | Device | Kind | W (um) | L (um) | Count |
 |---|---|---|---|---|
-| MU0 to MU15 | nfet_01v8_lvt | 4.3 | 20 | 16 |
+| MU0 to MU15 | nfet_01v8_lvt | 4.58 | 20 | 16 |
 
 ## 3. dac_switch: switch cell
 
@@ -166,24 +165,24 @@ from the DC state, in which the driver's inner nodes MP and MN hold no charge.
 
 ### 5.3 Results at the five corners
 
-The table below is from `signoff run signoff/dac10.toml` on 2026-12-22
-(`build/signoff/dac10/spec/values.csv` and each corner's `command.log`).
-Every row of the bench is met at every corner.
+The table below is from `signoff run signoff/dac10.toml` on 2026-12-22 with
+the sizer's sizes (unit 4.58/20), `build/signoff/dac10/spec/values.csv` and
+each corner's `command.log`.  Every row of the bench is met at every corner.
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| i_cell_ua | 15.33 to 15.95 | 15.643 | 15.636 | 15.637 | 15.649 | 15.682 |
-| margin_mv | at least 50 | 209.6 | 141.4 | 98.2 | 222.0 | 99.9 |
-| margin_source_mv | | 249.4 | 141.6 | 98.4 | 390.9 | 353.1 |
-| margin_cascode_mv | | 249.2 | 141.4 | 98.2 | 390.7 | 352.9 |
+| i_cell_ua | 15.33 to 15.95 | 15.643 | 15.636 | 15.638 | 15.650 | 15.685 |
+| margin_mv | at least 50 | 209.6 | 143.6 | 101.5 | 222.0 | 99.9 |
+| margin_source_mv | | 252.0 | 143.9 | 101.8 | 393.0 | 356.2 |
+| margin_cascode_mv | | 251.8 | 143.6 | 101.5 | 392.8 | 356.0 |
 | margin_switch_mv | | 209.6 | 298.4 | 172.6 | 222.0 | 99.9 |
-| rout_mohm | at least 100 | 947 | 555 | 272 | 908 | 887 |
-| tail_dip_mv | at most 50 | 29.8 | 22.1 | 20.3 | 40.8 | 37.2 |
-| tail_rise_mv | reported | 185.3 | 171.8 | 160.9 | 202.5 | 182.3 |
+| rout_mohm | at least 100 | 936 | 560 | 286 | 889 | 874 |
+| tail_dip_mv | at most 50 | 29.8 | 22.1 | 20.3 | 40.8 | 37.3 |
+| tail_rise_mv | reported | 185.3 | 171.8 | 160.9 | 202.4 | 182.3 |
 | q_tail_fc | reported | 2.05 | 2.36 | 2.10 | 1.94 | 1.95 |
-| ns_move_mv | at most 2 | 1.32 | 0.85 | 0.58 | 1.74 | 1.46 |
+| ns_move_mv | at most 2 | 1.29 | 0.83 | 0.57 | 1.70 | 1.42 |
 | clk_to_cross_ns | at most 1.5 | 0.563 | 1.221 | 0.937 | 0.354 | 0.346 |
-| vcas_v | | 1.069 | 0.970 | 0.942 | 1.196 | 1.171 |
+| vcas_v | | 1.066 | 0.968 | 0.938 | 1.193 | 1.167 |
 | tail_v | | 0.766 | 0.498 | 0.549 | 0.991 | 1.049 |
 
 The tail rises by 160 mV to 200 mV at every corner.  While both gates are
@@ -207,8 +206,9 @@ slower input device lower the dip and raise the tail's rise.  A latch of
 1.0/1.5 brought the crossing to 1.09 ns.  NS movement did not follow the
 driver sizes; it came from the GP strip passing the NS column, and the
 swapped cascode terminals of section 3 removed most of it (3.2 mV to
-3.4 mV at ff_cold for every candidate before, 1.8 mV after).  The chosen sizes keep the
-largest dip at 40.8 mV (ff_cold) and the largest NS movement at 1.74 mV.
+3.4 mV at ff_cold for every candidate before, 1.8 mV after).  With the
+4.3 um unit of that sweep the chosen sizes kept the largest dip at 40.8 mV
+(ff_cold) and the largest NS movement at 1.74 mV.
 
 ## 6. Fixed VCAS at ss_cold
 
@@ -226,22 +226,23 @@ the rule's 141 mV.
 
 ## 7. Corner crossings
 
-The crossings that the specification's ranges allow were run once with
-`signoff sim signoff/crossings.toml cell --corner NAME` on 2026-12-22.  Each
+The crossings that the specification's ranges allow were run with the
+sizer's sizes (unit 4.58/20) by `signoff sim signoff/crossings.toml cell
+--corner NAME --out build/signoff/cross_NAME` on 2026-12-22.  Each
 process corner meets the opposite parasitic corner through the capacitor
 factor of section 5.1.  Every row is met at every crossing.
 
 | Crossing | Process, temp, supply, R and C | i_cell_ua | margin_mv | rout_mohm | tail_dip_mv | tail_rise_mv | q_tail_fc | ns_move_mv | clk_to_cross_ns |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_supply | ss, -40 C, 1.8 V, high | 15.644 | 326.6 | 1244 | 34.2 | 198.8 | 2.69 | 1.84 | 0.600 |
-| ff_hot_low_supply | ff, 125 C, 1.4 V, low | 15.643 | 77.0 | 360 | 25.2 | 159.9 | 1.52 | 0.67 | 0.512 |
-| ss_cold_low_rc | ss, -40 C, 1.4 V, low | 15.636 | 141.4 | 555 | 20.5 | 181.9 | 1.80 | 0.74 | 0.963 |
-| ss_hot_low_rc | ss, 125 C, 1.4 V, low | 15.637 | 98.2 | 272 | 18.5 | 169.2 | 1.57 | 0.48 | 0.746 |
-| ff_cold_high_rc | ff, -40 C, 1.8 V, high | 15.649 | 222.0 | 908 | 43.5 | 185.6 | 2.72 | 1.91 | 0.443 |
-| ff_hot_high_rc | ff, 125 C, 1.8 V, high | 15.682 | 99.9 | 887 | 39.6 | 172.3 | 2.68 | 1.69 | 0.432 |
+| ss_cold_high_supply | ss, -40 C, 1.8 V, high | 15.644 | 326.6 | 1218 | 34.1 | 198.8 | 2.69 | 1.80 | 0.600 |
+| ff_hot_low_supply | ff, 125 C, 1.4 V, low | 15.643 | 77.0 | 366 | 25.2 | 159.9 | 1.52 | 0.65 | 0.512 |
+| ss_cold_low_rc | ss, -40 C, 1.4 V, low | 15.636 | 143.6 | 560 | 20.5 | 181.9 | 1.80 | 0.73 | 0.963 |
+| ss_hot_low_rc | ss, 125 C, 1.4 V, low | 15.637 | 101.5 | 286 | 18.6 | 169.3 | 1.57 | 0.47 | 0.746 |
+| ff_cold_high_rc | ff, -40 C, 1.8 V, high | 15.650 | 222.0 | 889 | 43.5 | 185.5 | 2.72 | 1.87 | 0.443 |
+| ff_hot_high_rc | ff, 125 C, 1.8 V, high | 15.685 | 99.9 | 874 | 39.6 | 172.3 | 2.68 | 1.65 | 0.432 |
 
 The least margin of all, 77 mV, is the switch's at ff, 125 C, 1.4 V.  The
-tightest rows are the NS movement (1.91 mV against 2 mV) and the tail dip
+tightest rows are the NS movement (1.87 mV against 2 mV) and the tail dip
 (43.5 mV against 50 mV) at ff_cold with high capacitance.
 
 ## 8. Size and sign-off
@@ -252,9 +253,9 @@ klayout.db after `make`, both on 2026-12-22.
 
 | Cell | Bounding box (um) | Area (um2) |
 |---|---|---|
-| dac_site | 47.06 x 41.97 | 1975.1 |
-| dac_switch | 18.47 x 26.17 | 483.3 |
-| dac_cell | 55.69 x 408.78 | 22765 |
+| dac_site | 49.30 x 41.97 | 2069.1 |
+| dac_switch | 18.47 x 26.16 | 483.3 |
+| dac_cell | 57.93 x 408.78 | 23681 |
 
 In that run the three cells pass `drc` (KLayout's kit deck and Magic's full
 rules), `lvs` (Magic and Netgen, device kinds and sizes) and `pex`.  Antenna
