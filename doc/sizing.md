@@ -481,6 +481,9 @@ with a hand calculation are listed below.
 
 ## 9. Run time
 
-`make` from an empty build folder took 37 s with `JOBS=4` on the 8-core
-development machine on 2026-12-22 (extraction, sizing and cell build), of
-which the sizer's ngspice runs took 20.4 s.
+On a clean clone with an empty HOME (`bash .ci/run`, 8-core development
+machine, 2026-12-22) the build stage (extraction, sizing and the cell build)
+took 34 s and the test stage 96 s, of which pytest took 70 s (the
+sigma(I)/I deck about 26 s of it).  The sizer's own ngspice runs (headroom
+at five corners and the driver's DC and AC decks) take about 20 s with
+eight jobs.  CI has not been timed on a 2-core machine.
