@@ -37,7 +37,7 @@ raised by the root of the reduced chi-square when the geometries scatter
 more than their own errors allow.  A fit of fewer than two geometries is
 refused.
 
-K' and V_th of the unit geometry (4.3 um x 20 um) are measured at each corner
+K' and V_th of the unit geometry (4.58 um x 20 um, the unit the sizer draws) are measured at each corner
 of the sign-off limits file, with the corner's process section (`tt`, `ss`
 or `ff`, without mismatch), temperature and supply.  V_gs is swept from 0 V to
 the corner's supply in 5 mV steps at V_ds = 0.4 V.  A straight line is fitted
@@ -55,12 +55,12 @@ The residual is the measured sigma less the fitted A_VT / sqrt(W L).
 
 | W (um) | L (um) | W L (um2) | Pairs | sigma dV_th (mV) | sigma dV_th sqrt(W L) (mV um) | Residual (mV) | sigma dbeta (%) | Correlation |
 |---|---|---|---|---|---|---|---|---|
-| 1.0 | 1.0 | 1.0 | 300 | 7.383 +- 0.302 | 7.38 | -0.682 | 0.1139 +- 0.0047 | -1.000 |
-| 2.0 | 2.0 | 4.0 | 300 | 4.270 +- 0.175 | 8.54 | 0.238 | 0.0739 +- 0.0030 | -1.000 |
-| 3.0 | 3.0 | 9.0 | 300 | 2.651 +- 0.108 | 7.95 | -0.037 | 0.0494 +- 0.0020 | -1.000 |
-| 1.5 | 8.0 | 12.0 | 300 | 2.513 +- 0.103 | 8.71 | 0.185 | 0.0561 +- 0.0023 | -1.000 |
+| 1.0 | 1.0 | 1.0 | 300 | 7.383 +- 0.302 | 7.38 | -0.680 | 0.1139 +- 0.0047 | -1.000 |
+| 2.0 | 2.0 | 4.0 | 300 | 4.270 +- 0.175 | 8.54 | 0.239 | 0.0739 +- 0.0030 | -1.000 |
+| 3.0 | 3.0 | 9.0 | 300 | 2.651 +- 0.108 | 7.95 | -0.036 | 0.0494 +- 0.0020 | -1.000 |
+| 1.5 | 8.0 | 12.0 | 300 | 2.513 +- 0.103 | 8.71 | 0.186 | 0.0561 +- 0.0023 | -1.000 |
 | 3.0 | 12.0 | 36.0 | 300 | 1.347 +- 0.055 | 8.08 | 0.003 | 0.0298 +- 0.0012 | -1.000 |
-| 4.3 | 20.0 | 86.0 | 300 | 0.863 +- 0.035 | 8.00 | -0.007 | 0.0210 +- 0.0009 | -1.000 |
+| 4.58 | 20.0 | 91.6 | 300 | 0.835 +- 0.034 | 7.99 | -0.008 | 0.0205 +- 0.0008 | -1.000 |
 
 ## 3. Fitted coefficients
 
@@ -68,15 +68,14 @@ The fitted coefficients are given below.
 
 | Coefficient | Value | Standard error | Reduced chi-square |
 |---|---|---|---|
-| A_VT, pair difference | 8.065 mV um | 0.194 mV um | 2.07 |
-| A_beta, pair difference | 0.151 % um | 0.014 % um | 27.7 |
+| A_VT, pair difference | 8.063 mV um | 0.194 mV um | 2.07 |
+| A_beta, pair difference | 0.151 % um | 0.014 % um | 28.0 |
 
 The kit card gives the threshold mismatch of one `nfet_01v8_lvt` as a
 `delvto` term of `sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt` = 5.456 mV um
 divided by sqrt(W L).  A pair difference is sqrt(2) wider, 7.716 mV um.  The
 fitted A_VT is 4.5 % above it (1.8 standard errors), inside the 10 % that the
-test on the kit allows.  In one exploratory run on 600 devices of the unit
-geometry (a script that is not kept), the V_th of this method moved by 1.04
+test on the kit allows.  In one exploratory run on 600 devices of 4.3 um x 20 um (a script that is not kept), the V_th of this method moved by 1.04
 times the `delvto` that ngspice reported for each device.  Most of the excess
 is therefore the method's, not the draw's.  The smallest geometry
 (1 um x 1 um) lies 2.3 standard errors below the line and gives about half
@@ -89,10 +88,10 @@ therefore the threshold draw seen through the method.  The model uses
 mobility model 0 of BSIM4, whose effective field grows with V_th at a fixed
 V_gs, so a device with a higher V_th shows a lower extracted beta.  The
 correlation of -1.000 in every geometry shows this, as does the reduced
-chi-square of 27.7, because the conversion from dV_th to dbeta differs from
+chi-square of 28.0, because the conversion from dV_th to dbeta differs from
 geometry to geometry and the apparent beta spread does not scale as
-1 / sqrt(W L).  A_beta is 1.9 % of 2 A_VT / V_ov (7.83 % um at the unit's
-V_ov of 0.206 V at tt), so it adds nothing that matters to equation (2).
+1 / sqrt(W L).  A_beta is 1.9 % of 2 A_VT / V_ov (8.06 % um at the unit's
+V_ov of 0.200 V at tt), so it adds nothing that matters to equation (2).
 
 ## 4. K' and V_th per corner
 
@@ -100,14 +99,14 @@ The unit's square-law figures at the five sign-off corners are given below.
 
 | Corner | Process | Supply (V) | Temperature (C) | K' (uA/V2) | V_th (V) | V_gs at 1 LSB (V) | V_gs - V_th (V) |
 |---|---|---|---|---|---|---|---|
-| tt | tt | 1.6 | 27 | 214.7 | 0.4110 | 0.6172 | 0.206 |
-| ss_cold | ss | 1.4 | -40 | 318.2 | 0.4869 | 0.6564 | 0.170 |
-| ss_hot | ss | 1.4 | 125 | 138.3 | 0.3555 | 0.6121 | 0.257 |
-| ff_cold | ff | 1.8 | -40 | 325.8 | 0.4490 | 0.6165 | 0.168 |
-| ff_hot | ff | 1.8 | 125 | 142.7 | 0.3178 | 0.5704 | 0.253 |
+| tt | tt | 1.6 | 27 | 213.6 | 0.4100 | 0.6104 | 0.200 |
+| ss_cold | ss | 1.4 | -40 | 317.1 | 0.4858 | 0.6503 | 0.165 |
+| ss_hot | ss | 1.4 | 125 | 137.5 | 0.3544 | 0.6038 | 0.249 |
+| ff_cold | ff | 1.8 | -40 | 324.8 | 0.4481 | 0.6107 | 0.163 |
+| ff_hot | ff | 1.8 | 125 | 141.6 | 0.3166 | 0.5624 | 0.246 |
 
 The architecture's table gives about 226 uA/V2 at tt from a DC sweep whose
-bias it does not state, 5 % more than this sweep.  The corner's supply sets
+bias it does not state, 6 % more than this sweep.  The corner's supply sets
 only the end of the sweep.
 
 ## 5. Checks
@@ -120,8 +119,8 @@ Every figure of this page has a test in `tests/test_mismatch.py` or
 | A_VT and A_beta fit | synthetic pairs made in Python (seed 7, 5 geometries, 300 pairs) of known A_VT = 7.7 mV um and A_beta = 0.5 % um | 7.49 +- 0.14 mV um and 0.486 +- 0.009 % um, both within 10 % and 3 standard errors |
 | Fit | two geometries by hand | exact |
 | A_VT on the kit | card coefficient times sqrt(2), 7.716 mV um | +4.5 %, limit 10 % |
-| A_beta on the kit | 5 % of 2 A_VT / V_ov at tt | 0.151 against 0.391 % um; correlation below -0.99 in every geometry |
-| K' and V_th at tt | an ngspice operating point of the unit at V_gs = V_th + sqrt(2 LSB L / (K' W)) = 0.6168 V | 0.9736 uA against 0.9775 uA, -0.4 %, limit 10 % |
+| A_beta on the kit | 5 % of 2 A_VT / V_ov at tt | 0.151 against 0.403 % um; correlation below -0.99 in every geometry |
+| K' and V_th at tt | an ngspice operating point of the unit at V_gs = V_th + sqrt(2 LSB L / (K' W)) = 0.6099 V | 0.9738 uA against 0.9775 uA, -0.4 %, limit 10 % |
 | Compatibility mode | a 4-device deck: the log holds "hs a" and no "No compatibility mode selected"; the same deck started without `-D` is refused | as stated |
 
 The parser refuses a truncated row, a NaN, a missing device column, a
@@ -133,7 +132,8 @@ ngspice and a failed run leave no `mismatch.json` behind.
 
 The extraction runs in every CI build, 3,600 devices in six decks and five
 corner sweeps.  The wall times below were measured from an empty build
-folder on the 8-core development machine, not on a 2-core machine.
+folder on the 8-core development machine with the 4.3 um unit of the first
+plan, not on a 2-core machine.
 
 | Command | Wall time |
 |---|---|
