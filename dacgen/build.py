@@ -1,14 +1,30 @@
 # ------------------------------------------------------------------------------
-# build.py  writes the GDS and SPICE of every leaf cell into one folder
+# build.py  writes the GDS and SPICE of every cell into one folder
 # ------------------------------------------------------------------------------
 
 import os
 
-from . import cells, netlist, sizes
-from .layout import cell
-from .layout.canvas import new_layout
+from . import cells, matrix, netlist, sizes
+from .layout import cell, dummy, site, tiler
+from .layout.canvas import Box, new_layout
 
-WRITERS = {**cell.WRITERS, "dac_cell": cell.draw}
+WRITERS = {**cell.WRITERS, "dac_lowsite": site.draw, "dac_dummy": dummy.draw, "dac_cell": cell.draw}
+MATRIX_MASTERS = ("dac_site", "dac_lowsite", "dac_dummy")
+
+
+def matrix_views(table, layout, source):
+    """The matrix placement, then its GDS and subcircuit from that placement alone."""
+    drawn = {name: WRITERS[name](cells.CELLS[name](table), layout) for name in MATRIX_MASTERS}
+    footprints = {}
+    for name, master in drawn.items():
+        box = master.dbbox()
+        footprints[name] = Box(box.left, box.bottom, box.right, box.top)
+    block = matrix.place(table, footprints)
+    tiler.draw(block, layout, WRITERS, drawn)
+    return netlist.placement_subckt(block, source)
+
+
+BLOCKS = {"dac_matrix": matrix_views}
 
 
 def build(sizes_path, out, names=None):
@@ -17,13 +33,18 @@ def build(sizes_path, out, names=None):
     Every view is made in memory first; nothing is written if any fails.
     """
     table = sizes.load(sizes_path)
-    names = names or list(WRITERS)
+    names = names or list(WRITERS) + list(BLOCKS)
+    source = f"dacgen from {sizes_path}"
     views = {}
     for name in names:
-        description = cells.CELLS[name](table)
         layout = new_layout()
-        WRITERS[name](description, layout)
-        views[name] = (layout, netlist.subckt(description, f"dacgen from {sizes_path}"))
+        if name in BLOCKS:
+            spice = BLOCKS[name](table, layout, source)
+        else:
+            description = cells.CELLS[name](table)
+            WRITERS[name](description, layout)
+            spice = netlist.subckt(description, source)
+        views[name] = (layout, spice)
     os.makedirs(out, exist_ok=True)
     for name, (layout, spice) in views.items():
         layout.write(os.path.join(out, f"{name}.gds"))

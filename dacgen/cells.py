@@ -84,6 +84,41 @@ def dac_site(sizes):
 
 
 # ------------------------------------------------------------------------------
+# Low-order site and dummy pair (architecture section 4.4)
+# ------------------------------------------------------------------------------
+
+LOW_ORDER_CELLS = (("NS_U0", 4), ("NS_U1", 4), ("NS_U2", 4), ("NS_B1", 2), ("NS_B0", 1))
+
+
+def dac_lowsite(sizes):
+    """The site of the unary and binary cells: 15 units on five NS nets and one spare.
+
+    The units fill the pairs in order, so NS_U0, NS_U1 and NS_U2 take pairs
+    0-1, 2-3 and 4-5, NS_B1 pair 6 and NS_B0 the lower unit of pair 7.  The
+    spare MSPARE is the upper unit of pair 7.  It shares that pair's drain
+    row, so it cannot be tied off whole: its gate, source and body are on
+    VSS and its drain stays on NS_B0, where it only adds its junction and
+    its off-state leakage.
+    """
+    cell = Cell("dac_lowsite", [net for net, _ in LOW_ORDER_CELLS] + ["VB", "VSS"])
+    k = 0
+    for net, units in LOW_ORDER_CELLS:
+        for _ in range(units):
+            cell.add(f"MU{k}", NMOS_LVT, sizes["unit"], net, "VB", "VSS", "VSS")
+            k += 1
+    cell.add("MSPARE", NMOS_LVT, sizes["unit"], "NS_B0", "VSS", "VSS", "VSS")
+    return cell
+
+
+def dac_dummy(sizes):
+    """One gate pair of unit devices for the dummy ring, every terminal on VSS."""
+    cell = Cell("dac_dummy", ["VSS"])
+    for k in range(2):
+        cell.add(f"MD{k}", NMOS_LVT, sizes["unit"], "VSS", "VSS", "VSS", "VSS")
+    return cell
+
+
+# ------------------------------------------------------------------------------
 # Switch cell (architecture section 4.2)
 # ------------------------------------------------------------------------------
 
@@ -147,4 +182,5 @@ def dac_cell(sizes):
     return cell
 
 
-CELLS = {"dac_site": dac_site, "dac_switch": dac_switch, "dac_cell": dac_cell}
+CELLS = {"dac_site": dac_site, "dac_lowsite": dac_lowsite, "dac_dummy": dac_dummy,
+         "dac_switch": dac_switch, "dac_cell": dac_cell}

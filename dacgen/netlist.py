@@ -27,3 +27,13 @@ def subckt(cell, source="dacgen"):
         lines.append(f"{instance.name} {' '.join(instance.net_list())} {instance.master.name}")
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
+
+
+def placement_subckt(placement, source="dacgen"):
+    """A block's subcircuit from its placement: one X line per placed instance."""
+    lines = [f"* {placement.name}: written by {source} from its placement; do not edit",
+             f".subckt {placement.name} {' '.join(placement.ports)}"]
+    for placed in placement.instances:
+        lines.append(f"{placed.name} {' '.join(placed.net_list())} {placed.master.name}")
+    lines.append(f".ends {placement.name}")
+    return "\n".join(lines) + "\n"

@@ -1,26 +1,51 @@
 # ------------------------------------------------------------------------------
-# site.py  layout of the MSB source site dac_site
+# site.py  layout of the source sites dac_site and dac_lowsite
 # ------------------------------------------------------------------------------
 """Eight gate pairs side by side, each pair two unit gates in series along
 the channel axis that share the drain row between them (the architecture's
 8 rows of 2, with rows running along y).  A p+ tap column on VSS stands
-between neighbouring pairs.  Four met1 buses run across the site: VB under
-the gate contacts, VSS on the two outer source rows, and NS on the middle
-drain row.  A met2 strap over each tap column joins both VSS buses and the tap.
+between neighbouring pairs and at both ends.  Met1 buses run across the
+site: VB under the gate contacts, VSS on the two outer source rows, and the
+drain bus on the middle row.  A met2 strap over each tap column joins both
+VSS buses and the tap.
+
+Sites tile on their end tap columns.  The right column of one site lies
+on the left column of the next, so the x pitch is the pair pitch times the
+number of pairs.  The VB and VSS buses run the full width and join across
+that seam.  The drain bus is cut into one segment for each run of pairs on
+the same drain net, and every segment stops inside the end tap columns to
+keep the drains of abutting sites apart.  Each segment carries its pin at
+its left end.
+
+With the 4.58/20 um unit, rows of sites stack DRC-clean at y pitches from
+41.61 to 41.72 um, the diffusion height of 40.87 um plus 0.74 to 0.85 um.
+Over that range the tap columns of the two rows overlap and join.  LVTN
+spacing (lvtn.2) sets the lower end and tap spacing (difftap.3) the upper,
+and the boundary's own height of 41.97 um is not clean.  Another unit
+length moves the tap contacts, so the range must be checked again.
+
+The upper unit of a pair may have its gate on the source net (the
+low-order site's spare).  Its part of the poly bar is then cut off from the
+lower gate's and tied in li1 to the tap column on its right.
 """
 
 import klayout.db as kdb
 
 from ..cells import NMOS_LVT
 from .canvas import Box, Canvas, LayoutError
-from .devices import SD_ROW, STRIP, TAP_HEIGHT, device_height, mosfet, tap
-from .tech import BOUNDARY, MCON, MET1, MET2, RULES, snap
+from .devices import BAR_GAP, BAR_WIDTH, SD_ROW, STRIP, TAP_HEIGHT, device_height, mosfet, tap
+from .tech import BOUNDARY, LI1, LICON, MCON, MET1, MET2, NPC, POLY, RULES, snap
 
 TAP_GAP = 0.37       # tap column to diffusion, above difftap.3 with the implants apart
 TAP_WIDTH = TAP_HEIGHT  # tap column across, the devices' tap strip
 PAIR_GAP = 1.5       # diffusion to the next pair's diffusion, room for bar, npc and tap
 GATE_Y = -0.295      # centre of the gate contact row below the diffusion
+PIN_LENGTH = 0.5
 
+
+# ------------------------------------------------------------------------------
+# Geometry
+# ------------------------------------------------------------------------------
 
 def geometry(unit):
     """Pitch and height of the site for a unit device size."""
@@ -29,65 +54,12 @@ def geometry(unit):
     return pitch, height
 
 
-def draw(cell_description, layout):
-    units = cell_description.devices
-    if len(units) % 2:
-        raise LayoutError("dac_site needs an even number of units")
-    first = units[0]
-    for unit in units:
-        if (unit.kind, unit.size, unit.nets) != (first.kind, first.size, first.nets):
-            raise LayoutError(f"unit {unit.name} differs from {first.name}; the site draws equal units")
-    if first.kind != NMOS_LVT or first.size.fingers != 1:
-        raise LayoutError("the site draws single-finger nfet_01v8_lvt units")
-    ns, vb, vss, body = first.d, first.g, first.s, first.b
-    if body != vss:
-        raise LayoutError("the site ties the unit body to its source net")
-
-    top = layout.create_cell(cell_description.name)
-    canvas = Canvas(layout, top)
-    unit = first.size
-    pitch, height = geometry(unit)
-    pairs = len(units) // 2
-
-    # gate pairs and the tap column left of each, and one after the last
-    tap_x = []
-    for k in range(pairs + 1):
-        x0 = round(k * pitch, 3)
-        if k < pairs:
-            mosfet(canvas.moved(kdb.DTrans(kdb.DVector(x0, 0))), first.kind, unit.w, unit.l, 2)
-        column = Box(x0 - TAP_GAP - TAP_WIDTH, -0.6, x0 - TAP_GAP, height + 0.25)
-        tap(canvas, "p", column)
-        tap_x.append(round(x0 - TAP_GAP - TAP_WIDTH / 2, 3))
-
-    # buses across the site
-    left = tap_x[0] - TAP_WIDTH / 2
-    right = tap_x[-1] + TAP_WIDTH / 2
-    rows = {"vss_low": SD_ROW / 2,
-            "ns": SD_ROW + unit.l + SD_ROW / 2,
+def bus_rows(unit):
+    """Centre y of each met1 bus."""
+    return {"vss_low":  SD_ROW / 2,
+            "ns":       SD_ROW + unit.l + SD_ROW / 2,
             "vss_high": 2 * (SD_ROW + unit.l) + SD_ROW / 2,
-            "vb": GATE_Y}
-    bus = {}
-    for key, y in rows.items():
-        bus[key] = canvas.box(MET1, Box(left, y - STRIP / 2, right, y + STRIP / 2))
-
-    # VSS: tap columns reach both source buses through mcon, and a met2 strap
-    for x in tap_x:
-        for key in ("vss_low", "vss_high"):
-            y = rows[key]
-            half = RULES.mcon / 2
-            canvas.box(MCON, Box(x - half, y - half, x + half, y + half))
-            canvas.via1(x, y)
-        land = RULES.via1 / 2 + RULES.m2_via1_enc_end
-        canvas.box(MET2, Box(x - STRIP / 2, rows["vss_low"] - land, x + STRIP / 2, rows["vss_high"] + land))
-
-    # ports on metal of the top cell
-    mid = round(rows["ns"], 3)
-    canvas.port(MET1, ns, Box(left, rows["ns"] - STRIP / 2, left + 0.5, rows["ns"] + STRIP / 2))
-    canvas.port(MET1, vb, Box(left, GATE_Y - STRIP / 2, left + 0.5, GATE_Y + STRIP / 2))
-    canvas.port(MET2, vss, Box(tap_x[0] - STRIP / 2, mid + 1.0, tap_x[0] + STRIP / 2, mid + 1.5))
-
-    canvas.box(BOUNDARY, outline(unit, pairs))
-    return top
+            "vb":       GATE_Y}
 
 
 def outline(unit, pairs):
@@ -96,3 +68,165 @@ def outline(unit, pairs):
     enc = RULES.implant_diff_enc
     return Box(-TAP_GAP - TAP_WIDTH - enc, -0.6 - enc,
                pairs * pitch - TAP_GAP + enc, height + 0.25 + enc)
+
+
+# ------------------------------------------------------------------------------
+# Pairs, taps and ground
+# ------------------------------------------------------------------------------
+
+def frame(canvas, kind, unit, pairs):
+    """Gate pairs, tap columns, both VSS buses and the met2 straps.
+
+    Returns the x centres of the tap columns, left to right.
+    """
+    pitch, height = geometry(unit)
+    rows = bus_rows(unit)
+
+    # gate pairs and the tap column left of each, and one after the last
+    tap_x = []
+    for k in range(pairs + 1):
+        x0 = round(k * pitch, 3)
+        if k < pairs:
+            mosfet(canvas.moved(kdb.DTrans(kdb.DVector(x0, 0))), kind, unit.w, unit.l, 2)
+        column = Box(x0 - TAP_GAP - TAP_WIDTH, -0.6, x0 - TAP_GAP, height + 0.25)
+        tap(canvas, "p", column)
+        tap_x.append(round(x0 - TAP_GAP - TAP_WIDTH / 2, 3))
+
+    # VSS buses, full width
+    left = tap_x[0] - TAP_WIDTH / 2
+    right = tap_x[-1] + TAP_WIDTH / 2
+    for key in ("vss_low", "vss_high"):
+        y = rows[key]
+        canvas.box(MET1, Box(left, y - STRIP / 2, right, y + STRIP / 2))
+
+    # tap columns reach both source buses through mcon, and a met2 strap
+    half = RULES.mcon / 2
+    land = RULES.via1 / 2 + RULES.m2_via1_enc_end
+    for x in tap_x:
+        for key in ("vss_low", "vss_high"):
+            y = rows[key]
+            canvas.box(MCON, Box(x - half, y - half, x + half, y + half))
+            canvas.via1(x, y)
+        canvas.box(MET2, Box(x - STRIP / 2, rows["vss_low"] - land, x + STRIP / 2, rows["vss_high"] + land))
+    return tap_x
+
+
+def tie_upper_gate(canvas, unit, pair, tap_right):
+    """Cut the upper gate of one pair off the poly bar and tie it to a tap column.
+
+    tap_right is the x centre of the tap column right of the pair.
+    """
+    pitch, _ = geometry(unit)
+    bar_left = round(pair * pitch + unit.w + BAR_GAP, 3)
+    bar_right = round(bar_left + BAR_WIDTH, 3)
+
+    # cut the bar where it crosses the drain row
+    gap = canvas.place(Box(bar_left, SD_ROW + unit.l, bar_right, 2 * SD_ROW + unit.l))
+    dbu = canvas.layout.dbu
+    cut = kdb.DBox(gap.x1, gap.y1, gap.x2, gap.y2).to_itype(dbu)
+    shapes = canvas.cell.shapes(canvas.index(POLY))
+    hit = list(shapes.each_overlapping(cut))
+    if len(hit) != 1:
+        raise LayoutError(f"pair {pair}: expected one poly bar across the drain row, found {len(hit)}")
+    pieces = kdb.Region(hit[0].polygon) - kdb.Region(cut)
+    shapes.erase(hit[0])
+    shapes.insert(pieces)
+
+    # poly contact halfway along the upper gate, li1 across to the tap
+    x = bar_left + RULES.poly_licon_enc
+    y = snap(2 * SD_ROW + 1.5 * unit.l - RULES.licon / 2)
+    contact = Box(x, y, x + RULES.licon, y + RULES.licon)
+    canvas.box(LICON, contact)
+    canvas.box(NPC, contact.grown(RULES.npc_licon_enc))
+    enc = RULES.li_licon_enc_end
+    canvas.box(LI1, Box(contact.x1 - enc, contact.y1 - enc, tap_right + RULES.licon / 2, contact.y2 + enc))
+
+
+# ------------------------------------------------------------------------------
+# Source sites
+# ------------------------------------------------------------------------------
+
+def _plan(cell_description):
+    """Bias and ground nets, and for each pair its drain net and whether its upper gate is tied off."""
+    units = cell_description.devices
+    name = cell_description.name
+    if not units or len(units) % 2:
+        raise LayoutError(f"{name} needs an even number of units")
+    first = units[0]
+    for unit in units:
+        if (unit.kind, unit.size) != (first.kind, first.size):
+            raise LayoutError(f"unit {unit.name} differs from {first.name}; the site draws equal units")
+    if first.kind != NMOS_LVT or first.size.fingers != 1:
+        raise LayoutError("the site draws single-finger nfet_01v8_lvt units")
+    bias, ground = first.g, first.s
+    if bias == ground:
+        raise LayoutError(f"{name}: the first unit must have its gate on the bias net")
+    for unit in units:
+        if unit.s != ground or unit.b != ground:
+            raise LayoutError(f"unit {unit.name} must have source and body on {ground}")
+
+    pairs = []
+    for k in range(0, len(units), 2):
+        lower, upper = units[k], units[k + 1]
+        if lower.d != upper.d:
+            raise LayoutError(f"units {lower.name} and {upper.name} share a drain row but not a net")
+        if lower.d in (bias, ground):
+            raise LayoutError(f"units {lower.name} and {upper.name} must drain onto their own net")
+        if lower.g != bias or upper.g not in (bias, ground):
+            raise LayoutError(f"units {lower.name} and {upper.name}: lower gate on {bias}, "
+                              f"upper gate on {bias} or {ground}")
+        pairs.append((lower.d, upper.g == ground))
+
+    seen = []
+    for net, _ in pairs:
+        if net in seen and seen[-1] != net:
+            raise LayoutError(f"{name}: the pairs on {net} must stand side by side")
+        seen.append(net)
+    return bias, ground, pairs
+
+
+def segments(pairs):
+    """Runs of pairs on one drain net, as (net, first pair, last pair)."""
+    runs = []
+    for k, (net, _) in enumerate(pairs):
+        if runs and runs[-1][0] == net:
+            runs[-1] = (net, runs[-1][1], k)
+        else:
+            runs.append((net, k, k))
+    return runs
+
+
+def draw(cell_description, layout):
+    bias, ground, pairs = _plan(cell_description)
+    first = cell_description.devices[0]
+    unit = first.size
+
+    top = layout.create_cell(cell_description.name)
+    canvas = Canvas(layout, top)
+    pitch, height = geometry(unit)
+    rows = bus_rows(unit)
+    tap_x = frame(canvas, first.kind, unit, len(pairs))
+    left = tap_x[0] - TAP_WIDTH / 2
+    right = tap_x[-1] + TAP_WIDTH / 2
+
+    # VB bus, full width
+    y = rows["vb"]
+    canvas.box(MET1, Box(left, y - STRIP / 2, right, y + STRIP / 2))
+    canvas.port(MET1, bias, Box(left, y - STRIP / 2, left + PIN_LENGTH, y + STRIP / 2))
+
+    # drain bus segments, each inside the tap columns at its ends
+    y = rows["ns"]
+    for net, start, end in segments(pairs):
+        x1, x2 = round(start * pitch, 3), round(end * pitch + unit.w, 3)
+        canvas.box(MET1, Box(x1, y - STRIP / 2, x2, y + STRIP / 2))
+        canvas.port(MET1, net, Box(x1, y - STRIP / 2, x1 + PIN_LENGTH, y + STRIP / 2))
+
+    # spare units, gate to ground
+    for k, (_, tied) in enumerate(pairs):
+        if tied:
+            tie_upper_gate(canvas, unit, k, tap_x[k + 1])
+
+    mid = rows["ns"]
+    canvas.port(MET2, ground, Box(tap_x[0] - STRIP / 2, mid + 1.0, tap_x[0] + STRIP / 2, mid + 1.5))
+    canvas.box(BOUNDARY, outline(unit, len(pairs)))
+    return top

@@ -1,0 +1,139 @@
+# ------------------------------------------------------------------------------
+# matrix.py  placement of the 8 x 8 MSB source matrix
+# ------------------------------------------------------------------------------
+"""Sites abut along x on a shared tap column, so the VB and VSS buses run
+unbroken across a row, and rows stack on overlapping tap columns.  One
+column of dummy pairs on each side and one row of dummy pairs above and
+below surround the sites on the same tap columns, and a p+ guard ring on VSS
+surrounds the dummies.  Every NS line is a met2 lane that runs straight down
+its own column, over the sites below it, to a pin at the bottom edge.  The
+lanes lie over the gate pairs, clear of the met2 straps over the tap columns,
+so a column has room for 13 lanes and uses at most 12."""
+
+from . import cells
+from .layout import site
+from .layout.canvas import Box
+from .layout.tech import MET1, MET2, MET3, RULES, VIA1, VIA2, snap
+from .placement import Placement
+
+ROWS = 8
+COLUMNS = 8
+LOW_SITE = (3, 3)                  # one of the four centre positions
+LOW_PAIRS = {"NS_U0": 0, "NS_U1": 2, "NS_U2": 4, "NS_B1": 6, "NS_B0": 7}
+ROW_RISE = 0.79                    # row pitch over the diffusion height, tap columns overlap
+RING_GAP = 1.0                     # dummies to the guard ring
+RING_WIDTH = 0.6
+LANE_OFFSET = 1.0                  # MSB lanes left of the pair's centre, low-order right
+LINE = 0.3                         # met2 width of the lanes, straps and spine
+STRAP_M3 = 1.0                     # met3 strap width
+PIN_LENGTH = 1.0
+
+
+def net_name(row, column):
+    return f"NS_{row}_{column}"
+
+
+def ports():
+    names = [net_name(row, column) for row in range(ROWS) for column in range(COLUMNS)
+             if (row, column) != LOW_SITE]
+    return names + list(LOW_PAIRS) + ["VB", "VSS"]
+
+
+def place(sizes, footprints):
+    """The dac_matrix placement; footprints maps master names to their boxes."""
+    site_master = cells.dac_site(sizes)
+    low_master = cells.dac_lowsite(sizes)
+    dummy_master = cells.dac_dummy(sizes)
+    unit = sizes["unit"]
+    pitch, height = site.geometry(unit)
+    rows = site.bus_rows(unit)
+    tap_offset = -(site.TAP_GAP + site.TAP_WIDTH / 2)
+    site_box, dummy_box = footprints["dac_site"], footprints["dac_dummy"]
+    pitch_x = snap(8 * pitch)
+    pitch_y = snap(height + ROW_RISE)
+    block = Placement("dac_matrix", ports())
+
+    # sites, row 0 at the top; dummy rows at -1 and ROWS
+    def row_y(row):
+        return snap((ROWS - 1 - row) * pitch_y)
+
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            origin = (snap(column * pitch_x), row_y(row))
+            if (row, column) == LOW_SITE:
+                block.place("XLOW", low_master, footprints["dac_lowsite"], origin,
+                            VB="VB", VSS="VSS", **{name: name for name in LOW_PAIRS})
+            else:
+                block.place(f"XS{row}_{column}", site_master, site_box, origin,
+                            NS=net_name(row, column), VB="VB", VSS="VSS")
+
+    # dummy pairs on the sites' own tap columns: a column each side, a row above and below
+    count = 0
+    for row in range(-1, ROWS + 1):
+        pairs = range(-1, COLUMNS * 8 + 1) if row in (-1, ROWS) else (-1, COLUMNS * 8)
+        for k in pairs:
+            block.place(f"XD{count}", dummy_master, dummy_box, (snap(k * pitch), row_y(row)), VSS="VSS")
+            count += 1
+
+    # guard ring around the dummies
+    outer = block.bbox().grown(RING_GAP + RING_WIDTH)
+    block.ring(outer, RING_WIDTH, "p", "VSS")
+    ring_low, ring_high = snap(outer.y1 + RING_WIDTH / 2), snap(outer.y2 - RING_WIDTH / 2)
+
+    # VSS straps in met2 over every tap column, ring to ring
+    tap_columns = [snap(k * pitch + tap_offset) for k in range(-1, COLUMNS * 8 + 2)]
+    for x in tap_columns:
+        block.wire(MET2, Box(x - LINE / 2, ring_low, x + LINE / 2, ring_high), "VSS")
+        for y in (ring_low, ring_high):
+            via(block, VIA1, x, y, "VSS")
+
+    # met3 straps over every row, via2 on every strap
+    for row in range(-1, ROWS + 1):
+        y = snap(row_y(row) + rows["ns"])
+        block.wire(MET3, Box(outer.x1, y - STRAP_M3 / 2, outer.x2, y + STRAP_M3 / 2), "VSS")
+        for x in tap_columns:
+            via(block, VIA2, x, y, "VSS")
+
+    # VB spine over the middle of the first pair, on every row's VB bus
+    spine_x = snap(unit.w / 2)
+    vb_rows = [snap(row_y(row) + rows["vb"]) for row in range(ROWS)]
+    block.wire(MET2, Box(spine_x - LINE / 2, min(vb_rows) - 0.2, spine_x + LINE / 2,
+                         outer.y2 + PIN_LENGTH), "VB")
+    for y in vb_rows:
+        via(block, VIA1, spine_x, y, "VB")
+    block.pin("VB", MET2, Box(spine_x - LINE / 2, outer.y2 + PIN_LENGTH - 0.5,
+                              spine_x + LINE / 2, outer.y2 + PIN_LENGTH))
+
+    # NS lanes down to the bottom edge
+    bottom = snap(outer.y1 - PIN_LENGTH)
+    centre = unit.w / 2
+    for row in range(ROWS):
+        y = snap(row_y(row) + rows["ns"])
+        for column in range(COLUMNS):
+            x0 = column * pitch_x
+            if (row, column) == LOW_SITE:
+                lanes = {name: snap(x0 + pair * pitch + centre + LANE_OFFSET)
+                         for name, pair in LOW_PAIRS.items()}
+            else:
+                lanes = {net_name(row, column): snap(x0 + row * pitch + centre - LANE_OFFSET)}
+            for name, x in lanes.items():
+                block.wire(MET2, Box(x - LINE / 2, bottom, x + LINE / 2, y + LINE / 2), name)
+                via(block, VIA1, x, y, name)
+                block.pin(name, MET2, Box(x - LINE / 2, bottom, x + LINE / 2, bottom + 0.5))
+
+    block.pin("VSS", MET1, Box(outer.x1, outer.y1, outer.x1 + RING_WIDTH, outer.y1 + RING_WIDTH))
+    block.check()
+    return block
+
+
+def via(block, layer, x, y, net):
+    """One cut with its landings, as plain wires of the placement."""
+    if layer == VIA1:
+        half = RULES.via1 / 2
+        below, above = (MET1, half + RULES.m1_via1_enc_end), (MET2, half + RULES.m2_via1_enc_end)
+    else:
+        half = RULES.via2 / 2
+        below, above = (MET2, half + RULES.m2_via2_enc_end), (MET3, max(half + RULES.m3_via2_enc, RULES.m3_width / 2))
+    block.wire(layer, Box(x - half, y - half, x + half, y + half), net)
+    for metal, land in (below, above):
+        block.wire(metal, Box(x - land, y - land, x + land, y + land), net)

@@ -22,7 +22,7 @@ on the pending list `signoff/pending`.
 
 ## 2. Commands
 
-    make          # build/dac10: mismatch.json, sizes.json, then {dac_site,dac_switch,dac_cell}.{gds,spice}
+    make          # build/dac10: mismatch.json, sizes.json, then the GDS and SPICE of every cell and dac_matrix
     make test     # unit tests, then signoff run signoff/dac10.toml, whole
 
 ## 3. Layout
@@ -36,8 +36,11 @@ on the pending list `signoff/pending`.
 | `dacgen/driver.py` | the deglitch driver's fall-delay equation and its sizes |
 | `dacgen/sizes.py` | reads the sizer's `sizes.json` for the cell generators |
 | `dacgen/cells.py` | the cell descriptions: devices, nets, ports |
-| `dacgen/netlist.py` | the SPICE writer |
-| `dacgen/layout/` | layers and rules, devices and taps, one writer per cell |
+| `dacgen/placement.py` | the placement object of a block: instances, nets, pins, wires, rings |
+| `dacgen/matrix.py` | the placement of the 8 x 8 MSB matrix with its dummy ring, guard ring and ground mesh |
+| `dacgen/netlist.py` | the SPICE writer, for cells and for placements |
+| `dacgen/layout/` | layers and rules, devices and taps, one writer per cell, the tiler of placements |
+| `dacgen/views/` | `picture.py`: a PNG of a cell's layout |
 | `dacgen/measure/` | measurement code of the benches; `sigma.py` runs the sigma(I)/I Monte Carlo |
 | `benches/` | ngspice decks of the benches |
 | `signoff/` | the sign-off configuration, the locked limits and pending list; `crossings.toml` for the corner crossings, run by hand |

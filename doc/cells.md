@@ -17,7 +17,10 @@ channel axis that share the drain row between them (the architecture's 8 rows
 of 2, turned so that the rows run along y).  A p+ tap column with li1 stands
 between every two pairs and at both ends.  Met1 buses carry VB below the
 gates, VSS on both outer source rows and NS on the middle drain row.  A met2
-strap over each tap column joins the two VSS buses and the tap.
+strap over each tap column joins the two VSS buses and the tap.  VB and VSS
+run the full width, so sites placed on a shared end tap column join them.
+The NS bus stops inside the end tap columns, so the drains of abutting sites
+stay apart.
 
 The ports are listed below.
 
@@ -261,7 +264,118 @@ In that run the three cells pass `drc` (KLayout's kit deck and Magic's full
 rules), `lvs` (Magic and Netgen, device kinds and sizes) and `pex`.  Antenna
 and density rules were not run on them.
 
-## 9. Open
+## 9. dac_lowsite: low-order site
+
+The low-order site has the footprint, devices and rows of `dac_site`, and
+sits at one of the four centre positions of the matrix, so the unary and
+binary cells see the same layout context and gradients as the MSB cells
+around them.  Its middle drain row is cut into five met1 segments, one per
+cell, each with its own pin.  Each cell takes whole gate pairs, because the
+two units of a pair share their drain.  The groups are listed below, left to
+right.
+
+| Port | Pairs | Units on VB | Cell |
+|---|---|---|---|
+| NS_U0 | 0, 1 | 4 | unary 0 |
+| NS_U1 | 2, 3 | 4 | unary 1 |
+| NS_U2 | 4, 5 | 4 | unary 2 |
+| NS_B1 | 6 | 2 | binary, 2 LSB |
+| NS_B0 | 7 | 1 | binary, 1 LSB |
+
+The spare unit is the upper gate of pair 7.  It shares that pair's drain
+with the 1-LSB unit, so its drain is on NS_B0, while its gate and source are
+on VSS and it never conducts.  Its part of the poly bar is cut from the lower
+gate's and tied in li1 to the tap column on its right.  The groups are placed
+in order so that every cell's pairs are neighbours and its NS segment is one
+straight piece of met1.  A gradient along x then gives the three unary cells
+currents in equal steps, and the binary cells sit at the right end.  The
+place of the site in the matrix is set by hand at row 3, column 3 until the
+switching sequence is built.
+
+## 10. dac_dummy: dummy pair
+
+One gate pair of unit devices, drawn by the same code as a site's pair,
+with every terminal on VSS and one port, VSS.  Its gate and drain bars stop
+short of its tap columns, so a dummy placed on a site's end tap column never
+touches the site's VB bus.  Magic extracts no wiring capacitance from it,
+because its only net is the substrate net, and `signoff` fails a cell with
+0 fF of wiring; the pending list holds that item as a `tool:` row, and LVS
+and `tests/test_lowsite.py` check the dummy instead.
+
+## 11. dac_matrix: MSB matrix
+
+### 11.1 Floorplan
+
+The matrix is built by `dacgen/matrix.py` as one placement object
+(`dacgen/placement.py`), from which `dacgen/netlist.py` writes its
+subcircuit and `dacgen/layout/tiler.py` its GDS.  It holds 8 x 8 sites, 63
+`dac_site` and `dac_lowsite` at row 3, column 3 (row 0 at the top).  Sites
+abut along x on a shared tap column (x pitch 48.64 um, eight pair pitches),
+and rows stack at 41.66 um, 0.79 um above the diffusion height, where the
+tap columns of neighbouring rows overlap.  Rows of sites stack DRC-clean only
+for pitches from 41.61 um to 41.72 um with this unit, so the pitch must be
+checked again when the unit length changes.
+
+A dummy ring of `dac_dummy` pairs surrounds the sites on the same tap
+columns: one pair column on each side and one pair row above and below,
+corners included (148 pairs, 296 devices).  A closed p+ tap guard ring on
+VSS, 0.6 um wide with li1 and met1 over its whole length, surrounds the
+dummies 1 um away.  The ground mesh is the sites' met1 VSS rails, which run
+unbroken along each row, a met2 strap over every tap column from the bottom
+side of the guard ring to the top side (67 straps, via1 onto the ring at
+both ends), and a met3 strap over the middle of every row of sites and
+dummies, with via2 onto every met2 strap.  VB runs on the sites' met1 buses
+along each row, and a met2 spine over the middle of the first pair of
+column 0 joins every row through via1 and ends in the VB pin at the top edge.
+
+Every NS line is a met2 lane, 0.3 um wide, that leaves its site's NS bus
+through via1 and runs straight down its column, over the sites below it,
+the dummy row and the guard ring, to its pin at the bottom edge.  The lanes
+lie over the gate pairs, clear of the met2 straps over the tap columns.  The
+MSB site of row r uses the lane 1 um left of the centre of pair r, and each
+low-order cell the lane 1 um right of the centre of its first pair.  Every
+column therefore has room for 13 lanes; the column of the low-order site
+uses 12 (7 MSB, 5 low-order) and the others 8.
+
+The picture below was written from `build/dac10/dac_matrix.gds` by
+`python3 -m dacgen.views.picture build/dac10/dac_matrix.gds
+doc/dac_matrix.png --width 600` (`dacgen/views/picture.py`, KLayout's image
+export) on 2026-12-22.
+
+![dac_matrix layout](dac_matrix.png)
+
+### 11.2 Ports
+
+The ports are listed below.
+
+| Port | Layer | Where | Net |
+|---|---|---|---|
+| NS_R_C (63) | met2 | bottom edge, in column C | drains of the MSB site of row R, column C |
+| NS_U0, NS_U1, NS_U2 | met2 | bottom edge, column 3 | the unary cells' drains |
+| NS_B1, NS_B0 | met2 | bottom edge, column 3 | the binary cells' drains |
+| VB | met2 | top edge, column 0 | gates of every source unit |
+| VSS | met1 | the guard ring | sources, bodies, dummies, taps, mesh |
+
+### 11.3 Size and sign-off
+
+The figures below come from `make` and `signoff run signoff/dac10.toml` on
+2026-12-22.
+
+| Figure | Value |
+|---|---|
+| Bounding box | 405.39 um x 422.11 um |
+| Area (`dac_matrix.area_um2`) | 171,119 um2 (0.171 mm2) |
+| Architecture's estimate (section 4.6), matrix with rings and channels | 0.166 mm2 |
+| Devices in LVS | 1,320 (1,024 in sites, 296 dummies), 70 ports |
+| Extracted wiring | 8,661 fF |
+
+`dac_matrix` passes drc (KLayout's kit deck and Magic), lvs (device kinds and
+sizes, no black box) and pex.  For the six cells of the library together,
+`signoff run signoff/dac10.toml --only drc,lvs,pex` took 49 s for drc, 28 s
+for lvs and 26 s for pex (50 s wall, run in parallel) on the 8-core machine.
+Antenna and density rules were not run.
+
+## 12. Open
 
 - The switch cell is about 3.1 times the architecture's 156 um2 per switch
   place (section 4.6).
@@ -269,3 +383,8 @@ and density rules were not run on them.
   not built.
 - The fixed-VCAS case of review finding 2 is a listed miss (section 6).
 - Mismatch was not simulated on the cell; no row of the cell has samples.
+- The dummy ring and the guard ring are drawn, but the own layout check that
+  must hold them (a closed tap loop around every source device, dummies on
+  all four sides) is not built; `brief:invariant:rings` stays pending.
+- The position of the low-order site and the order of the MSB sites wait
+  for the switching sequence.
