@@ -5,9 +5,10 @@
 
 The unit follows from equations (1) to (3) of the 10-bit 210 MHz DAC paper
 (section II.2) with the kit's own A_VT, A_beta and K'.  Cascode and switch
-start from seed sizes and are widened until every device of every cell keeps
-50 mV of V_ds - V_dsat at every corner.  The unary and binary switches get
-the MSB switch's tail voltage at their own current.
+start from seed sizes and are widened until every device of the MSB cell
+keeps 50 mV of V_ds - V_dsat at every corner.  Each unary and binary switch
+takes the length whose tail comes nearest the MSB tail while its cell keeps
+that margin at every corner.
 """
 
 import json
@@ -21,7 +22,7 @@ import numpy as np
 
 from . import driver
 from .measure.cell import read_printed
-from .mismatch import MismatchError, library, run_decks
+from .mismatch import library, run_decks
 from .spec import KITS
 
 
@@ -145,9 +146,9 @@ def probe(name, field):
     return f"@m.{name}.{INNER}[{field}]"
 
 
-def chain_lines(name, units, unit, cascode, switch, model, tail=None):
+def chain_lines(name, units, unit, cascode, switch, model):
     """k units, the cascode and the switch pair of one cell; returns lines and devices."""
-    ns, tail = f"{name}_ns", tail or f"{name}_tail"
+    ns, tail = f"{name}_ns", f"{name}_tail"
     devices = {"source": [], "cascode": [], "switch": []}
     lines = [f"* {name}: {units} units"]
     for k in range(units):
@@ -162,7 +163,7 @@ def chain_lines(name, units, unit, cascode, switch, model, tail=None):
     return lines, devices
 
 
-def headroom_deck(corner, plan, lsb, models, extra=()):
+def headroom_deck(corner, plan, lsb, models):
     """One operating point of every chain in plan {name: (units, unit, cascode, switch)}.
 
     VB comes from a reference of 16 units and the MSB cascode fed by 16 LSB;
@@ -188,7 +189,6 @@ def headroom_deck(corner, plan, lsb, models, extra=()):
         chain, members = chain_lines(name, count, unit_size, cascode_size, switch_size, model)
         lines += chain
         devices[name] = members
-    lines += list(extra)
     lines += [".control",
               "set num_threads=1",
               f"repeat {VCAS_PASSES}",
@@ -237,12 +237,12 @@ def read_headroom(log, plan, devices):
     return figures
 
 
-def run_headroom(corners, plan, lsb, folder, jobs, tag="headroom"):
+def run_headroom(corners, plan, lsb, folder, jobs):
     models = library("sky130A")
     decks, devices = [], None
     for corner in corners:
         text, devices = headroom_deck(corner, plan, lsb, models)
-        decks.append((f"{tag}_{corner.name}", text))
+        decks.append((f"headroom_{corner.name}", text))
     logs = run_decks(folder, decks, jobs)
     return {corner.name: read_headroom(log, plan, devices) for corner, log in zip(corners, logs)}
 
@@ -396,8 +396,7 @@ def size(spec, mismatch_path, corners, out, jobs):
     start = time.monotonic()
 
     unit, sigmas, equations = size_unit(spec, measured)
-    tt = next((corner for corner in corners if corner.name == "tt"), None)
-    if tt is None:
+    if not any(corner.name == "tt" for corner in corners):
         raise SizingError("the corner list has no tt corner")
 
     # widen cascode, then switch, until every margin holds

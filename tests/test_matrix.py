@@ -5,11 +5,10 @@
 import re
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
 from dacgen import build, cells, matrix, netlist, sizes
-from dacgen.layout.canvas import new_layout
+from dacgen.layout.canvas import Box, new_layout
 from dacgen.layout.tech import MET2
 
 ROOT = Path(__file__).parent.parent
@@ -25,7 +24,7 @@ def made():
     spice = build.matrix_views(table, layout, "test")
     scratch = new_layout()
     drawn = {name: build.WRITERS[name](cells.CELLS[name](table), scratch) for name in build.MATRIX_MASTERS}
-    footprints = {name: build.Box(c.dbbox().left, c.dbbox().bottom, c.dbbox().right, c.dbbox().top)
+    footprints = {name: Box(c.dbbox().left, c.dbbox().bottom, c.dbbox().right, c.dbbox().top)
                   for name, c in drawn.items()}
     block = matrix.place(table, footprints)
     return table, layout, spice, block

@@ -486,4 +486,7 @@ machine, 2026-12-22) the build stage (extraction, sizing and the cell build)
 took 34 s and the test stage 96 s, of which pytest took 70 s (the
 sigma(I)/I deck about 26 s of it).  The sizer's own ngspice runs (headroom
 at five corners and the driver's DC and AC decks) take about 20 s with
-eight jobs.  CI has not been timed on a 2-core machine.
+eight jobs.  The same CI run restricted to two cores of that machine
+(`taskset -c 0,1 bash .ci/run` on a clean clone of the matrix commit) took
+5 s to install, 69 s to build and 173 s to test.  No separate 2-core
+machine was used.
