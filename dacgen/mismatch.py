@@ -46,8 +46,10 @@ def method_name(plan):
 # ------------------------------------------------------------------------------
 
 def library(kit):
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / kit / KITS[kit].library
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MismatchError("PDK_ROOT is not set; it must name the folder that holds the kits")
+    path = Path(root) / kit / KITS[kit].library
     if not path.is_file():
         raise MismatchError(f"{path}: the kit's model library is missing")
     return path

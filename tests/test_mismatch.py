@@ -5,7 +5,6 @@
 import dataclasses
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -197,6 +196,18 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
         mismatch.run_decks(tmp_path, [("exit", "* empty\n.end\n")], 1)
 
 
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(mismatch.MismatchError, match="PDK_ROOT is not set"):
+        mismatch.library("sky130A")
+
+
+def test_kit_without_its_library_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(mismatch.MismatchError, match="model library is missing"):
+        mismatch.library("sky130A")
+
+
 def test_failed_extraction_leaves_no_stale_result(tmp_path, monkeypatch):
     (tmp_path / "mismatch.json").write_text("{}")
     table = spec.load(ROOT / "specs" / "dac10.yaml")
@@ -264,8 +275,7 @@ def result():
 
 def card_value(name):
     """A parameter of the kit's global model file; only these tests read the card."""
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" \
-        / "continuous" / "models_global.spice"
+    path = mismatch.library("sky130A").parent / "continuous" / "models_global.spice"
     found = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", path.read_text())
     assert found, f"{name} is not in {path}"
     return float(found.group(1))
@@ -298,8 +308,7 @@ def test_a_beta_is_threshold_mismatch_seen_through_the_method(result):
 
 
 def test_card_has_no_beta_mismatch_term():
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" \
-        / "continuous" / "models_fet.spice"
+    models = mismatch.library("sky130A").parent / "continuous" / "models_fet.spice"
     text = models.read_text()
     start = text.index(".subckt  sky130_fd_pr__nfet_01v8_lvt ")
     body = text[start:text.index(".ends sky130_fd_pr__nfet_01v8_lvt", start)]

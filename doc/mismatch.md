@@ -145,6 +145,6 @@ plan, not on a 2-core machine.
 Every figure on this page comes from `make build/dac10/mismatch.json`
 (`python3 -m dacgen extract --spec specs/dac10.yaml --corners
 signoff/dac10.limits.toml --out build/dac10`) run on 2026-12-22 with ngspice 45
-and the sky130A kit under `/opt/pdk`.  The synthetic figures of section 5 come
+and the sky130A kit under `$PDK_ROOT`.  The synthetic figures of section 5 come
 from `fit_synthetic(7)` in `tests/test_mismatch.py`, and the operating point
 from the deck of `test_k_prime_by_square_law_against_a_second_simulation`.
