@@ -19,7 +19,6 @@ from .placement import Placement
 ROWS = 8
 COLUMNS = 8
 LOW_SITE = (3, 3)                  # one of the four centre positions
-LOW_PAIRS = {"NS_U0": 0, "NS_U1": 2, "NS_U2": 4, "NS_B1": 6, "NS_B0": 7}
 ROW_RISE = 0.79                    # row pitch over the diffusion height, tap columns overlap
 RING_GAP = 1.0                     # dummies to the guard ring
 RING_WIDTH = 0.6
@@ -27,6 +26,18 @@ LANE_OFFSET = 1.0                  # MSB lanes left of the pair's centre, low-or
 LINE = 0.3                         # met2 width of the lanes, straps and spine
 STRAP_M3 = 1.0                     # met3 strap width
 PIN_LENGTH = 1.0
+
+
+def low_pairs():
+    """The first gate pair of each low-order cell, as the low-order site fills them."""
+    first, units = {}, 0
+    for net, count in cells.LOW_ORDER_CELLS:
+        first[net] = units // 2
+        units += count
+    return first
+
+
+LOW_PAIRS = low_pairs()
 
 
 def net_name(row, column):
