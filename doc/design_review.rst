@@ -95,21 +95,28 @@ part of the work that will carry the check.
      - low
      - Unary and binary switches and drivers scaled to their current; clock
        branches loaded equally.
-     - Not yet built: sizer (``brief:part:sizer``) and switch rows
-       (``brief:part:decoder``).
+     - Sizer: ``tests/test_sizing.py``
+       ``test_low_order_tails_sit_at_the_msb_tail`` is a listed miss.  With
+       W at the 0.42 um bin every unary and binary switch comes out
+       0.42/0.18 and sits 22 mV to 94 mV above the MSB tail at tt, because
+       the lengths that would lower the tail leave the switch under 50 mV at
+       ff, 125 C (``doc/sizing.md``, section 5.2).  Drivers of the low-order
+       cells and the clock branches: not yet built (``brief:part:decoder``).
    * - 10
      - The column of the low-order site needs 12 switch cells; at a pitch of
        nine, lines jog and cross.
      - low
      - Room for 12 switch cells in every column, in two rows of 6.
-     - Not yet built: tiler unit test that counts switch cells per column
-       (``brief:part:compiler``).
+     - Matrix: ``tests/test_matrix.py`` counts the NS lines per column
+       (8, and 12 in the column of the low-order site, with room for 13)
+       and checks that every line is one vertical met2 segment ending in its
+       own pin.  Switch rows: not yet built (``brief:part:decoder``).
 
 2. Cases from the second review of the plan
 -------------------------------------------
 
 Both cases were found by reading the plan; no simulation or check has been
-run on them, because the parts they concern are not built yet.
+run on them, because the checks they call for are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -135,4 +142,5 @@ run on them, because the parts they concern are not built yet.
        vias only, without the substrate, and fails unless the VSS pin reaches
        every source device, tap and guard ring; it is tested on a copy with
        one via removed.
-     - ``brief:part:compiler`` and ``brief:invariant:rings`` (not built yet)
+     - ``brief:invariant:rings``: the guard ring and the mesh are drawn in
+       ``dac_matrix``, the check is not built yet
