@@ -8,7 +8,7 @@ LIMITS  ?= signoff/dac10.limits.toml
 OUT     ?= build/dac10
 JOBS    ?= $(shell nproc)
 
-CELLS   := dac_site dac_switch dac_cell dac_lowsite dac_dummy dac_matrix
+CELLS   := dac_site dac_switch dac_cell dac_lowsite dac_dummy dac_dummy_unit dac_matrix
 VIEWS   := $(foreach cell,$(CELLS),$(OUT)/$(cell).gds $(OUT)/$(cell).spice)
 SOURCES := $(wildcard dacgen/*.py dacgen/layout/*.py)
 

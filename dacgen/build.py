@@ -8,8 +8,9 @@ from . import cells, matrix, netlist, sizes
 from .layout import cell, dummy, site, tiler
 from .layout.canvas import Box, new_layout
 
-WRITERS = {**cell.WRITERS, "dac_lowsite": site.draw, "dac_dummy": dummy.draw, "dac_cell": cell.draw}
-MATRIX_MASTERS = ("dac_site", "dac_lowsite", "dac_dummy")
+WRITERS = {**cell.WRITERS, "dac_lowsite": site.draw, "dac_dummy": dummy.draw,
+           "dac_dummy_unit": dummy.draw, "dac_cell": cell.draw}
+MATRIX_MASTERS = ("dac_site", "dac_lowsite", "dac_dummy", "dac_dummy_unit")
 
 
 def matrix_views(table, layout, source):

@@ -84,7 +84,7 @@ def dac_site(sizes):
 
 
 # ------------------------------------------------------------------------------
-# Low-order site and dummy pair (architecture section 4.4)
+# Low-order site and dummies (architecture section 4.4)
 # ------------------------------------------------------------------------------
 
 LOW_ORDER_CELLS = (("NS_U0", 4), ("NS_U1", 4), ("NS_U2", 4), ("NS_B1", 2), ("NS_B0", 1))
@@ -115,6 +115,13 @@ def dac_dummy(sizes):
     cell = Cell("dac_dummy", ["VSS"])
     for k in range(2):
         cell.add(f"MD{k}", NMOS_LVT, sizes["unit"], "VSS", "VSS", "VSS", "VSS")
+    return cell
+
+
+def dac_dummy_unit(sizes):
+    """One unit device for the dummy rows above and below the sites, every terminal on VSS."""
+    cell = Cell("dac_dummy_unit", ["VSS"])
+    cell.add("MD0", NMOS_LVT, sizes["unit"], "VSS", "VSS", "VSS", "VSS")
     return cell
 
 
@@ -183,4 +190,4 @@ def dac_cell(sizes):
 
 
 CELLS = {"dac_site": dac_site, "dac_lowsite": dac_lowsite, "dac_dummy": dac_dummy,
-         "dac_switch": dac_switch, "dac_cell": dac_cell}
+         "dac_dummy_unit": dac_dummy_unit, "dac_switch": dac_switch, "dac_cell": dac_cell}

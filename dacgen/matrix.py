@@ -3,12 +3,17 @@
 # ------------------------------------------------------------------------------
 """Sites abut along x on a shared tap column, so the VB and VSS buses run
 unbroken across a row, and rows stack on overlapping tap columns.  One
-column of dummy pairs on each side and one row of dummy pairs above and
-below surround the sites on the same tap columns, and a p+ guard ring on VSS
-surrounds the dummies.  Every NS line is a met2 lane that runs straight down
-its own column, over the sites below it, to a pin at the bottom edge.  The
-lanes lie over the gate pairs, clear of the met2 straps over the tap columns,
-so a column has room for 13 lanes and uses at most 12."""
+column of dummy pairs on each side and one row of single dummy units above
+and below surround the sites on the same tap columns, and a p+ guard ring on
+VSS surrounds the dummies.  Every NS line is a met2 lane that runs straight
+down its own column, over the sites below it, to a pin at the bottom edge.
+The lanes lie over the gate pairs, clear of the met2 straps over the tap
+columns, so a column has room for 13 lanes and uses at most 12.
+
+Every row, the dummy rows included, stands ROW_RISE above the diffusion of
+the row below it.  With the 4.58/20 um unit that rise is DRC-clean from
+0.74 to 0.85 um for site rows and dummy rows alike, and another unit length
+needs the range checked again."""
 
 from . import cells
 from .layout import site
@@ -19,7 +24,7 @@ from .placement import Placement
 ROWS = 8
 COLUMNS = 8
 LOW_SITE = (3, 3)                  # one of the four centre positions
-ROW_RISE = 0.79                    # row pitch over the diffusion height, tap columns overlap
+ROW_RISE = 0.79                    # row over the diffusion of the row below, tap columns overlap
 RING_GAP = 1.0                     # dummies to the guard ring
 RING_WIDTH = 0.6
 LANE_OFFSET = 1.0                  # MSB lanes left of the pair's centre, low-order right
@@ -54,17 +59,19 @@ def place(sizes, footprints):
     """The dac_matrix placement; footprints maps master names to their boxes."""
     site_master = cells.dac_site(sizes)
     low_master = cells.dac_lowsite(sizes)
-    dummy_master = cells.dac_dummy(sizes)
+    pair_master = cells.dac_dummy(sizes)
+    unit_master = cells.dac_dummy_unit(sizes)
     unit = sizes["unit"]
     pitch, height = site.geometry(unit)
+    _, unit_height = site.geometry(unit, 1)
     rows = site.bus_rows(unit)
     tap_offset = -(site.TAP_GAP + site.TAP_WIDTH / 2)
-    site_box, dummy_box = footprints["dac_site"], footprints["dac_dummy"]
+    site_box = footprints["dac_site"]
     pitch_x = snap(8 * pitch)
     pitch_y = snap(height + ROW_RISE)
     block = Placement("dac_matrix", ports())
 
-    # sites, row 0 at the top; dummy rows at -1 and ROWS
+    # sites, row 0 at the top
     def row_y(row):
         return snap((ROWS - 1 - row) * pitch_y)
 
@@ -78,12 +85,19 @@ def place(sizes, footprints):
                 block.place(f"XS{row}_{column}", site_master, site_box, origin,
                             NS=net_name(row, column), VB="VB", VSS="VSS")
 
-    # dummy pairs on the sites' own tap columns: a column each side, a row above and below
+    # dummies on the sites' own tap columns
+    above = snap(row_y(0) + height + ROW_RISE)
+    below = snap(-(unit_height + ROW_RISE))
     count = 0
-    for row in range(-1, ROWS + 1):
-        pairs = range(-1, COLUMNS * 8 + 1) if row in (-1, ROWS) else (-1, COLUMNS * 8)
-        for k in pairs:
-            block.place(f"XD{count}", dummy_master, dummy_box, (snap(k * pitch), row_y(row)), VSS="VSS")
+    for row in range(ROWS):
+        for k in (-1, COLUMNS * 8):
+            block.place(f"XD{count}", pair_master, footprints["dac_dummy"],
+                        (snap(k * pitch), row_y(row)), VSS="VSS")
+            count += 1
+    for y in (above, below):
+        for k in range(-1, COLUMNS * 8 + 1):
+            block.place(f"XD{count}", unit_master, footprints["dac_dummy_unit"],
+                        (snap(k * pitch), y), VSS="VSS")
             count += 1
 
     # guard ring around the dummies
@@ -98,9 +112,11 @@ def place(sizes, footprints):
         for y in (ring_low, ring_high):
             via(block, VIA1, x, y, "VSS")
 
-    # met3 straps over every row, via2 on every strap
-    for row in range(-1, ROWS + 1):
-        y = snap(row_y(row) + rows["ns"])
+    # met3 straps over the middle of every row, via2 on every strap
+    middles = [row_y(row) + height / 2 for row in range(ROWS)]
+    middles += [y + unit_height / 2 for y in (above, below)]
+    for middle in middles:
+        y = snap(middle)
         block.wire(MET3, Box(outer.x1, y - STRAP_M3 / 2, outer.x2, y + STRAP_M3 / 2), "VSS")
         for x in tap_columns:
             via(block, VIA2, x, y, "VSS")

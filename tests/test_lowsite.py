@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_lowsite.py  low-order site, dummy pair and tileable site
+# test_lowsite.py  low-order site, dummies and tileable site
 # ------------------------------------------------------------------------------
 
 import klayout.db as kdb
@@ -26,7 +26,7 @@ def devices(text):
 @pytest.fixture
 def views(write_sizes, good_sizes, tmp_path):
     """The site views written by the build and read back from GDS."""
-    names = ["dac_site", "dac_lowsite", "dac_dummy"]
+    names = ["dac_site", "dac_lowsite", "dac_dummy", "dac_dummy_unit"]
     build.build(write_sizes(good_sizes), str(tmp_path), names)
 
     def read(name):
@@ -86,6 +86,14 @@ def test_dummy_has_every_terminal_on_vss(table):
     assert all(device[1:] == ("VSS",) * 4 for device in found)
 
 
+def test_dummy_unit_has_every_terminal_on_vss(table):
+    text = netlist.subckt(cells.dac_dummy_unit(table))
+    assert text.splitlines()[1] == ".subckt dac_dummy_unit VSS"
+    found = devices(text)
+    assert len(found) == 1
+    assert found[0][1:] == ("VSS",) * 4
+
+
 # ------------------------------------------------------------------------------
 # Layouts read back from GDS
 # ------------------------------------------------------------------------------
@@ -122,8 +130,9 @@ def test_lowsite_segments_are_apart_and_inside_the_end_columns(views):
         assert one.right < following.left
 
 
-def test_dummy_gate_and_drain_rows_stop_short_of_the_tap_columns(views, table):
-    layout, top = views("dac_dummy")
+@pytest.mark.parametrize("name", ["dac_dummy", "dac_dummy_unit"])
+def test_dummy_gate_and_drain_rows_stop_short_of_the_tap_columns(views, table, name):
+    layout, top = views(name)
     left, right = end_columns(layout, top)
     metal = kdb.Region(top.shapes(layout.find_layer(*MET1)))
     rows = bus_rows(table["unit"])

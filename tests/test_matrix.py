@@ -97,5 +97,25 @@ def test_ring_encloses_every_instance(made):
     for placed in block.instances:
         box = placed.box()
         assert ring.x1 < box.x1 and box.x2 < ring.x2 and ring.y1 < box.y1 and box.y2 < ring.y2
-    dummies = [placed for placed in block.instances if placed.master.name == "dac_dummy"]
-    assert len(dummies) == 2 * (8 * 8 + 2) + 2 * 8
+    pairs = [placed for placed in block.instances if placed.master.name == "dac_dummy"]
+    units = [placed for placed in block.instances if placed.master.name == "dac_dummy_unit"]
+    assert len(pairs) == 2 * 8
+    assert len(units) == 2 * (8 * 8 + 2)
+
+
+def test_dummy_rows_are_one_unit_tall(made):
+    table, _, _, block = made
+    unit = table["unit"]
+    _, height = matrix.site.geometry(unit)
+    _, unit_height = matrix.site.geometry(unit, 1)
+    sites = [placed.origin[1] for placed in block.instances
+             if placed.master.name in ("dac_site", "dac_lowsite")]
+    rows = {}
+    for placed in block.instances:
+        if placed.master.name == "dac_dummy_unit":
+            assert len(placed.master.devices) == 1
+            assert placed.box().height == matrix.site.outline(unit, 1, 1).height
+            rows.setdefault(placed.origin[1], []).append(placed)
+    assert sorted(rows) == [round(min(sites) - unit_height - matrix.ROW_RISE, 3),
+                            round(max(sites) + height + matrix.ROW_RISE, 3)]
+    assert [len(row) for row in rows.values()] == [8 * 8 + 2] * 2

@@ -47,10 +47,13 @@ PIN_LENGTH = 0.5
 # Geometry
 # ------------------------------------------------------------------------------
 
-def geometry(unit):
-    """Pitch and height of the site for a unit device size."""
+def geometry(unit, fingers=2):
+    """Pitch and height of the site for a unit device size.
+
+    fingers=1 gives the height of a single unit, as the dummy row draws it.
+    """
     pitch = snap(unit.w + PAIR_GAP)
-    height = device_height(unit.l, 2)
+    height = device_height(unit.l, fingers)
     return pitch, height
 
 
@@ -62,9 +65,14 @@ def bus_rows(unit):
             "vb":       GATE_Y}
 
 
-def outline(unit, pairs):
+def source_rows(unit, fingers=2):
+    """Centre y of every source row, each of which carries a VSS bus."""
+    return [round(k * (SD_ROW + unit.l) + SD_ROW / 2, 3) for k in range(0, fingers + 1, 2)]
+
+
+def outline(unit, pairs, fingers=2):
     """The site's boundary: tap implants left and right, gate contacts below."""
-    pitch, height = geometry(unit)
+    pitch, height = geometry(unit, fingers)
     enc = RULES.implant_diff_enc
     return Box(-TAP_GAP - TAP_WIDTH - enc, -0.6 - enc,
                pairs * pitch - TAP_GAP + enc, height + 0.25 + enc)
@@ -74,20 +82,22 @@ def outline(unit, pairs):
 # Pairs, taps and ground
 # ------------------------------------------------------------------------------
 
-def frame(canvas, kind, unit, pairs):
-    """Gate pairs, tap columns, both VSS buses and the met2 straps.
+def frame(canvas, kind, unit, pairs, fingers=2):
+    """Gate pairs, tap columns, the VSS buses and the met2 straps.
 
-    Returns the x centres of the tap columns, left to right.
+    With fingers=1 each pair is a single unit, source row below and drain
+    row above, and only the lower source row carries a VSS bus.  Returns
+    the x centres of the tap columns, left to right.
     """
-    pitch, height = geometry(unit)
-    rows = bus_rows(unit)
+    pitch, height = geometry(unit, fingers)
+    sources = source_rows(unit, fingers)
 
     # gate pairs and the tap column left of each, and one after the last
     tap_x = []
     for k in range(pairs + 1):
         x0 = round(k * pitch, 3)
         if k < pairs:
-            mosfet(canvas.moved(kdb.DTrans(kdb.DVector(x0, 0))), kind, unit.w, unit.l, 2)
+            mosfet(canvas.moved(kdb.DTrans(kdb.DVector(x0, 0))), kind, unit.w, unit.l, fingers)
         column = Box(x0 - TAP_GAP - TAP_WIDTH, -0.6, x0 - TAP_GAP, height + 0.25)
         tap(canvas, "p", column)
         tap_x.append(round(x0 - TAP_GAP - TAP_WIDTH / 2, 3))
@@ -95,19 +105,17 @@ def frame(canvas, kind, unit, pairs):
     # VSS buses, full width
     left = tap_x[0] - TAP_WIDTH / 2
     right = tap_x[-1] + TAP_WIDTH / 2
-    for key in ("vss_low", "vss_high"):
-        y = rows[key]
+    for y in sources:
         canvas.box(MET1, Box(left, y - STRIP / 2, right, y + STRIP / 2))
 
-    # tap columns reach both source buses through mcon, and a met2 strap
+    # tap columns reach every source bus through mcon, and a met2 strap
     half = RULES.mcon / 2
     land = RULES.via1 / 2 + RULES.m2_via1_enc_end
     for x in tap_x:
-        for key in ("vss_low", "vss_high"):
-            y = rows[key]
+        for y in sources:
             canvas.box(MCON, Box(x - half, y - half, x + half, y + half))
             canvas.via1(x, y)
-        canvas.box(MET2, Box(x - STRIP / 2, rows["vss_low"] - land, x + STRIP / 2, rows["vss_high"] + land))
+        canvas.box(MET2, Box(x - STRIP / 2, sources[0] - land, x + STRIP / 2, sources[-1] + land))
     return tap_x
 
 

@@ -292,15 +292,22 @@ currents in equal steps, and the binary cells sit at the right end.  The
 place of the site in the matrix is set by hand at row 3, column 3 until the
 switching sequence is built.
 
-## 10. dac_dummy: dummy pair
+## 10. dac_dummy and dac_dummy_unit: dummies
 
-One gate pair of unit devices, drawn by the same code as a site's pair,
-with every terminal on VSS and one port, VSS.  Its gate and drain bars stop
-short of its tap columns, so a dummy placed on a site's end tap column never
-touches the site's VB bus.  Magic extracts no wiring capacitance from it,
-because its only net is the substrate net, and `signoff` fails a cell with
-0 fF of wiring; the pending list holds that item as a `tool:` row, and LVS
-and `tests/test_lowsite.py` check the dummy instead.
+`dac_dummy` is one gate pair of unit devices, drawn by the same code as a
+site's pair.  `dac_dummy_unit` is a single unit device with one finger
+(source row, gate, drain row) between the same two tap columns, and is
+21.68 um tall where the pair is 41.97 um.  Both have every terminal on VSS
+and one port, VSS, on the met2 of the left tap column over its lower VSS
+via.  A met1 strap over the poly bar ties the gate and drain bars to the VSS
+bus.  Those bars stop short of the tap columns, so a dummy placed on the
+end tap column of a site or of another dummy never touches the site's VB
+bus.
+
+Magic extracts no wiring capacitance from either cell, because its only net
+is the substrate net, and `signoff` fails a cell with 0 fF of wiring.  The
+pending list holds each of them as a `tool:` row, and LVS and
+`tests/test_lowsite.py` check the dummies instead.
 
 ## 11. dac_matrix: MSB matrix
 
@@ -316,9 +323,14 @@ tap columns of neighbouring rows overlap.  Rows of sites stack DRC-clean only
 for pitches from 41.61 um to 41.72 um with this unit, so the pitch must be
 checked again when the unit length changes.
 
-A dummy ring of `dac_dummy` pairs surrounds the sites on the same tap
-columns: one pair column on each side and one pair row above and below,
-corners included (148 pairs, 296 devices).  A closed p+ tap guard ring on
+A dummy ring one unit device deep surrounds the sites on the same tap
+columns.  A column of `dac_dummy` pairs stands beside the eight site rows
+on each side (16 pairs), and a row of 66 `dac_dummy_unit` stands above
+row 0 and below row 7, corners included (132 units), which makes 164 dummy
+devices.  Each dummy row is placed 0.79 um above the diffusion of the row
+below it, as the site rows are, so the tap columns overlap.  With this unit
+a dummy row is DRC-clean for rises from 0.74 um to 0.85 um, the same range
+as for the site rows.  A closed p+ tap guard ring on
 VSS, 0.6 um wide with li1 and met1 over its whole length, surrounds the
 dummies 1 um away.  The ground mesh is the sites' met1 VSS rails, which run
 unbroken along each row, a met2 strap over every tap column from the bottom
@@ -330,7 +342,9 @@ column 0 joins every row through via1 and ends in the VB pin at the top edge.
 
 Every NS line is a met2 lane, 0.3 um wide, that leaves its site's NS bus
 through via1 and runs straight down its column, over the sites below it,
-the dummy row and the guard ring, to its pin at the bottom edge.  The lanes
+the dummy row and the guard ring, to its pin at the bottom edge.  The
+longest lane, from row 0, is 336.9 um of met2, within the 338.4 um that
+the NS line of `dac_cell` allows for the matrix (section 4).  The lanes
 lie over the gate pairs, clear of the met2 straps over the tap columns.  The
 MSB site of row r uses the lane 1 um left of the centre of pair r, and each
 low-order cell the lane 1 um right of the centre of its first pair.  Every
@@ -363,16 +377,16 @@ The figures below come from `make` and `signoff run signoff/dac10.toml` on
 
 | Figure | Value |
 |---|---|
-| Bounding box | 405.39 um x 422.11 um |
-| Area (`dac_matrix.area_um2`) | 171,119 um2 (0.171 mm2) |
+| Bounding box | 405.39 um x 381.53 um |
+| Area (`dac_matrix.area_um2`) | 154,668 um2 (0.155 mm2) |
 | Architecture's estimate (section 4.6), matrix with rings and channels | 0.166 mm2 |
-| Devices in LVS | 1,320 (1,024 in sites, 296 dummies), 70 ports |
-| Extracted wiring | 8,661 fF |
+| Devices in LVS | 1,188 (1,024 in sites, 164 dummies), 70 ports |
+| Extracted wiring | 8,526 fF |
 
 `dac_matrix` passes drc (KLayout's kit deck and Magic), lvs (device kinds and
-sizes, no black box) and pex.  For the six cells of the library together,
-`signoff run signoff/dac10.toml --only drc,lvs,pex` took 49 s for drc, 28 s
-for lvs and 26 s for pex (50 s wall, run in parallel) on the 8-core machine.
+sizes, no black box) and pex.  For the seven cells of the library together,
+`signoff run signoff/dac10.toml --only drc,lvs,pex` took 50 s for drc, 29 s
+for lvs and 28 s for pex (51 s wall, run in parallel) on the 8-core machine.
 Antenna and density rules were not run.
 
 ## 12. Open
