@@ -17,7 +17,8 @@ from pathlib import Path
 import numpy as np
 
 from .layout.devices import BINS
-from .mismatch import MismatchError, library, read_table, run_decks
+from .mismatch import MismatchError, library, read_table, run_decks, sqrt_fit
+from .spec import KITS
 
 
 class DriverError(MismatchError):
@@ -25,7 +26,7 @@ class DriverError(MismatchError):
 
 
 KIT      = "sky130A"
-PREFIX   = "sky130_fd_pr__"
+PREFIX   = KITS[KIT].prefix
 NMOS     = "nfet_01v8"
 NMOS_LVT = "nfet_01v8_lvt"
 PMOS     = "pfet_01v8"
@@ -46,12 +47,6 @@ OUTPUT_DROP_V     = 0.5       # switch drains at the supply less this
 # device conducting at exactly zero V_ds the kit's charge model returns
 # erratic capacitances (GP's total jumps between 2.5 fF and 4.1 fF).
 RAIL_OFFSET_V = 0.001
-
-# tail current of one MSB cell, 16 LSB of the specification's 1.0 mA full scale
-CELL_CURRENT_A = 16 * 1.0e-3 / 1023
-
-# M1, M2 as the sizer fixes them
-PULLUP = {"w_um": 3.0, "l_um": 0.15, "fingers": 1}
 
 # gate-node integration and width search
 STEPS_PER_TAU    = 40
@@ -112,16 +107,16 @@ def sweep_points(corner):
     return int(round(corner.vdd / SWEEP_STEP_V)) + 1
 
 
-def sweep_deck(corner, models):
+def sweep_deck(corner, pullup_size, models):
     """The delay device and the pull-up in saturation, and M1 driven backwards.
 
     The sweep source sets V_gs of the NMOS, V_sg of the PMOS and, for the
     third device, how far its drain sits above the supply with its gate at
     the supply, as GP does after the input edge.
     """
-    pullup = f"w={PULLUP['w_um']:g} l={PULLUP['l_um']:g}"
+    pullup = f"w={pullup_size['w_um']:g} l={pullup_size['l_um']:g}"
     lines = [f"* driver kit figures at {corner.name}: {NMOS} {NARROWEST_UM:g}/{LENGTH_UM:g}, "
-             f"{PMOS} {PULLUP['w_um']:g}/{PULLUP['l_um']:g}, {corner.process}, "
+             f"{PMOS} {pullup_size['w_um']:g}/{pullup_size['l_um']:g}, {corner.process}, "
              f"{corner.vdd:g} V, {corner.temp:g} C",
              f".lib {models} {corner.process}",
              f".temp {corner.temp:g}",
@@ -140,7 +135,7 @@ def sweep_deck(corner, models):
     return "\n".join(lines) + "\n"
 
 
-def cell_lines(corner, switch, models, title):
+def cell_lines(corner, switch, pullup, tail_current, models, title):
     """Header, supply, switch bias and M1 to M6 with both switches.
 
     M5, M6 set only the inner nodes, so they are drawn at the narrowest bin.
@@ -154,12 +149,12 @@ def cell_lines(corner, switch, models, title):
              f"vdvdd dvdd 0 {vdd:g}",
              f"vioutp ioutp 0 {vdd - OUTPUT_DROP_V:g}",
              f"vioutn ioutn 0 {vdd - OUTPUT_DROP_V:g}",
-             f"itail tail 0 {CELL_CURRENT_A:.6g}"]
+             f"itail tail 0 {tail_current:.6g}"]
     for name, kind, size, d, g, s, b in (
             ("xmsp", NMOS_LVT, switch, "ioutp", "gp", "tail", "0"),
             ("xmsn", NMOS_LVT, switch, "ioutn", "gn", "tail", "0"),
-            ("xm1", PMOS, PULLUP, "gp", "qb", "dvdd", "dvdd"),
-            ("xm2", PMOS, PULLUP, "gn", "q", "dvdd", "dvdd"),
+            ("xm1", PMOS, pullup, "gp", "qb", "dvdd", "dvdd"),
+            ("xm2", PMOS, pullup, "gn", "q", "dvdd", "dvdd"),
             ("xm3", NMOS, narrow, "gp", "gn", "mp", "0"),
             ("xm4", NMOS, narrow, "gn", "gp", "mn", "0"),
             ("xm5", NMOS, narrow, "mp", "qb", "0", "0"),
@@ -176,10 +171,10 @@ def ac_run():
     return f"  ac lin 1 {LOAD_FREQUENCY_HZ:g} {LOAD_FREQUENCY_HZ:g}"
 
 
-def load_deck(corner, switch, models):
+def load_deck(corner, switch, pullup, tail_current, models):
     """GP held by a source with QB high and Q low, its capacitance read by AC."""
     vdd = corner.vdd
-    lines = cell_lines(corner, switch, models, "switch-gate load")
+    lines = cell_lines(corner, switch, pullup, tail_current, models, "switch-gate load")
     lines += [f"vqb qb 0 {vdd:g}",
               "vq q 0 0",
               f"vgp gp 0 dc {vdd:g} ac 1"]
@@ -206,7 +201,7 @@ def load_deck(corner, switch, models):
     return "\n".join(lines) + "\n"
 
 
-def edge_deck(corner, switch, models):
+def edge_deck(corner, switch, pullup, tail_current, models):
     """Both gates held just outside where the edge finds them, the input swept across it.
 
     At each input level three AC runs read the charge the complementary
@@ -214,7 +209,7 @@ def edge_deck(corner, switch, models):
     capacitance.  Q carries the input's AC at 180 degrees, as it falls.
     """
     vdd = corner.vdd
-    lines = cell_lines(corner, switch, models, "input-edge coupling")
+    lines = cell_lines(corner, switch, pullup, tail_current, models, "input-edge coupling")
     lines += ["vqb qb 0 dc 0 ac 1",
               f"vq q 0 dc {vdd:g} ac 1 180",
               f"vgp gp 0 dc {vdd + RAIL_OFFSET_V:g} ac 0",
@@ -265,10 +260,10 @@ def rise_span(corner):
     return RAIL_OFFSET_V, corner.vdd - RAIL_OFFSET_V
 
 
-def rise_deck(corner, switch, models):
+def rise_deck(corner, switch, pullup, tail_current, models):
     """GN swept across its rise with QB high, Q low and GP held at the supply."""
     vdd = corner.vdd
-    lines = cell_lines(corner, switch, models, "rising-gate load")
+    lines = cell_lines(corner, switch, pullup, tail_current, models, "rising-gate load")
     low, high = rise_span(corner)
     lines += [f"vqb qb 0 {vdd:g}",
               "vq q 0 0",
@@ -302,33 +297,24 @@ def rise_deck(corner, switch, models):
 # ------------------------------------------------------------------------------
 
 def square_law(vgs, current, w_um, l_um, window):
-    """k' (A/V2) and V_T (V) from a line through sqrt(I_d) against V_gs.
-
-    Only the points with V_gs inside the window (V) are fitted, and
-    I_d = k'/2 (W/L) (V_gs - V_T)^2 is taken as the saturation current.
-    """
+    """k' (A/V2) and V_T (V) from the points with V_gs inside the window (V)."""
     vgs, current = np.asarray(vgs, float), np.asarray(current, float)
     inside = (vgs >= window[0] - 1e-9) & (vgs <= window[1] + 1e-9)
     count = int(np.count_nonzero(inside))
     if count < LEAST_POINTS:
         raise DriverError(f"the sweep holds {count} points between {window[0]:g} V and "
                           f"{window[1]:g} V; {LEAST_POINTS} or more are needed")
-    if not np.all(current[inside] > 0):
-        raise DriverError(f"the drain current is not positive between {window[0]:g} V and {window[1]:g} V")
-    slope, intercept = np.polyfit(vgs[inside], np.sqrt(current[inside]), 1)
-    if not slope > 0:
-        raise DriverError("the drain current does not rise with the gate voltage")
-    return float(2 * slope ** 2 * l_um / w_um), float(-intercept / slope)
+    return sqrt_fit(vgs[inside], current[inside], w_um, l_um)
 
 
-def kit_figures(folder, corner):
+def kit_figures(folder, corner, pullup):
     """(k_n', V_Tn), (k_p', |V_Tp|) and M1's reverse current against GP above the supply."""
     path = Path(folder) / f"driver_sweep_{corner.name}.txt"
     vgs, current = read_table(path, ["i(vm0)", "i(vm1)", "i(vm2)"], sweep_points(corner))
     checked_bias(path, vgs, 0.0, corner.vdd)
     window = (corner.vdd / 2, corner.vdd)
     nmos = square_law(vgs, current[:, 0], NARROWEST_UM, LENGTH_UM, window)
-    pmos = square_law(vgs, current[:, 1], PULLUP["w_um"] * PULLUP["fingers"], PULLUP["l_um"], window)
+    pmos = square_law(vgs, current[:, 1], pullup["w_um"] * pullup["fingers"], pullup["l_um"], window)
     return nmos, pmos, (vgs, current[:, 2])
 
 
@@ -486,7 +472,7 @@ def checked_model(network, figures, sizes, vdd):
     return volts.tolist(), amps.tolist()
 
 
-def fall_delay(network, figures, delay, driver_input, vdd, pullup=PULLUP):
+def fall_delay(network, figures, delay, driver_input, pullup, vdd):
     """Seconds from an ideal input edge to GP falling through half the supply.
 
     figures holds (k_n', V_Tn), (k_p', |V_Tp|) and M1's reverse sweep as
@@ -534,14 +520,14 @@ def fall_delay(network, figures, delay, driver_input, vdd, pullup=PULLUP):
 # Sizing
 # ------------------------------------------------------------------------------
 
-def size_driver(target_s, network, figures, vdd):
+def size_driver(target_s, network, figures, pullup, vdd):
     """M3/M4 and M5/M6 for a target fall delay (s) at one corner."""
     delay = {"w_um": NARROWEST_UM, "l_um": LENGTH_UM, "fingers": 1, "rule": DELAY_RULE}
     if not (math.isfinite(target_s) and target_s > 0):
         raise DriverError(f"the target fall delay must be positive, not {target_s!r}")
 
     def fall(width):
-        return fall_delay(network, figures, delay, {"w_um": width, "l_um": LENGTH_UM, "fingers": 1}, vdd)
+        return fall_delay(network, figures, delay, {"w_um": width, "l_um": LENGTH_UM, "fingers": 1}, pullup, vdd)
 
     # a wider input device always falls faster, so the bins bound the delay
     slowest, fastest = fall(NARROWEST_UM), fall(WIDEST_UM)
@@ -569,22 +555,29 @@ def size_driver(target_s, network, figures, vdd):
 # Entry point
 # ------------------------------------------------------------------------------
 
-def checked_switch(switch):
+def checked_size(size, role):
     try:
-        w_um, l_um, fingers = switch["w_um"], switch["l_um"], switch["fingers"]
+        w_um, l_um, fingers = size["w_um"], size["l_um"], size["fingers"]
     except (KeyError, TypeError):
-        raise DriverError(f"the switch needs w_um, l_um and fingers, not {switch!r}") from None
+        raise DriverError(f"the {role} needs w_um, l_um and fingers, not {size!r}") from None
     for name, value in (("w_um", w_um), ("l_um", l_um)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise DriverError(f"the switch's {name} must be a positive number, not {value!r}")
+            raise DriverError(f"the {role}'s {name} must be a positive number, not {value!r}")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise DriverError(f"the switch's fingers must be a whole number of 1 or more, not {fingers!r}")
+        raise DriverError(f"the {role}'s fingers must be a whole number of 1 or more, not {fingers!r}")
     return {"w_um": float(w_um), "l_um": float(l_um), "fingers": fingers}
 
 
-def design(corners, folder, jobs, switch):
-    """Sizes of M3/M4 and M5/M6 and both models' fall delays at every corner."""
-    switch = checked_switch(switch)
+def design(corners, folder, jobs, switch, pullup, tail_current):
+    """Sizes of M3/M4 and M5/M6 and both models' fall delays at every corner.
+
+    switch and pullup are the sizes of MSP/MSN and M1/M2; tail_current (A)
+    is the MSB cell's current, which biases the switch pair.
+    """
+    switch = checked_size(switch, "switch")
+    pullup = checked_size(pullup, "pull-up")
+    if not (math.isfinite(tail_current) and tail_current > 0):
+        raise DriverError(f"the tail current must be positive, not {tail_current!r}")
     tt = next((corner for corner in corners if corner.name == "tt"), None)
     if tt is None:
         raise DriverError("the corner list has no tt corner")
@@ -593,30 +586,30 @@ def design(corners, folder, jobs, switch):
     models = library(KIT)
 
     # kit runs, stale tables removed first
-    decks = [(f"driver_sweep_{corner.name}", sweep_deck(corner, models)) for corner in corners]
-    decks += [("driver_load", load_deck(tt, switch, models)),
-              ("driver_edge", edge_deck(tt, switch, models)),
-              ("driver_rise", rise_deck(tt, switch, models))]
+    decks = [(f"driver_sweep_{corner.name}", sweep_deck(corner, pullup, models)) for corner in corners]
+    decks += [("driver_load", load_deck(tt, switch, pullup, tail_current, models)),
+              ("driver_edge", edge_deck(tt, switch, pullup, tail_current, models)),
+              ("driver_rise", rise_deck(tt, switch, pullup, tail_current, models))]
     for name, _ in decks:
         (folder / f"{name}.txt").unlink(missing_ok=True)
     run_decks(folder, decks, jobs)
 
     # the network is measured at tt and used at every corner
-    figures = {corner.name: kit_figures(folder, corner) for corner in corners}
+    figures = {corner.name: kit_figures(folder, corner, pullup) for corner in corners}
     c_load = load_capacitance(folder, tt)
     c_rise, c_mutual = rise_loads(folder, tt)
     lift, dip = edge_steps(folder, tt)
     network = Network(c_load, c_rise, c_mutual, lift, dip)
 
     # sizes at tt
-    delay, driver_input = size_driver(TARGET_FALL_PS * 1e-12, network, figures["tt"], tt.vdd)
+    delay, driver_input = size_driver(TARGET_FALL_PS * 1e-12, network, figures["tt"], pullup, tt.vdd)
     series = series_ratio(delay, driver_input)
 
     # both models at every corner
     rows = {}
     for corner in corners:
         (kn, vtn), (kp, vtp), _ = figures[corner.name]
-        fall = fall_delay(network, figures[corner.name], delay, driver_input, corner.vdd)
+        fall = fall_delay(network, figures[corner.name], delay, driver_input, pullup, corner.vdd)
         step = step_fall_delay(c_load, kn, series, vtn, corner.vdd)
         rows[corner.name] = {"k_n_ua_per_v2": round(kn * 1e6, 2),
                              "vtn_v": round(vtn, 4),

@@ -257,6 +257,19 @@ def fit_through_origin(areas, sigmas, errors):
     return Fit(float(coefficient), error, tuple(float(value) for value in residuals), chi2)
 
 
+def sqrt_fit(vgs, current, w_um, l_um):
+    """k' (A/V2) and V_T (V) of a line through sqrt(I_d) against V_gs.
+
+    I_d = k'/2 (W/L) (V_gs - V_T)^2 is taken as the saturation current.
+    """
+    if not np.all(current > 0):
+        raise MismatchError("the drain current is not positive over the fitted points")
+    slope, intercept = np.polyfit(vgs, np.sqrt(current), 1)
+    if not slope > 0:
+        raise MismatchError("the drain current does not rise with the gate voltage")
+    return float(2 * slope ** 2 * l_um / w_um), float(-intercept / slope)
+
+
 def square_law(vgs, current, geometry, lsb, window):
     """K' (A/V2) and V_th (V) from sqrt(I_d) against V_gs inside the window.
 
@@ -268,11 +281,7 @@ def square_law(vgs, current, geometry, lsb, window):
     if np.count_nonzero(inside) < 3:
         raise MismatchError(f"the sweep holds {np.count_nonzero(inside)} points between "
                             f"{window[0]:g} and {window[1]:g} LSB; three or more are needed")
-    slope, intercept = np.polyfit(vgs[inside], np.sqrt(current[inside]), 1)
-    if not slope > 0:
-        raise MismatchError("the unit's current does not rise with its gate voltage")
-    k_prime = 2 * slope ** 2 * geometry.l_um / geometry.w_um
-    vth = -intercept / slope
+    k_prime, vth = sqrt_fit(vgs[inside], current[inside], geometry.w_um, geometry.l_um)
     above = np.nonzero(current >= lsb)[0]
     if above.size == 0 or above[0] == 0:
         raise MismatchError("the sweep does not cross one LSB")

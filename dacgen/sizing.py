@@ -422,7 +422,8 @@ def size(spec, mismatch_path, corners, out, jobs):
         raise SizingError(f"no size met {LEAST_MARGIN_MV:g} mV in {WIDENING_PASSES} passes")
     check_width(switch.w_um, bins, "switch")
 
-    drive = driver.design(corners, folder, jobs, switch.entry())
+    drive = driver.design(corners, folder, jobs, switch.entry(), FIXED["driver_pullup"].entry(),
+                          SITE_UNITS * lsb)
     devices = {"unit": unit, "cascode": cascode, "switch": switch}
     for name, units in LOW_ORDER.items():
         devices[f"{name}_cascode"] = scaled_cascode(cascode, units, bins)

@@ -7,6 +7,9 @@ from dataclasses import dataclass
 
 import yaml
 
+from .layout.devices import BINS
+from .netlist import KIT_PREFIX
+
 
 class SpecError(Exception):
     pass
@@ -31,8 +34,9 @@ class Kit:
 
 KITS = {
     "sky130A": Kit(library="libs.tech/combined/sky130.lib.spice",
-                   prefix="sky130_fd_pr__",
-                   devices={"nfet_01v8_lvt": Bins(l_um=(0.15, 20.2), w_um=(0.42, 1010.0))}),
+                   prefix=KIT_PREFIX,
+                   devices={"nfet_01v8_lvt": Bins(l_um=BINS["nfet_01v8_lvt"]["l"],
+                                                  w_um=BINS["nfet_01v8_lvt"]["w"])}),
 }
 
 

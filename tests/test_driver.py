@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dacgen import driver, mismatch
+from dacgen import driver, mismatch, spec
 
 HERE = Path(__file__).parent
 CASES = HERE / "cases"
@@ -24,6 +24,10 @@ PRESENT = {"switch":        {"w_um": 0.9,  "l_um": 0.15, "fingers": 1},
            "driver_pullup": {"w_um": 3.0,  "l_um": 0.15, "fingers": 1},
            "driver_delay":  {"w_um": 0.42, "l_um": 0.15, "fingers": 1},
            "driver_input":  {"w_um": 0.5,  "l_um": 0.15, "fingers": 1}}
+
+
+PULLUP = PRESENT["driver_pullup"]
+TAIL_CURRENT = 16 * spec.load(ROOT / "specs" / "dac10.yaml").lsb_a
 
 
 def size(w_um, l_um=0.15, fingers=1):
@@ -103,14 +107,14 @@ def test_fall_delay_meets_equation_4_with_a_fast_pullup(lift, expected):
     # the lift at 144 uA, 2 fF x 0.4 V / 144 uA = 5.556 ps
     network = driver.Network(2e-15, 2e-15, 0.0, lift, 0.0)
     figures = ((100e-6, 0.4), (5e-3, 0.45), NO_REVERSE)
-    assert driver.fall_delay(network, figures, FOUR, FOUR, 1.6) == pytest.approx(expected, rel=5e-3)
+    assert driver.fall_delay(network, figures, FOUR, FOUR, PULLUP, 1.6) == pytest.approx(expected, rel=5e-3)
 
 
 @pytest.mark.parametrize("change", ["slower pull-up", "dip", "mutual", "no reverse current"])
 def test_each_effect_moves_the_fall_the_right_way(change):
     network = driver.Network(2e-15, 2.5e-15, 0.0, 0.3, 0.0)
     figures = ((100e-6, 0.45), (35e-6, 0.5), ([0.0, 0.5, 1.6], [0.0, 10e-6, 10e-3]))
-    base = driver.fall_delay(network, figures, DELAY, size(0.5), 1.6)
+    base = driver.fall_delay(network, figures, DELAY, size(0.5), PULLUP, 1.6)
     if change == "slower pull-up":
         figures = (figures[0], (10e-6, 0.5), figures[2])
     elif change == "dip":
@@ -119,7 +123,7 @@ def test_each_effect_moves_the_fall_the_right_way(change):
         network = driver.Network(2e-15, 2.5e-15, 0.5e-15, 0.3, 0.0)
     else:
         figures = (figures[0], figures[1], NO_REVERSE)
-    assert driver.fall_delay(network, figures, DELAY, size(0.5), 1.6) > base
+    assert driver.fall_delay(network, figures, DELAY, size(0.5), PULLUP, 1.6) > base
 
 
 @pytest.mark.parametrize("network, figures, message", [
@@ -132,7 +136,7 @@ def test_fall_delay_refuses_garbled_input(network, figures, message):
     network = network or driver.Network(2e-15, 2e-15, 0.0, 0.3, 0.3)
     figures = figures or ((100e-6, 0.45), (35e-6, 0.5), NO_REVERSE)
     with pytest.raises(mismatch.MismatchError, match=message):
-        driver.fall_delay(network, figures, DELAY, size(0.5), 1.6)
+        driver.fall_delay(network, figures, DELAY, size(0.5), PULLUP, 1.6)
 
 
 # ------------------------------------------------------------------------------
@@ -144,12 +148,12 @@ FIGURES = ((100e-6, 0.45), (35e-6, 0.5), ([0.0, 0.5, 1.6], [0.0, 10e-6, 10e-3]))
 
 
 def target_for(width):
-    return driver.fall_delay(NETWORK, FIGURES, DELAY, size(width), 1.6)
+    return driver.fall_delay(NETWORK, FIGURES, DELAY, size(width), PULLUP, 1.6)
 
 
 @pytest.mark.parametrize("width", [0.42, 0.5, 2.37, 100.0])
 def test_sizing_inverts_the_model(width):
-    delay, driver_input = driver.size_driver(target_for(width), NETWORK, FIGURES, 1.6)
+    delay, driver_input = driver.size_driver(target_for(width), NETWORK, FIGURES, PULLUP, 1.6)
     assert delay["w_um"] == 0.42 and delay["l_um"] == 0.15 and "narrowest" in delay["rule"]
     assert driver_input["w_um"] == pytest.approx(width)
     assert driver_input["l_um"] == 0.15 and driver_input["fingers"] == 1
@@ -158,7 +162,7 @@ def test_sizing_inverts_the_model(width):
 @pytest.mark.parametrize("width", [0.41, 100.01])
 def test_width_past_a_bin_limit_fails(width):
     with pytest.raises(mismatch.MismatchError, match="outside the nfet_01v8 bins"):
-        driver.size_driver(target_for(width), NETWORK, FIGURES, 1.6)
+        driver.size_driver(target_for(width), NETWORK, FIGURES, PULLUP, 1.6)
 
 
 # ------------------------------------------------------------------------------
@@ -197,7 +201,7 @@ def place(tmp_path, case, name):
 
 def test_kit_sweep_is_read(tmp_path):
     folder = place(tmp_path, "driver_sweep_good.txt", "driver_sweep_tt.txt")
-    nmos, pmos, (volts, amps) = driver.kit_figures(folder, TT)
+    nmos, pmos, (volts, amps) = driver.kit_figures(folder, TT, PULLUP)
     assert nmos == pytest.approx((95.55e-6, 0.5211), rel=1e-3)
     assert pmos == pytest.approx((35.73e-6, 0.5150), rel=1e-3)
     assert volts[0] == 0 and volts[-1] == pytest.approx(1.6)
@@ -254,18 +258,19 @@ def test_bad_table_fails(tmp_path, case, name, message):
     readers = {"driver_load.txt": driver.load_capacitance, "driver_edge.txt": driver.edge_steps,
                "driver_rise.txt": driver.rise_loads}
     with pytest.raises(mismatch.MismatchError, match=message):
-        readers.get(name, driver.kit_figures)(folder, TT)
+        readers.get(name, lambda where, corner: driver.kit_figures(where, corner, PULLUP))(folder, TT)
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(mismatch.MismatchError, match="ngspice is not on PATH"):
-        driver.design([TT], tmp_path, 1, size(0.9))
+        driver.design([TT], tmp_path, 1, size(0.9), PULLUP, TAIL_CURRENT)
 
 
 def test_design_needs_tt(tmp_path):
     with pytest.raises(mismatch.MismatchError, match="no tt corner"):
-        driver.design([mismatch.Corner("ss_cold", "ss", 1.4, -40)], tmp_path, 1, size(0.9))
+        driver.design([mismatch.Corner("ss_cold", "ss", 1.4, -40)], tmp_path, 1, size(0.9), PULLUP,
+                      TAIL_CURRENT)
 
 
 # ------------------------------------------------------------------------------
@@ -287,7 +292,7 @@ def transient_deck(corner, present):
         devices.extend(driver.device_lines(name, kind, present[role], d, g, s, b))
     fills = {"LIBRARY": str(mismatch.library("sky130A")), "PROCESS": corner.process,
              "TEMP": f"{corner.temp:g}", "VDD": f"{corner.vdd:g}",
-             "TAIL_CURRENT": f"{driver.CELL_CURRENT_A:.6g}", "DEVICES": "\n".join(devices)}
+             "TAIL_CURRENT": f"{TAIL_CURRENT:.6g}", "DEVICES": "\n".join(devices)}
     text = (CASES / "driver_transient.sp").read_text()
     for key, value in fills.items():
         text = text.replace(f"@{key}@", value)
@@ -316,7 +321,8 @@ def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("driver")
     deck = transient_deck(tt, present)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        designed = pool.submit(driver.design, [tt], folder / "design", 2, present["switch"])
+        designed = pool.submit(driver.design, [tt], folder / "design", 2, present["switch"],
+                               present["driver_pullup"], TAIL_CURRENT)
         (folder / "transient").mkdir()
         simulated = pool.submit(mismatch.run_decks, folder / "transient", [("driver_transient", deck)], 1)
         result = designed.result()
@@ -352,3 +358,14 @@ def test_model_against_transient(runs):
     if not (math.isfinite(simulated_ps) and simulated_ps > 0):
         pytest.fail(f"the transient gives a fall delay of {simulated_ps} ps")
     assert model_ps == pytest.approx(simulated_ps, rel=0.35)
+
+
+@pytest.mark.parametrize("pullup, tail, message", [
+    ({"w_um": 3.0, "l_um": 0.15}, TAIL_CURRENT, "pull-up needs w_um, l_um and fingers"),
+    ({"w_um": 0.0, "l_um": 0.15, "fingers": 1}, TAIL_CURRENT, "pull-up's w_um must be a positive"),
+    (PRESENT["driver_pullup"], 0.0, "tail current must be positive"),
+    (PRESENT["driver_pullup"], float("nan"), "tail current must be positive"),
+])
+def test_design_refuses_a_garbled_pullup_or_tail_current(tmp_path, pullup, tail, message):
+    with pytest.raises(mismatch.MismatchError, match=message):
+        driver.design([TT], tmp_path, 1, size(0.9), pullup, tail)

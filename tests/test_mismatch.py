@@ -345,3 +345,11 @@ def test_k_prime_by_square_law_against_a_second_simulation(result, tmp_path):
     found = re.search(r"-i\(vd\)\s*=\s*([-+0-9.eE]+)", run.stdout)
     assert found, run.stdout[-2000:]
     assert float(found.group(1)) == pytest.approx(lsb, rel=0.10)
+
+
+def test_square_root_fit_refuses_a_falling_or_negative_current():
+    vgs = np.array([0.6, 0.7, 0.8])
+    with pytest.raises(mismatch.MismatchError, match="does not rise"):
+        mismatch.sqrt_fit(vgs, np.array([3e-6, 2e-6, 1e-6]), 4.58, 20.0)
+    with pytest.raises(mismatch.MismatchError, match="not positive"):
+        mismatch.sqrt_fit(vgs, np.array([-1e-9, 2e-6, 3e-6]), 4.58, 20.0)

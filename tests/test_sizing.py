@@ -14,7 +14,7 @@ from dacgen.spec import Bins
 
 ROOT = Path(__file__).parent.parent
 RESULT = ROOT / "build" / "dac10" / "sizes.json"
-BINS = Bins(l_um=(0.15, 20.2), w_um=(0.42, 1010.0))
+BINS = Bins(l_um=(0.15, 20.2), w_um=(0.42, 100.0))
 
 
 # ------------------------------------------------------------------------------

@@ -103,6 +103,7 @@ DELETE = object()
     ("mismatch.geometries[1].l_um", 20.21, "mismatch.geometries[1].l_um"),
     ("mismatch.geometries[1].l_um", 0.14, "mismatch.geometries[1].l_um"),
     ("mismatch.geometries[0].w_um", 0.41, "mismatch.geometries[0].w_um"),
+    ("mismatch.geometries[0].w_um", 100.01, "mismatch.geometries[0].w_um"),
     ("mismatch.unit.l_um", 20.21, "mismatch.unit.l_um"),
     ("mismatch.unit.w_um", 4.4, "mismatch.unit"),
     ("mismatch.geometries", [{"w_um": 1.0, "l_um": 1.0}], "mismatch.geometries"),
