@@ -19,7 +19,7 @@ all: $(VIEWS)
 $(OUT)/mismatch.json: $(SPEC) $(LIMITS) dacgen/spec.py dacgen/mismatch.py
 	$(PYTHON) -m dacgen extract --spec $(SPEC) --corners $(LIMITS) --out $(OUT) -j $(JOBS)
 
-$(OUT)/sizes.json: $(OUT)/mismatch.json $(SPEC) $(LIMITS) dacgen/sizing.py dacgen/driver.py
+$(OUT)/sizes.json: $(OUT)/mismatch.json $(SPEC) $(LIMITS) dacgen/sizing.py dacgen/driver.py dacgen/headroom.py
 	$(PYTHON) -m dacgen size --spec $(SPEC) --mismatch $(OUT)/mismatch.json --corners $(LIMITS) --out $(OUT) -j $(JOBS)
 
 $(VIEWS) &: $(OUT)/sizes.json $(SOURCES)

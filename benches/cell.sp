@@ -21,7 +21,7 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vvcas vcas 0 1.0
 
-* Reference: IREF into 16 units and their cascode, wide-swing diode on VB
+* Reference: IREF into copies of the 16 unit stacks and the cascode, wide-swing diode on VB
 iiref avdd vb {iref}
 @REFERENCE@
 
@@ -47,19 +47,14 @@ cn avdd nl 1p
 xtr ioutp ioutn d clk vb vcas dvdd 0 dac_cell
 
 .control
+set num_threads=1
+
 * VCAS by the balanced-margin rule, unless the run fixes it
 let vcas_fixed = @VCAS_FIXED@
 if vcas_fixed > 0
   alter vvcas dc = vcas_fixed
 else
-  repeat 8
-    op
-    let vdsat_source = @UNIT@[vdsat]
-    let vdsat_cascode = @CASCODE@[vdsat]
-    let ns_target = (v(xdc.@TAIL@) + vdsat_source - vdsat_cascode) / 2
-    let vcas_next = v(vcas) + ns_target - v(xdc.@NS@)
-    alter vvcas dc = vcas_next
-  end
+@VCAS_RULE@
 end
 
 * operating point of xdc

@@ -111,7 +111,7 @@ def dac_lowsite(sizes):
 
 
 def dac_dummy(sizes):
-    """One gate pair of unit devices for the dummy ring, every terminal on VSS."""
+    """One gate pair of unit devices for the dummy ring, every outer terminal on VSS."""
     cell = Cell("dac_dummy", ["VSS"])
     for k in range(2):
         cell.add(f"MD{k}", NMOS_LVT, sizes["unit"], "VSS", "VSS", "VSS", "VSS")
@@ -119,7 +119,7 @@ def dac_dummy(sizes):
 
 
 def dac_dummy_unit(sizes):
-    """One unit device for the dummy rows above and below the sites, every terminal on VSS."""
+    """One unit device for the dummy rows above and below the sites, every outer terminal on VSS."""
     cell = Cell("dac_dummy_unit", ["VSS"])
     cell.add("MD0", NMOS_LVT, sizes["unit"], "VSS", "VSS", "VSS", "VSS")
     return cell

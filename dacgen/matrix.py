@@ -11,9 +11,11 @@ The lanes lie over the gate pairs, clear of the met2 straps over the tap
 columns, so a column has room for 13 lanes and uses at most 12.
 
 Every row, the dummy rows included, stands ROW_RISE above the diffusion of
-the row below it.  With the 4.58/20 um unit that rise is DRC-clean from
-0.74 to 0.85 um for site rows and dummy rows alike, and another unit length
-needs the range checked again."""
+the row below it.  With the 4.92 um unit of two 10.58 um devices in series,
+studies/row_pitch.py finds that rise DRC-clean in the kit's KLayout deck
+from 0.81 to 0.85 um for two rows of sites, and only from 0.84 to 0.85 um
+for a row of sites against a row of dummy units, above or below.  Another
+unit length needs the study run again."""
 
 from . import cells
 from .layout import site
@@ -24,7 +26,7 @@ from .placement import Placement
 ROWS = 8
 COLUMNS = 8
 LOW_SITE = (3, 3)                  # one of the four centre positions
-ROW_RISE = 0.79                    # row over the diffusion of the row below, tap columns overlap
+ROW_RISE = 0.84                    # row over the diffusion of the row below, tap columns overlap
 RING_GAP = 1.0                     # dummies to the guard ring
 RING_WIDTH = 0.6
 LANE_OFFSET = 1.0                  # MSB lanes left of the pair's centre, low-order right

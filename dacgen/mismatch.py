@@ -59,14 +59,22 @@ def current_names(devices):
     return [f"i(vm{index})" for index in range(devices)]
 
 
+def chain(name, drain, gate, model, geometry):
+    """One device, or a series stack drain side first, from drain to ground."""
+    nets = [drain] + [f"{name}_n{k}" for k in range(1, geometry.stack)] + ["0"]
+    size = f"w={geometry.w_um:g} l={geometry.l_um:g}"
+    if geometry.stack == 1:
+        return [f"x{name} {drain} {gate} 0 0 {model} {size}"]
+    return [f"x{name}_s{k} {nets[k]} {gate} {nets[k + 1]} 0 {model} {size}" for k in range(geometry.stack)]
+
+
 def pair_deck(spec, index, geometry, models):
     """Every pair of one geometry: 2 x pairs devices on one gate and drain."""
     plan = spec.mismatch
     two = plan.two_point
     model = KITS[spec.kit].prefix + plan.device
     devices = 2 * plan.pairs
-    lines = [f"* mismatch pairs {index}: {plan.pairs} pairs of {plan.device} "
-             f"W {geometry.w_um:g} um L {geometry.l_um:g} um",
+    lines = [f"* mismatch pairs {index}: {plan.pairs} pairs of {plan.device}, {geometry.describe()}",
              f".option seed={plan.seed + index}",
              f".lib {models} {MISMATCH_SECTION}",
              f".temp {two.temp_c:g}",
@@ -74,7 +82,7 @@ def pair_deck(spec, index, geometry, models):
              f"vd d 0 {two.vds_v:g}"]
     for device in range(devices):
         lines.append(f"vm{device} d d{device} 0")
-        lines.append(f"xm{device} d{device} g 0 0 {model} w={geometry.w_um:g} l={geometry.l_um:g}")
+        lines += chain(f"m{device}", f"d{device}", "g", model, geometry)
     step = two.vgs_v[1] - two.vgs_v[0]
     lines += [".control",
               "set num_threads=1",
@@ -94,13 +102,14 @@ def corner_deck(spec, corner, models):
     sweep = plan.corner_sweep
     unit = plan.unit
     model = KITS[spec.kit].prefix + plan.device
-    lines = [f"* unit sweep at {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C",
+    lines = [f"* unit sweep at {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, "
+             f"{unit.describe()}",
              f".lib {models} {corner.process}",
              f".temp {corner.temp:g}",
              f"vg g 0 0",
              f"vd d 0 {sweep.vds_v:g}",
              f"vm0 d d0 0",
-             f"xm0 d0 g 0 0 {model} w={unit.w_um:g} l={unit.l_um:g}",
+             *chain("m0", "d0", "g", model, unit),
              ".control",
              "set num_threads=1",
              "set wr_singlescale",
@@ -274,14 +283,15 @@ def square_law(vgs, current, geometry, lsb, window):
     """K' (A/V2) and V_th (V) from sqrt(I_d) against V_gs inside the window.
 
     The window is in multiples of one LSB; the gate voltage at one LSB is
-    read off the sweep itself.
+    read off the sweep itself.  A series stack counts as one device of its
+    total length.
     """
     vgs, current = np.asarray(vgs, float), np.asarray(current, float)
     inside = (current >= window[0] * lsb) & (current <= window[1] * lsb)
     if np.count_nonzero(inside) < 3:
         raise MismatchError(f"the sweep holds {np.count_nonzero(inside)} points between "
                             f"{window[0]:g} and {window[1]:g} LSB; three or more are needed")
-    k_prime, vth = sqrt_fit(vgs[inside], current[inside], geometry.w_um, geometry.l_um)
+    k_prime, vth = sqrt_fit(vgs[inside], current[inside], geometry.w_um, geometry.total_l_um)
     above = np.nonzero(current >= lsb)[0]
     if above.size == 0 or above[0] == 0:
         raise MismatchError("the sweep does not cross one LSB")
@@ -380,11 +390,12 @@ def extract(spec, corners, out, jobs):
         "a_beta_pct_um": round(beta_fit.coefficient, 5),
         "a_beta_se_pct_um": round(beta_fit.standard_error, 5),
         "a_beta_reduced_chi2": round(beta_fit.reduced_chi2, 3),
-        "unit": {"w_um": plan.unit.w_um, "l_um": plan.unit.l_um},
+        "unit": {"w_um": plan.unit.w_um, "l_um": plan.unit.l_um, "stack": plan.unit.stack},
         "lsb_ua": round(spec.lsb_a * 1e6, 6),
         "sweep_vds_v": plan.corner_sweep.vds_v,
         "geometries": [
-            {"w_um": geometry.w_um, "l_um": geometry.l_um, "seed": plan.seed + index,
+            {"w_um": geometry.w_um, "l_um": geometry.l_um, "stack": geometry.stack,
+             "seed": plan.seed + index,
              "pairs": stats.pairs,
              "sigma_dvth_mv": round(stats.sigma_dvth_mv, 4), "se_dvth_mv": round(stats.se_dvth_mv, 4),
              "sigma_dbeta_pct": round(stats.sigma_dbeta_pct, 5), "se_dbeta_pct": round(stats.se_dbeta_pct, 5),
@@ -405,9 +416,9 @@ def extract(spec, corners, out, jobs):
 def report(result):
     lines = [f"A_VT   {result['a_vt_mv_um']:.3f} +- {result['a_vt_se_mv_um']:.3f} mV um (pair difference)",
              f"A_beta {result['a_beta_pct_um']:.4f} +- {result['a_beta_se_pct_um']:.4f} % um",
-             f"{'W um':>6} {'L um':>6} {'pairs':>5} {'dVth mV':>14} {'dbeta %':>16} {'corr':>7}"]
+             f"{'W um':>6} {'L um':>6} {'stack':>5} {'pairs':>5} {'dVth mV':>14} {'dbeta %':>16} {'corr':>7}"]
     for entry in result["geometries"]:
-        lines.append(f"{entry['w_um']:6g} {entry['l_um']:6g} {entry['pairs']:5d} "
+        lines.append(f"{entry['w_um']:6g} {entry['l_um']:6g} {entry['stack']:5d} {entry['pairs']:5d} "
                      f"{entry['sigma_dvth_mv']:7.3f} +- {entry['se_dvth_mv']:.3f} "
                      f"{entry['sigma_dbeta_pct']:8.4f} +- {entry['se_dbeta_pct']:.4f} "
                      f"{entry['correlation']:7.3f}")

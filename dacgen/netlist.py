@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 """Writes one .subckt per cell.  Kit devices are X instances of the kit's
 sky130_fd_pr subcircuits with w and l; a device of several fingers becomes
-one instance per finger, never an m= multiplier.  A cell built of other
+one instance per finger, never an m= multiplier.  A series stack becomes one
+instance per device, drain side first, joined by inner nets named after the
+device (MU3_N1 between XMU3_S0 and XMU3_S1).  A cell built of other
 cells names them as X instances and leaves their definitions to their own
 files."""
 
@@ -12,10 +14,14 @@ KIT_PREFIX = "sky130_fd_pr__"
 
 def device_lines(device):
     size = device.size
+    series = getattr(size, "series", 1)
     for finger in range(size.fingers):
-        name = f"X{device.name}" if size.fingers == 1 else f"X{device.name}_{finger}"
-        yield (f"{name} {device.d} {device.g} {device.s} {device.b} "
-               f"{KIT_PREFIX}{device.kind} w={size.w:g} l={size.l:g}")
+        base = device.name if size.fingers == 1 else f"{device.name}_{finger}"
+        nets = [device.d] + [f"{base}_N{k}" for k in range(1, series)] + [device.s]
+        for k in range(series):
+            name = f"X{base}" if series == 1 else f"X{base}_S{k}"
+            yield (f"{name} {nets[k]} {device.g} {nets[k + 1]} {device.b} "
+                   f"{KIT_PREFIX}{device.kind} w={size.w:g} l={size.l:g}")
 
 
 def subckt(cell, source="dacgen"):

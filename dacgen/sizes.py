@@ -15,6 +15,8 @@ DEVICE_ROLES = ROLES + LOW_ORDER_ROLES + ("reference_unit", "reference_cascode")
 SECTIONS = ("kit", "source", "sigma_i_pct", "equations", "driver", "headroom",
             "reference_units", "ngspice_seconds")
 FIELDS = {"w_um", "l_um", "fingers", "rule"}
+STACK = "stack"
+LENGTH_TOLERANCE = 1e-6
 
 
 class SizeError(Exception):
@@ -24,8 +26,13 @@ class SizeError(Exception):
 @dataclass(frozen=True)
 class Size:
     w: float          # finger width, um
-    l: float          # length, um
+    l: float          # length of one device of the stack, um
     fingers: int
+    series: int = 1   # devices in series along the channel, one gate each
+
+    @property
+    def total_l(self):
+        return round(self.l * self.series, 6)
 
 
 def load(path):
@@ -58,8 +65,9 @@ def parse(data, source="sizes"):
             continue
         if role not in DEVICE_ROLES:
             raise SizeError(f"{source}: unknown key '{role}'")
-        if set(entry) != FIELDS:
-            raise SizeError(f"{source}: key '{role}' needs exactly w_um, l_um, fingers and rule")
+        if not isinstance(entry, dict) or not FIELDS <= set(entry) <= FIELDS | {STACK}:
+            raise SizeError(f"{source}: key '{role}' needs exactly w_um, l_um, fingers and rule, "
+                            f"and may add {STACK}")
         w, l, fingers = entry["w_um"], entry["l_um"], entry["fingers"]
         for name, value in (("w_um", w), ("l_um", l)):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
@@ -69,4 +77,29 @@ def parse(data, source="sizes"):
         if not isinstance(entry["rule"], str) or not entry["rule"].strip():
             raise SizeError(f"{source}: key '{role}.rule' must name the rule that set the size")
         sizes[role] = Size(float(w), float(l), fingers)
+        if STACK in entry:
+            sizes[role] = stacked(entry[STACK], sizes[role], f"{source}: key '{role}.{STACK}'")
     return sizes
+
+
+def stacked(devices, whole, where):
+    """The size of a series stack, listed drain side first, whose devices the layout draws equal."""
+    if not isinstance(devices, list) or len(devices) < 2:
+        raise SizeError(f"{where} must list two or more devices, drain side first")
+    lengths = []
+    for index, device in enumerate(devices):
+        if not isinstance(device, dict) or set(device) != {"w_um", "l_um"}:
+            raise SizeError(f"{where}[{index}] needs exactly w_um and l_um")
+        w, l = device["w_um"], device["l_um"]
+        for name, value in (("w_um", w), ("l_um", l)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise SizeError(f"{where}[{index}].{name} must be a positive number of um, not {value!r}")
+        if w != whole.w:
+            raise SizeError(f"{where}[{index}].w_um is {w:g} um, not the unit's {whole.w:g} um")
+        lengths.append(float(l))
+    if len(set(lengths)) != 1:
+        raise SizeError(f"{where}: lengths {', '.join(f'{l:g}' for l in lengths)} um differ; "
+                        "the layout draws equal devices")
+    if abs(sum(lengths) - whole.l) > LENGTH_TOLERANCE:
+        raise SizeError(f"{where}: lengths add up to {sum(lengths):g} um, not the l_um of {whole.l:g} um")
+    return Size(whole.w, lengths[0], whole.fingers, len(lengths))

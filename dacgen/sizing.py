@@ -4,7 +4,8 @@
 """Run as python -m dacgen size --spec FILE --mismatch FILE --out DIR.
 
 The unit follows from equations (1) to (3) of the 10-bit 210 MHz DAC paper
-(section II.2) with the kit's own A_VT, A_beta and K'.  Cascode and switch
+(section II.2) with the kit's own A_VT, A_beta and K'.  A unit whose L
+passes the top bin is drawn as equal devices in series, as few as fit.  Cascode and switch
 start from seed sizes and are widened until every device of the MSB cell
 keeps 50 mV of V_ds - V_dsat at every corner.  Each unary and binary switch
 takes the length whose tail comes nearest the MSB tail while its cell keeps
@@ -20,7 +21,7 @@ from statistics import NormalDist
 
 import numpy as np
 
-from . import driver
+from . import driver, headroom
 from .measure.cell import read_printed
 from .mismatch import library, run_decks
 from .spec import KITS
@@ -36,7 +37,6 @@ class SizingError(Exception):
 
 PAPER_SIGMA_PCT = 0.26        # printed beside equation (1) in the paper
 UNIT_OVERDRIVE_V = 0.2        # source V_dsat target at tt
-UNIT_L_MAX_UM = 20.0          # drawn, inside the 20.2 um top bin
 UNIT_MATCH = 0.01             # measured unit against the drawn one, W
 LEAST_MARGIN_MV = 50.0
 GRID_UM = 0.01
@@ -56,12 +56,23 @@ INNER = "msky130_fd_pr__nfet_01v8_lvt"
 @dataclass(frozen=True)
 class Device:
     w_um: float
-    l_um: float
+    l_um: float           # of each device of the stack
     fingers: int
     rule: str
+    series: int = 1
+
+    @property
+    def total_l_um(self):
+        return round(self.l_um * self.series, 4)
 
     def entry(self):
-        return {"w_um": self.w_um, "l_um": self.l_um, "fingers": self.fingers, "rule": self.rule}
+        entry = {"w_um": self.w_um, "l_um": self.total_l_um, "fingers": self.fingers, "rule": self.rule}
+        if self.series > 1:
+            entry["stack"] = [{"w_um": self.w_um, "l_um": self.l_um} for _ in range(self.series)]
+        return entry
+
+    def size(self):
+        return f"w={self.w_um:g} l={self.l_um:g}"
 
 
 CASCODE_SEED = Device(4.0, 0.5, 2, "seed 8/0.5 in two fingers, L 0.5 um for output resistance "
@@ -78,6 +89,10 @@ FIXED = {
 
 def snap(value):
     return round(round(value / GRID_UM) * GRID_UM, 4)
+
+
+def snap_up(value):
+    return round(math.ceil(round(value / GRID_UM, 6)) * GRID_UM, 4)
 
 
 # ------------------------------------------------------------------------------
@@ -111,15 +126,38 @@ def unit_sigma(width, length, a_vt, a_beta, overdrive):
     return math.sqrt((a_beta ** 2 + 4 * a_vt ** 2 / overdrive ** 2) / (2 * width * length))
 
 
-def clip_length(length, bins):
-    """The drawn L and a note; L above the top bin is clipped, below it refused."""
-    low, high = bins.l_um
+def length_bins(bins):
+    """The least and greatest L (um) of the device's bins, checked."""
+    limits = getattr(bins, "l_um", None)
+    if not isinstance(limits, (tuple, list)) or len(limits) != 2:
+        raise SizingError(f"the device's L bins are {limits!r}, not a least and a greatest length")
+    for value in limits:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or not value > 0:
+            raise SizingError(f"the device's L bins hold {value!r}, not a length in um")
+    low, high = limits
+    if not low < high:
+        raise SizingError(f"the device's L bins run from {low:g} um to {high:g} um")
+    return float(low), float(high)
+
+
+def split_length(length, bins):
+    """(devices in series, L of each) for a unit of total length L (um).
+
+    The least number of equal devices whose L fits the top bin, each rounded
+    up to the grid so that the drawn total is at least L.
+    """
+    low, high = length_bins(bins)
     if length < low:
         raise SizingError(f"L of {length:.3f} um is below the device's {low:g} um bin")
-    if length > UNIT_L_MAX_UM:
-        return UNIT_L_MAX_UM, (f"L of {length:.2f} um clipped to {UNIT_L_MAX_UM:g} um "
-                               f"(top bin ends at {high:g} um)")
-    return snap(length), ""
+    series = max(1, math.ceil(length / high - 1e-9))
+    each = snap_up(length / series)
+    while each > high:
+        series += 1
+        each = snap_up(length / series)
+    if each < low:
+        raise SizingError(f"L of {length:.3f} um split {series} ways is below the {low:g} um bin")
+    return series, each
 
 
 def check_width(width, bins, role):
@@ -142,33 +180,51 @@ def least_margin(margins):
     return margins[device], device
 
 
-def probe(name, field):
-    return f"@m.{name}.{INNER}[{field}]"
+def probe(name):
+    return f"@m.{name}.{INNER}"
+
+
+def unit_lines(name, drain, gate, unit, model):
+    """One unit from drain to ground, a stack drain side first; lines and the stack's names."""
+    names = [name] if unit.series == 1 else [f"{name}_s{k}" for k in range(unit.series)]
+    nets = [drain] + [f"{name}_n{k}" for k in range(1, unit.series)] + ["0"]
+    lines = [f"{device} {nets[k]} {gate} {nets[k + 1]} 0 {model} {unit.size()}"
+             for k, device in enumerate(names)]
+    return lines, names
 
 
 def chain_lines(name, units, unit, cascode, switch, model):
-    """k units, the cascode and the switch pair of one cell; returns lines and devices."""
+    """k units, the cascode and the switch pair of one cell.
+
+    Returns the lines and, per role, the devices whose margin counts; a unit
+    counts by its stack, drain side first.
+    """
     ns, tail = f"{name}_ns", f"{name}_tail"
     devices = {"source": [], "cascode": [], "switch": []}
     lines = [f"* {name}: {units} units"]
     for k in range(units):
-        lines.append(f"x{name}_u{k} {ns} vb 0 0 {model} w={unit.w_um:g} l={unit.l_um:g}")
-        devices["source"].append(f"x{name}_u{k}")
+        unit_text, stack = unit_lines(f"x{name}_u{k}", ns, "vb", unit, model)
+        lines += unit_text
+        devices["source"].append(stack)
     for f in range(cascode.fingers):
-        lines.append(f"x{name}_c{f} {ns} vcas {tail} 0 {model} w={cascode.w_um:g} l={cascode.l_um:g}")
-        devices["cascode"].append(f"x{name}_c{f}")
-    lines.append(f"x{name}_sp out dvdd {tail} 0 {model} w={switch.w_um:g} l={switch.l_um:g}")
-    lines.append(f"x{name}_sn avdd 0 {tail} 0 {model} w={switch.w_um:g} l={switch.l_um:g}")
-    devices["switch"].append(f"x{name}_sp")
+        lines.append(f"x{name}_c{f} {ns} vcas {tail} 0 {model} {cascode.size()}")
+        devices["cascode"].append([f"x{name}_c{f}"])
+    lines.append(f"x{name}_sp out dvdd {tail} 0 {model} {switch.size()}")
+    lines.append(f"x{name}_sn avdd 0 {tail} 0 {model} {switch.size()}")
+    devices["switch"].append([f"x{name}_sp"])
     return lines, devices
+
+
+def margin_name(stack):
+    return f"margin_{stack[0]}"
 
 
 def headroom_deck(corner, plan, lsb, models):
     """One operating point of every chain in plan {name: (units, unit, cascode, switch)}.
 
     VB comes from a reference of 16 units and the MSB cascode fed by 16 LSB;
-    VCAS is set on the MSB chain by the balanced-margin rule, which the
-    replica bias must reproduce: V_NS - V_dsat,source = V_tail - V_NS - V_dsat,cascode.
+    VCAS is set on the MSB chain by the balanced-margin rule of
+    dacgen.headroom, which the replica bias must reproduce.
     """
     model = KITS["sky130A"].prefix + LVT
     units, unit, cascode, switch = plan["msb"]
@@ -181,34 +237,29 @@ def headroom_deck(corner, plan, lsb, models):
              "vvcas vcas 0 1.0",
              f"iref avdd vb {SITE_UNITS * lsb:.6e}"]
     for k in range(SITE_UNITS):
-        lines.append(f"xref_u{k} ref_ns vb 0 0 {model} w={unit.w_um:g} l={unit.l_um:g}")
+        lines += unit_lines(f"xref_u{k}", "ref_ns", "vb", unit, model)[0]
     for f in range(cascode.fingers):
-        lines.append(f"xref_c{f} vb vcas ref_ns 0 {model} w={cascode.w_um:g} l={cascode.l_um:g}")
+        lines.append(f"xref_c{f} vb vcas ref_ns 0 {model} {cascode.size()}")
     devices = {}
     for name, (count, unit_size, cascode_size, switch_size) in plan.items():
         chain, members = chain_lines(name, count, unit_size, cascode_size, switch_size, model)
         lines += chain
         devices[name] = members
-    lines += [".control",
-              "set num_threads=1",
-              f"repeat {VCAS_PASSES}",
-              "  op",
-              f"  let vdsat_source = {probe('xmsb_u0', 'vdsat')}",
-              f"  let vdsat_cascode = {probe('xmsb_c0', 'vdsat')}",
-              "  let ns_target = (v(msb_tail) + vdsat_source - vdsat_cascode) / 2",
-              "  let vcas_next = v(vcas) + ns_target - v(msb_ns)",
-              "  alter vvcas dc = vcas_next",
-              "end",
-              "op",
-              "print v(vcas) v(vb)"]
+
+    msb = devices["msb"]
+    source = headroom.unit_margin([probe(device) for device in msb["source"][0]])
+    cascode_margin = headroom.margin(probe(msb["cascode"][0][0]))
+    lines += [".control", "set num_threads=1"]
+    lines += headroom.vcas_rule(source, cascode_margin, "v(msb_ns)", "vvcas", VCAS_PASSES)
+    lines += ["op", "print v(vcas) v(vb)"]
     for name in plan:
         lines.append(f"print v({name}_ns) v({name}_tail)")
     for name, members in devices.items():
-        for role, names in members.items():
-            for device in names:
-                lines += [f"let vds_{device} = abs({probe(device, 'vds')})",
-                          f"let vdsat_{device} = {probe(device, 'vdsat')}",
-                          f"print vds_{device} vdsat_{device}"]
+        for role, stacks in members.items():
+            for stack in stacks:
+                lines += [f"let {margin_name(stack)} = "
+                          f"{headroom.unit_margin([probe(device) for device in stack])}",
+                          f"print {margin_name(stack)}"]
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n", devices
 
@@ -226,9 +277,8 @@ def read_headroom(log, plan, devices):
     figures = {"vcas_v": value("v(vcas)"), "vb_v": value("v(vb)"), "cells": {}}
     for name in plan:
         margins = {}
-        for role, names in devices[name].items():
-            role_margins = {device: 1e3 * (value(f"vds_{device}") - value(f"vdsat_{device}"))
-                            for device in names}
+        for role, stacks in devices[name].items():
+            role_margins = {stack[0]: 1e3 * value(margin_name(stack)) for stack in stacks}
             least, _ = least_margin(role_margins)
             margins[role] = least
         least, role = least_margin(margins)
@@ -336,6 +386,9 @@ def load_mismatch(path):
     for key in ("a_vt_mv_um", "a_beta_pct_um", "corners", "unit"):
         if key not in data:
             raise SizingError(f"{path}: key '{key}' is missing")
+    for key in ("w_um", "l_um", "stack"):
+        if not isinstance(data["unit"], dict) or key not in data["unit"]:
+            raise SizingError(f"{path}: unit.{key} is missing")
     if "tt" not in data["corners"]:
         raise SizingError(f"{path}: no figures at the tt corner")
     for key in ("k_prime_ua_per_v2", "vth_v", "vgs_lsb_v"):
@@ -344,12 +397,15 @@ def load_mismatch(path):
     return data
 
 
-def check_measured_unit(measured, width, length):
-    """K' and V_th must come from the unit that is drawn."""
-    if abs(measured["w_um"] - width) > UNIT_MATCH * width or measured["l_um"] != length:
-        raise SizingError(f"the extraction measured a {measured['w_um']:g} x {measured['l_um']:g} um unit, "
-                          f"the sizer draws {width:g} x {length:g} um; set mismatch.unit and its "
-                          f"geometry to {{w_um: {width:g}, l_um: {length:g}}}")
+def check_measured_unit(measured, width, length, series=1):
+    """K' and V_th must come from the unit that is drawn, stack included."""
+    if abs(measured["w_um"] - width) > UNIT_MATCH * width or measured["l_um"] != length \
+            or measured["stack"] != series:
+        found = f"{measured['stack']} x {measured['w_um']:g} x {measured['l_um']:g} um"
+        drawn = f"{series} x {width:g} x {length:g} um"
+        wanted = f"{{w_um: {width:g}, l_um: {length:g}" + (f", stack: {series}}}" if series > 1 else "}")
+        raise SizingError(f"the extraction measured a unit of {found}, the sizer draws {drawn}; "
+                          f"set mismatch.unit and its geometry to {wanted}")
 
 
 def size_unit(spec, measured):
@@ -361,25 +417,31 @@ def size_unit(spec, measured):
     k_prime = tt["k_prime_ua_per_v2"] * 1e-6
     lsb = spec.lsb_a
 
-    unclipped = unit_length(a_vt, a_beta, k_prime, lsb, sigma, UNIT_OVERDRIVE_V)
-    length, note = clip_length(unclipped, bins)
-    width = check_width(snap(unit_width(lsb, length, k_prime, UNIT_OVERDRIVE_V)), bins, "unit")
+    wanted = unit_length(a_vt, a_beta, k_prime, lsb, sigma, UNIT_OVERDRIVE_V)
+    series, each = split_length(wanted, bins)
+    length = round(series * each, 4)
+    width = check_width(snap_up(unit_width(lsb, length, k_prime, UNIT_OVERDRIVE_V)), bins, "unit")
     achieved = unit_sigma(width, length, a_vt, a_beta, UNIT_OVERDRIVE_V)
-    check_measured_unit(measured["unit"], width, length)
-    rule = (f"L from equations (2) and (3) for sigma(I)/I {100 * sigma:.3f} %"
-            + (f", {note}" if note else "")
-            + f"; W from equation (3) at V_ov {UNIT_OVERDRIVE_V:g} V with K' at tt")
+    check_measured_unit(measured["unit"], width, each, series)
+    top = length_bins(bins)[1]
+    note = ("one device" if series == 1 else
+            f"{series} equal devices of {each:g} um in series, the fewest inside the {top:g} um top bin")
+    rule = (f"L {length:g} um from equations (2) and (3) for sigma(I)/I {100 * sigma:.3f} % "
+            f"({wanted:.3f} um rounded up), {note}; W from equation (3) at V_ov {UNIT_OVERDRIVE_V:g} V "
+            f"with the stack's K' at tt, rounded up")
     equations = {
         "inl_yield": spec.inl_yield, "bits": spec.resolution, "c": round(c, 4),
         "a_vt_mv_um": measured["a_vt_mv_um"], "a_beta_pct_um": measured["a_beta_pct_um"],
         "k_prime_ua_per_v2": tt["k_prime_ua_per_v2"], "lsb_ua": round(lsb * 1e6, 6),
-        "overdrive_v": UNIT_OVERDRIVE_V, "l_unclipped_um": round(unclipped, 3),
-        "l_note": note or "not clipped",
+        "overdrive_v": UNIT_OVERDRIVE_V, "l_equations_um": round(wanted, 3),
+        "l_drawn_um": length, "series": series, "l_each_um": each,
+        "w_l_equations_um2": round(unit_width(lsb, wanted, k_prime, UNIT_OVERDRIVE_V) * wanted, 2),
+        "w_l_drawn_um2": round(width * length, 2),
         "measured_unit_um": measured["unit"],
     }
     sigmas = {"required": round(100 * sigma, 4), "paper": PAPER_SIGMA_PCT,
               "unit": round(100 * achieved, 4), "msb_cell": round(100 * achieved / math.sqrt(SITE_UNITS), 4)}
-    return Device(width, length, 1, rule), sigmas, equations
+    return Device(width, each, 1, rule, series), sigmas, equations
 
 
 def size(spec, mismatch_path, corners, out, jobs):
@@ -429,7 +491,8 @@ def size(spec, mismatch_path, corners, out, jobs):
         devices[f"{name}_cascode"] = scaled_cascode(cascode, units, bins)
         devices[f"{name}_switch"] = low_order[name]
     devices["reference_unit"] = Device(unit.w_um, unit.l_um, 1,
-                                       "the unit; 16 of them sink IREF (architecture, section 4.3)")
+                                       "the unit; 16 of them sink IREF (architecture, section 4.3)",
+                                       unit.series)
     devices["reference_cascode"] = Device(cascode.w_um, cascode.l_um, cascode.fingers,
                                           "the MSB cascode, wide-swing arrangement (architecture, section 4.3)")
     devices.update(FIXED)
@@ -463,10 +526,12 @@ def report(result):
     sigmas = result["sigma_i_pct"]
     equations = result["equations"]
     unit = result["unit"]
+    stack = " + ".join(f"{device['w_um']:g}/{device['l_um']:g}" for device in unit.get("stack", [unit]))
     lines = [f"equation (1): sigma(I)/I {sigmas['required']:.3f} % at {100 * equations['inl_yield']:g} % "
              f"yield (paper prints {sigmas['paper']:g} %)",
-             f"unit {unit['w_um']:g}/{unit['l_um']:g} um, W L {unit['w_um'] * unit['l_um']:.1f} um2, "
-             f"L unclipped {equations['l_unclipped_um']:.2f} um; sigma(I)/I {sigmas['unit']:.3f} % "
+             f"unit {unit['w_um']:g}/{unit['l_um']:g} um ({stack} um, drain side first), "
+             f"W L {unit['w_um'] * unit['l_um']:.1f} um2, L from the equations "
+             f"{equations['l_equations_um']:.2f} um; sigma(I)/I {sigmas['unit']:.3f} % "
              f"(MSB cell {sigmas['msb_cell']:.3f} %)"]
     for role in ("cascode", "switch", "unary_cascode", "unary_switch", "binary2_cascode",
                  "binary2_switch", "binary1_cascode", "binary1_switch", "driver_delay", "driver_input"):

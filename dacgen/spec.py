@@ -47,11 +47,20 @@ KITS = {
 @dataclass(frozen=True)
 class Geometry:
     w_um: float
-    l_um: float
+    l_um: float           # of each device of the stack
+    stack: int = 1        # devices in series
+
+    @property
+    def total_l_um(self):
+        return round(self.l_um * self.stack, 6)
 
     @property
     def area_um2(self):
-        return self.w_um * self.l_um
+        return self.w_um * self.l_um * self.stack
+
+    def describe(self):
+        size = f"{self.w_um:g} x {self.l_um:g} um"
+        return size if self.stack == 1 else f"{self.stack} x {size} in series"
 
 
 @dataclass(frozen=True)
@@ -118,12 +127,12 @@ class Reader:
     def fail(self, path, text):
         raise SpecError(f"{self.source}: {path}: {text}")
 
-    def mapping(self, data, path, keys):
+    def mapping(self, data, path, keys, optional=()):
         where = path or "top level"
         if not isinstance(data, dict):
             self.fail(where, f"expected a mapping, not {type(data).__name__}")
         for key in data:
-            if key not in keys:
+            if key not in keys and key not in optional:
                 self.fail(join(path, key), "unknown key")
         for key in keys:
             if key not in data:
@@ -165,14 +174,15 @@ class Reader:
         return low, high
 
     def geometry(self, data, path, bins, device):
-        self.mapping(data, path, ("w_um", "l_um"))
+        self.mapping(data, path, ("w_um", "l_um"), optional=("stack",))
         w = self.number(data["w_um"], f"{path}.w_um")
         l = self.number(data["l_um"], f"{path}.l_um")
+        stack = self.integer(data.get("stack", 1), f"{path}.stack", 1, MOST_STACKED)
         for name, value, (low, high) in (("l_um", l, bins.l_um), ("w_um", w, bins.w_um)):
             if not low <= value <= high:
                 self.fail(f"{path}.{name}", f"{value:g} um is outside the {device} bins "
                                             f"({low:g} um to {high:g} um)")
-        return Geometry(w, l)
+        return Geometry(w, l, stack)
 
 
 def join(path, key):
@@ -189,6 +199,7 @@ PLAN = ("device", "pairs", "seed", "unit", "geometries", "two_point", "corner_sw
 LEAST_PAIRS = 200
 LEAST_GEOMETRIES = 5
 LONG_L_UM = 8.0
+MOST_STACKED = 8
 
 
 def load(path):
@@ -263,7 +274,7 @@ def parse_plan(read, data, kit):
     if len(set(geometries)) != len(geometries):
         read.fail("mismatch.geometries", "a geometry is listed twice")
     if unit not in geometries:
-        read.fail("mismatch.unit", f"{unit.w_um:g} x {unit.l_um:g} um is not among mismatch.geometries")
+        read.fail("mismatch.unit", f"{unit.describe()} is not among mismatch.geometries")
     if max(geometry.l_um for geometry in geometries) < LONG_L_UM:
         read.fail("mismatch.geometries", f"no geometry has L of {LONG_L_UM:g} um or more")
     if max(geometry.area_um2 for geometry in geometries) > unit.area_um2:

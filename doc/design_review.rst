@@ -133,7 +133,7 @@ run on them, because the checks they call for are not built yet.
      - The decoder's bench runs .op at tt without mismatch at 64 codes that
        cover every value of D[9:4], D[3:2] and D[1:0], and fails unless each
        cell's switch state and the total current match the code.
-     - ``brief:part:decoder`` (not built yet)
+     - ``brief:review:decode_all_codes`` (not built yet)
    * - VSS metal break
      - A missing via between the analog ground tree or the guard ring and
        the VSS pin is invisible to LVS, because grounds that both tap the
@@ -142,5 +142,85 @@ run on them, because the checks they call for are not built yet.
        vias only, without the substrate, and fails unless the VSS pin reaches
        every source device, tap and guard ring; it is tested on a copy with
        one via removed.
-     - ``brief:invariant:rings``: the guard ring and the mesh are drawn in
-       ``dac_matrix``, the check is not built yet
+     - ``brief:review:vss_on_metal``: the guard ring and the mesh are drawn
+       in ``dac_matrix``, the check is not built yet.  Finding 15 below
+       defines it on the outer source of each unit stack.
+
+3. Findings of the review of the changes after the matrix
+---------------------------------------------------------
+
+The table below holds findings 11 to 15 of "Design Review of the
+Architecture, Revision A", part "Review of the changes after the matrix",
+with the fix made in this project and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 11
+     - A stacked unit was said to match 1.08 times worse than one device of
+       the same W L, because its source-side device runs in triode.  The
+       kit's own Monte Carlo did not show it.
+     - high as reported, did not reproduce
+     - The prediction uses the stack's total W L.  K' and V_th are measured
+       on the stack (two 4.92/10.58 um devices), and the extraction carries
+       the stack as one of its pair geometries.
+     - ``studies/unit_sigma_1000.sh`` (1,000 units and 1,000 MSB cells,
+       seeds 6007 to 6026): unit 0.563 % +- 0.013 % against 0.557 %
+       required, MSB cell 0.140 % +- 0.003 %, both met with two standard
+       errors (sizing datasheet, section 7).  In CI: the 200-sample
+       invariant of ``tests/test_sigma_invariant.py`` and
+       ``test_stacked_unit_matches_single_devices_of_its_area`` in
+       ``tests/test_mismatch.py`` (stack 7.83 mV um against A_VT
+       8.03 mV um).
+   * - 12
+     - The current cell takes 1.22 ns of the 1.5 ns path from the CLK pin
+       at ss_cold, so a clock tree into 68 latches spends the settling
+       budget before the rows are drawn.
+     - high
+     - The switch rows report the clock path and C_out as soon as they are
+       drawn, and the rows' bench holds the path and a settling estimate.
+     - Not yet built: switch rows and their timing figures
+       (``brief:part:decoder``, ``brief:part:compiler``).
+   * - 13
+     - Every headroom rule counted the stack's triode device: the bench took
+       every VB device as a unit on one drain node, and the VCAS rule
+       probed one device.
+     - medium
+     - The margin of a unit is its drain-side device's V_ds - V_dsat,
+       defined once in ``dacgen/headroom.py`` with the VCAS rule.  The
+       sizer's headroom decks and the cell bench take both from there, and
+       the bench finds each stack by its nets, inner nodes included.
+     - ``tests/test_headroom.py`` (drain-side device in both orders and
+       with swapped terminals, missing drain-side device fails),
+       ``test_headroom_deck_takes_each_stack_by_its_drain_side_device`` in
+       ``tests/test_sizing.py``, the stacked cases of
+       ``tests/test_cell_bench.py``, and the rows of the cell bench at
+       every corner.
+   * - 14
+     - Stacked units double the source devices, so every deck and every
+       CI stage grows.
+     - medium
+     - The cost is measured and recorded.  No reduction was needed yet.
+     - ``doc/cells.md`` section 11.3 (device count of ``dac_matrix`` before
+       and after) and ``doc/sizing.md`` section 9 (every CI stage and the
+       sigma(I)/I run, before and after).
+   * - 15
+     - A stacked dummy has an inner net that is not VSS, so the dummy
+       writer, two tests, the reasons of two ``tool:`` rows and a VSS check
+       asking for every source would fail a clean matrix.
+     - low
+     - A dummy's inner diffusion is drawn exactly as a unit's, uncontacted,
+       and left floating between two off devices.  The dummy writer checks
+       the outer terminals only.  The tests and the ``tool:`` rows name the
+       inner net.
+     - ``tests/test_lowsite.py`` (dummy netlists: outer terminals on VSS,
+       each inner net on exactly the two devices of one stack) and LVS of
+       both dummies.  VSS check: not yet built
+       (``brief:review:vss_on_metal``), defined on the outer source of
+       each stack.

@@ -11,17 +11,31 @@ import subprocess
 import numpy as np
 import pytest
 
+from dacgen import cells, headroom, netlist, sizes
 from dacgen.measure import cell as bench
+from dacgen.mismatch import library
 
 HERE = os.path.dirname(__file__)
 FLAT = os.path.join(HERE, "cases", "cell_flat.spice")
+STACKED = os.path.join(HERE, "cases", "cell_stacked.spice")
 ROOT = os.path.dirname(HERE)
+SIZES = os.path.join(ROOT, "build", "dac10", "sizes.json")
 
 
 @pytest.fixture
 def flat():
     with open(FLAT) as handle:
         return handle.read()
+
+
+@pytest.fixture
+def stacked():
+    with open(STACKED) as handle:
+        return handle.read()
+
+
+def roles_of(text):
+    return bench.find_roles(*bench.read_cell(text))
 
 
 # ------------------------------------------------------------------------------
@@ -66,6 +80,132 @@ def test_deck_is_filled_completely(flat):
 def test_garbled_netlist_stops(flat, change, message):
     with pytest.raises(bench.BenchError, match=message):
         bench.find_roles(*bench.read_cell(change(flat)))
+
+
+# ------------------------------------------------------------------------------
+# Stacked units
+# ------------------------------------------------------------------------------
+
+STACKS = {"x0": ("x0", "x1"), "x4": ("x4", "x3"), "x6": ("x6", "x7"), "x12": ("x12", "x9")}
+
+
+def device_line(text, name):
+    return re.search(rf"(?m)^{name} .*\n(?:\+.*\n)?", text)[0]
+
+
+def moved_ahead(text, name, other):
+    """The text with the line of device name just before that of device other."""
+    line = device_line(text, name)
+    text = text.replace(line, "", 1)
+    target = device_line(text, other)
+    return text.replace(target, line + target, 1)
+
+
+def dropped(text, *names):
+    for name in names:
+        text = text.replace(device_line(text, name), "", 1)
+    return text
+
+
+@pytest.mark.parametrize("order", [None, ("X1", "X0"), ("X4", "X3"), ("X7", "X6"), ("X12", "X9")])
+def test_stacks_found_drain_side_first_in_either_listing(stacked, order):
+    roles = roles_of(moved_ahead(stacked, *order) if order else stacked)
+    assert {s.drain_side.name: tuple(d.name for d in s.devices) for s in roles.stacks} == STACKS
+    assert {s.drain_side.name: s.inner for s in roles.stacks} == {
+        "x0": ("xsite_MU0_N1",), "x4": ("xsite_MU1_N1",), "x6": ("xsite_MU2_N1",), "x12": ("xsite_MU3_N1",)}
+    assert sorted(d.name for d in roles.units) == sorted(name for stack in STACKS.values() for name in stack)
+    assert sorted(d.name for d in roles.cascode) == ["x2", "x5"]
+    assert [d.name for d in roles.switch_on] == ["x8"]
+    assert (roles.ns, roles.tail, roles.gp, roles.gn) == ("ns", "xswitch_tail", "xswitch_gp", "xswitch_gn")
+
+
+def evaluate(deck, operating):
+    """The margins that the deck's let lines give at an operating point {device: (vds, vdsat)}."""
+    values = {}
+    for name, expression in re.findall(r"(?m)^let (margin_\w+) = (.*)$", deck):
+        python = re.sub(r"@m\.xdc\.(\w+)\.msky130_fd_pr__nfet_01v8_lvt\[(vds|vdsat)\]",
+                        lambda match: repr(operating[match[1]][match[2] == "vdsat"]), expression)
+        values[name] = eval(python, {"abs": abs})
+    return values
+
+
+@pytest.mark.parametrize("order", [None, ("X12", "X9"), ("X1", "X0")])
+@pytest.mark.parametrize("least", ["x0", "x12"])
+def test_margin_of_a_stack_is_its_drain_side_device(stacked, order, least):
+    # drain sides at 280 mV and the least at 230 mV, source sides in triode
+    # at -140 mV; swapped devices read a negative V_ds
+    operating = {"x0": (0.45, 0.17), "x4": (-0.45, 0.17), "x6": (-0.45, 0.17), "x12": (0.45, 0.17),
+                 "x1": (0.03, 0.17), "x3": (-0.03, 0.17), "x7": (0.03, 0.17), "x9": (0.03, 0.17),
+                 "x2": (-0.32, 0.08), "x5": (0.33, 0.08), "x8": (0.35, 0.1)}
+    operating[least] = (0.40, 0.17)
+    roles = roles_of(moved_ahead(stacked, *order) if order else stacked)
+    deck = bench.write_deck(roles, "header.spice", "cells.spice", "waves.txt")
+    printed = evaluate(deck, operating)
+    assert len([name for name in printed if name.startswith("margin_source_")]) == 4
+    margins, device = bench.margin_figures(printed, 7)
+    assert margins["margin_source_mv"] == pytest.approx(230)
+    assert margins["margin_cascode_mv"] == pytest.approx(240)
+    assert margins["margin_switch_mv"] == pytest.approx(250)
+    assert margins["margin_mv"] == pytest.approx(230)
+    drain_sides = [s.drain_side.name for s in roles.stacks]
+    assert device == f"source_{drain_sides.index(least)}"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: dropped(t, "X0"), "x1 lie on no chain .* lost its drain-side device"),
+    (lambda t: dropped(t, "X4"), "x3 lie on no chain .* lost its drain-side device"),
+    (lambda t: dropped(t, "X9"), "xsite_MU3_N1 .* touches x12, not exactly one more"),
+    (lambda t: t.replace("X11 ", "X13 xsite_MU1_N1 VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.92 l=10.58\nX11 "),
+     "xsite_MU1_N1 .* touches x3, x4, x13, not exactly one more"),
+    (lambda t: t.replace("X11 ", "X13 xswitch_mp xsite_MU2_N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nX11 "),
+     "xsite_MU2_N1 of the unit from x6 also touches x13"),
+    (lambda t: t.replace("X11 ", "X13 xsite_MU0_N1 xswitch_gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nX11 "),
+     "xsite_MU0_N1 of the unit from x0 also touches x13"),
+    (lambda t: dropped(t, "X1").replace("X0 ns VB xsite_MU0_N1", "X0 ns VB VSS"), "unequal length"),
+    (lambda t: dropped(t, "X9").replace("X12 ns VB xsite_MU3_N1", "X12 ns VB VSS"), "unequal length"),
+    (lambda t: t.replace("X2 xswitch_tail VCAS ns", "X2 xswitch_tail VCAS nz"), "no single node NS"),
+])
+def test_broken_stack_stops(stacked, change, message):
+    with pytest.raises(bench.BenchError, match=message):
+        roles_of(change(stacked))
+
+
+def test_reference_copies_every_stack_as_a_stack(stacked):
+    roles = roles_of(stacked)
+    lines = [line.split() for line in bench.reference_lines(roles).split("\n")]
+    assert len(lines) == 10
+    for k, stack in enumerate(roles.stacks):
+        drain_side, source_side = lines[2 * k:2 * k + 2]
+        assert (drain_side[0], source_side[0]) == (f"xref_unit{k}_s0", f"xref_unit{k}_s1")
+        assert {drain_side[1], drain_side[3]} == {"nsr", f"nsr{k}_1"}
+        assert {source_side[1], source_side[3]} == {f"nsr{k}_1", "0"}
+        assert [" ".join(drain_side[6:]), " ".join(source_side[6:])] == [d.params for d in stack.devices]
+
+    # x4 is drawn with its drain on the inner net and is copied so
+    k = [s.drain_side.name for s in roles.stacks].index("x4")
+    assert lines[2 * k][1:4] == [f"nsr{k}_1", "vb", "nsr"]
+    assert lines[2 * k + 1][1:4] == ["0", "vb", f"nsr{k}_1"]
+    assert " ".join(lines[-1]).startswith("xref_cascode1 vb vcas nsr 0 sky130_fd_pr__nfet_01v8_lvt")
+
+
+def test_stacked_deck_holds_the_vcas_rule_and_the_drain_side_probes(stacked):
+    roles = roles_of(stacked)
+    deck = bench.write_deck(roles, "header.spice", "cells.spice", "waves.txt")
+    assert not re.search(r"@[A-Z_]+@", deck)
+    assert re.search(r"(?m)^set num_threads=1$", deck)
+
+    unit = headroom.unit_margin([bench.probe("xdc", d) for d in roles.stacks[0].devices])
+    cascode = headroom.margin(bench.probe("xdc", roles.cascode[0]))
+    rule = headroom.vcas_rule(unit, cascode, "v(xdc.ns)", "vvcas")
+    assert "\n".join("  " + line for line in rule) in deck
+    assert "@m.xdc.x0.msky130_fd_pr__nfet_01v8_lvt[vds]" in rule[2]
+
+    for k, stack in enumerate(roles.stacks):
+        drain = bench.probe("xdc", stack.drain_side)
+        assert f"let margin_source_{k} = abs({drain}[vds]) - {drain}[vdsat]" in deck
+    for source_side in ("x1", "x3", "x7", "x9"):
+        assert f"@m.xdc.{source_side}." not in deck
+    assert len(re.findall(r"(?m)^print margin_", deck)) == 4 + 2 + 1
 
 
 def test_unfilled_placeholder_stops():
@@ -134,8 +274,8 @@ def test_waves_read_back(tmp_path):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_least_margin_takes_the_smaller_in_either_order(order):
-    pairs = dict(list({"source_0": (0.30, 0.15), "cascode_0": (0.20, 0.08)}.items())[::order])
-    assert bench.least_margin(pairs) == (pytest.approx(0.12), "cascode_0")
+    margins = dict(list({"source_0": 0.15, "cascode_0": 0.12}.items())[::order])
+    assert bench.least_margin(margins) == (pytest.approx(0.12), "cascode_0")
 
 
 def test_least_margin_of_nothing_stops():
@@ -211,14 +351,14 @@ def test_gates_that_never_cross_stop():
 
 
 def test_missing_headroom_of_a_role_stops():
-    printed = {"vds_source_0": 0.3, "vdsat_source_0": 0.15, "vds_switch_0": 0.3, "vdsat_switch_0": 0.1}
+    printed = {"margin_source_0": 0.15, "margin_switch_0": 0.2}
     time, waves = synthetic()
     with pytest.raises(bench.BenchError, match="cascode"):
         bench.figures(printed, time, waves, 1.6, 2)
 
 
 def test_headroom_of_too_few_devices_stops():
-    printed = {f"{kind}_{role}_0": 0.2 for kind in ("vds", "vdsat") for role in ("source", "cascode", "switch")}
+    printed = {f"margin_{role}_0": 0.2 for role in ("source", "cascode", "switch")}
     time, waves = synthetic()
     with pytest.raises(bench.BenchError, match="headroom of 3 devices, not 4"):
         bench.figures(printed, time, waves, 1.6, 4)
@@ -232,6 +372,64 @@ def test_command_without_signoff_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1
+
+
+# ------------------------------------------------------------------------------
+# The bench on the stacked schematic, outside signoff
+# ------------------------------------------------------------------------------
+
+def flat_schematic(table):
+    """dac_cell flattened with extraction's names, its stacks listed and drawn in every order.
+
+    Units of odd number are listed source side first; units 0, 1, 4, 5, ...
+    have source and drain swapped on both devices.
+    """
+    top = cells.CELLS["dac_cell"](table)
+    devices = []
+    for instance in top.instances:
+        text = netlist.subckt(instance.master)
+        prefix = instance.name.lower()
+        for line in text.split("\n"):
+            words = line.split()
+            if not words or not words[0].startswith("X"):
+                continue
+            nets = [instance.nets.get(net, f"{prefix}_{net}") for net in words[1:5]]
+            devices.append([words[0], nets, words[5:]])
+
+    units = {}
+    for device in devices:
+        match = re.fullmatch(r"XMU(\d+)_S(\d)", device[0])
+        if match:
+            units.setdefault(int(match[1]), []).append(device)
+    for number, stack in units.items():
+        if number % 4 < 2:
+            for device in stack:
+                nets = device[1]
+                nets[0], nets[2] = nets[2], nets[0]
+        if number % 2:
+            first, second = devices.index(stack[0]), devices.index(stack[1])
+            devices[first], devices[second] = devices[second], devices[first]
+
+    lines = [f"X{k} {' '.join(nets)} {' '.join(rest)}" for k, (_, nets, rest) in enumerate(devices)]
+    return f".subckt dac_cell {' '.join(top.ports)}\n" + "\n".join(lines) + "\n.ends\n"
+
+
+def test_bench_runs_on_the_stacked_schematic_at_tt(tmp_path):
+    text = flat_schematic(sizes.load(SIZES))
+    roles = roles_of(text)
+    assert len(roles.stacks) == 16 and {len(s.devices) for s in roles.stacks} == {2}
+    (tmp_path / "dac_cell.spice").write_text(text)
+    (tmp_path / "header.spice").write_text(f".lib {library('sky130A')} tt\n.temp 27\n.param vdd=1.6\n")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+
+    result, device = bench.run(tmp_path, tmp_path / "dac_cell.spice", str(tmp_path / "header.spice"), 1.6)
+    deck = (tmp_path / "cell.sp").read_text()
+    for stack in roles.stacks:
+        assert bench.probe("xdc", stack.devices[0]) in deck
+        assert bench.probe("xdc", stack.devices[1]) not in deck
+    assert result["i_cell_ua"] == pytest.approx(15.64, rel=0.02)
+    assert result["margin_source_mv"] > 50
+    assert result["margin_source_mv"] == pytest.approx(result["margin_cascode_mv"], abs=1)
 
 
 # ------------------------------------------------------------------------------

@@ -6,13 +6,22 @@ import klayout.db as kdb
 import pytest
 
 from dacgen import cells, sizes
-from dacgen.layout import cell, site, switch
-from dacgen.layout.canvas import new_layout
+from dacgen.layout import cell, devices, site, switch
+from dacgen.layout.canvas import Canvas, LayoutError, new_layout
 from dacgen.layout.tech import DIFF, POLY, LABEL, PIN, MET1, MET2
+
+STACKED_UNIT = {"w_um": 4.92, "l_um": 21.16, "fingers": 1, "rule": "test case",
+                "stack": [{"w_um": 4.92, "l_um": 10.58}, {"w_um": 4.92, "l_um": 10.58}]}
 
 
 @pytest.fixture
 def table(good_sizes):
+    return sizes.parse(good_sizes)
+
+
+@pytest.fixture
+def stacked(good_sizes):
+    good_sizes["unit"] = STACKED_UNIT
     return sizes.parse(good_sizes)
 
 
@@ -46,6 +55,58 @@ def test_site_gate_area_follows_the_unit(good_sizes):
     top = site.draw(cells.dac_site(sizes.parse(good_sizes)), layout)
     # 16 * 2.0 * 10.0 = 320 um2
     assert gate_area_um2(layout, top) == pytest.approx(320.0, abs=1e-6)
+
+
+def test_site_gate_area_with_a_stacked_unit(stacked):
+    layout = new_layout()
+    top = site.draw(cells.dac_site(stacked), layout)
+    # 16 units of W = 4.92 um and two 10.58 um gates each: 16 * 4.92 * 21.16 = 1665.7152 um2
+    assert gate_area_um2(layout, top) == pytest.approx(1665.7152, abs=1e-6)
+
+
+def test_site_height_holds_the_stack_and_its_inner_gaps(stacked):
+    # three contact rows, four gates of 10.58 um, two gaps: 3 * 0.29 + 4 * 10.58 + 2 * 0.21
+    _, height = site.geometry(stacked["unit"])
+    assert height == pytest.approx(43.61, abs=1e-9)
+    layout = new_layout()
+    top = site.draw(cells.dac_site(stacked), layout)
+    diffusion = region(layout, top, DIFF)
+    assert all(piece.bbox().height() * layout.dbu == pytest.approx(43.61) for piece in diffusion.each())
+
+
+def stacked_gates(series, fingers=1):
+    layout = new_layout()
+    top = layout.create_cell("stack")
+    devices.mosfet(Canvas(layout, top), "nfet_01v8_lvt", 2.0, 1.0, fingers, series)
+    return sorted((region(layout, top, POLY) & region(layout, top, DIFF)).each(),
+                  key=lambda gate: gate.bbox().bottom)
+
+
+@pytest.mark.parametrize("series, fingers", [(1, 1), (2, 1), (2, 2), (3, 1)])
+def test_stack_draws_equal_gates_apart_by_the_inner_gap(series, fingers):
+    gates = stacked_gates(series, fingers)
+    assert len(gates) == series * fingers
+    assert all(gate.bbox().height() == 1000 for gate in gates)
+    gaps = [upper.bbox().bottom - lower.bbox().top for lower, upper in zip(gates, gates[1:])]
+    within = [gap for k, gap in enumerate(gaps) if (k + 1) % series]
+    assert all(gap == round(devices.INNER_GAP * 1000) for gap in within)
+
+
+def test_single_device_keeps_its_height():
+    assert devices.device_height(20.0, 2) == devices.device_height(20.0, 2, 1) == 40.87
+
+
+@pytest.mark.parametrize("series", [0, -1, 1.5, True])
+def test_stack_of_no_whole_count_is_refused(series):
+    layout = new_layout()
+    with pytest.raises(LayoutError, match="whole number"):
+        devices.mosfet(Canvas(layout, layout.create_cell("bad")), "nfet_01v8_lvt", 2.0, 1.0, 1, series)
+
+
+def test_stacked_device_above_the_top_bin_is_refused():
+    layout = new_layout()
+    with pytest.raises(LayoutError, match="outside"):
+        devices.mosfet(Canvas(layout, layout.create_cell("bad")), "nfet_01v8_lvt", 2.0, 20.25, 1, 2)
 
 
 def test_switch_gate_area_matches_description(table):

@@ -84,9 +84,14 @@ def test_low_order_lines_reach_their_units_through_the_placement_netlist(made):
     reached = {}
     for line in inner:
         if line.startswith("X"):
-            drain, gate = line.split()[1:3]
-            if gate == "VB":
-                reached[outer[drain]] = reached.get(outer[drain], 0) + 1
+            name, drain, gate = line.split()[:3]
+            if gate != "VB":
+                continue
+            # the source-side device of a stack drains onto the stack's inner net
+            if drain not in outer:
+                assert re.fullmatch(r"MU\d+_N\d+", drain) and not name.endswith("_S0"), line
+                continue
+            reached[outer[drain]] = reached.get(outer[drain], 0) + 1
     assert {net: reached[net] for net in matrix.LOW_PAIRS} == \
         {"NS_U0": 4, "NS_U1": 4, "NS_U2": 4, "NS_B1": 2, "NS_B0": 1}
 

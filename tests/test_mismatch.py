@@ -145,6 +145,29 @@ def test_square_law_reads_length_over_width():
     assert swapped == pytest.approx(220e-6 * (4.3 / 20.0) ** 2, rel=1e-6)
 
 
+def test_square_law_reads_a_stack_as_one_device_of_its_total_length():
+    # two 4.92 x 10.58 um in series follow the square law of one 4.92 x 21.16 um device
+    whole = Geometry(4.92, 21.16)
+    vgs, current = square_law_sweep(210e-6, 0.41, whole)
+    k_prime, vth, _ = mismatch.square_law(vgs, current, Geometry(4.92, 10.58, 2), 1e-6, (0.5, 2.0))
+    assert k_prime == pytest.approx(210e-6, rel=1e-6)
+    assert vth == pytest.approx(0.41, abs=1e-6)
+    halved, _, _ = mismatch.square_law(vgs, current, Geometry(4.92, 10.58), 1e-6, (0.5, 2.0))
+    assert halved == pytest.approx(105e-6, rel=1e-6)
+
+
+def test_stacked_pair_deck_chains_each_device():
+    table = spec.load(ROOT / "specs" / "dac10.yaml")
+    small = dataclasses.replace(table, mismatch=dataclasses.replace(table.mismatch, pairs=2))
+    deck = mismatch.pair_deck(small, 6, Geometry(4.92, 10.58, 2), "/kit/lib")
+    lines = [line for line in deck.splitlines() if line.startswith("x")]
+    assert len(lines) == 8
+    assert "xm3_s0 d3 g m3_n1 0 sky130_fd_pr__nfet_01v8_lvt w=4.92 l=10.58" in lines
+    assert "xm3_s1 m3_n1 g 0 0 sky130_fd_pr__nfet_01v8_lvt w=4.92 l=10.58" in lines
+    assert "2 x 4.92 x 10.58 um in series" in deck.splitlines()[0]
+    assert not re.search(r"(?i)\bm\s*=", deck)
+
+
 def test_square_law_needs_points_in_its_window():
     vgs, current = square_law_sweep(220e-6, 0.42, Geometry(4.3, 20.0))
     with pytest.raises(mismatch.MismatchError, match="three or more"):
@@ -285,6 +308,7 @@ def test_result_has_every_key(result):
     for key in ("a_vt_mv_um", "a_vt_se_mv_um", "a_beta_pct_um", "a_beta_se_pct_um",
                 "method", "seed", "geometries", "corners"):
         assert key in result
+    assert set(result["unit"]) == {"w_um", "l_um", "stack"}
     for entry in result["geometries"]:
         assert entry["pairs"] >= 200
     assert list(result["corners"]) == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -304,7 +328,12 @@ def test_a_beta_is_threshold_mismatch_seen_through_the_method(result):
     overdrive = tt["vgs_lsb_v"] - tt["vth_v"]
     assert result["a_beta_pct_um"] < 0.05 * 2 * result["a_vt_mv_um"] / overdrive / 10
     for entry in result["geometries"]:
-        assert entry["correlation"] < -0.99
+        if entry["stack"] == 1:
+            assert entry["correlation"] < -0.99
+        else:
+            # two independent threshold draws enter the stack's V_th and beta
+            # with different weights, so the correlation is strong but not -1
+            assert entry["correlation"] < -0.8
 
 
 def test_card_has_no_beta_mismatch_term():
@@ -317,14 +346,24 @@ def test_card_has_no_beta_mismatch_term():
     assert active and all(line.lstrip().startswith("+ delvto") for line in active)
 
 
+def test_stacked_unit_matches_single_devices_of_its_area(result):
+    # a stack's pair sigma, scaled by its total area, sits on the fit of the single devices
+    stacked = [entry for entry in result["geometries"] if entry["stack"] > 1]
+    assert stacked and result["unit"]["stack"] > 1
+    for entry in stacked:
+        area = entry["w_um"] * entry["l_um"] * entry["stack"]
+        assert entry["sigma_dvth_mv"] * math.sqrt(area) == pytest.approx(result["a_vt_mv_um"], rel=0.10)
+
+
 def test_k_prime_by_square_law_against_a_second_simulation(result, tmp_path):
     # the unit's current at the square law's V_gs for one LSB, from an ngspice
-    # operating point that does not use the sweep
+    # operating point that does not use the sweep; the stack counts by its total L
     tt = result["corners"]["tt"]
     unit = result["unit"]
+    geometry = Geometry(unit["w_um"], unit["l_um"], unit["stack"])
     k_prime = tt["k_prime_ua_per_v2"] * 1e-6
     lsb = result["lsb_ua"] * 1e-6
-    vgs = tt["vth_v"] + math.sqrt(2 * lsb * unit["l_um"] / (k_prime * unit["w_um"]))
+    vgs = tt["vth_v"] + math.sqrt(2 * lsb * geometry.total_l_um / (k_prime * unit["w_um"]))
     models = mismatch.library("sky130A")
     deck = "\n".join([
         "* unit operating point at tt",
@@ -332,7 +371,7 @@ def test_k_prime_by_square_law_against_a_second_simulation(result, tmp_path):
         ".temp 27",
         f"vg g 0 {vgs:.6f}",
         f"vd d 0 {result['sweep_vds_v']}",
-        f"xm0 d g 0 0 sky130_fd_pr__nfet_01v8_lvt w={unit['w_um']} l={unit['l_um']}",
+        *mismatch.chain("m0", "d", "g", "sky130_fd_pr__nfet_01v8_lvt", geometry),
         ".control",
         "op",
         "print -i(vd)",

@@ -24,16 +24,21 @@ def test_no_multiplier_and_every_device_once(table, name):
     text = netlist.subckt(description)
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
     lines = instance_lines(text)
-    expected = sum(d.size.fingers for d in description.devices) + len(description.instances)
+    expected = sum(d.size.fingers * d.size.series for d in description.devices) + len(description.instances)
     assert len(lines) == expected
     for device in description.devices:
-        mine = [l for l in lines if re.match(rf"X{device.name}(_\d+)? ", l)]
-        assert len(mine) == device.size.fingers, device.name
+        mine = [l for l in lines if re.match(rf"X{device.name}(_\d+)?(_S\d+)? ", l)]
+        assert len(mine) == device.size.fingers * device.size.series, device.name
         for line in mine:
             fields = line.split()
-            assert fields[1:5] == [device.d, device.g, device.s, device.b]
+            assert fields[2] == device.g and fields[4] == device.b
             assert fields[5] == f"sky130_fd_pr__{device.kind}"
             assert f"w={device.size.w:g}" in fields and f"l={device.size.l:g}" in fields
+        drains = [l.split()[1] for l in mine if not re.search(r"_S[1-9]\d* ", l)]
+        sources = [l.split()[3] for l in mine if "_S" not in l.split()[0]
+                   or l.split()[0].endswith(f"_S{device.size.series - 1}")]
+        assert drains == [device.d] * device.size.fingers
+        assert sources == [device.s] * device.size.fingers
 
 
 def test_site_holds_sixteen_units(table):
@@ -42,6 +47,29 @@ def test_site_holds_sixteen_units(table):
     lines = instance_lines(text)
     assert len(lines) == 16
     assert all(l.endswith("sky130_fd_pr__nfet_01v8_lvt w=4.3 l=20") for l in lines)
+
+
+def test_stacked_site_holds_every_device_of_every_unit_once(good_sizes):
+    good_sizes["unit"] = {"w_um": 4.92, "l_um": 21.16, "fingers": 1, "rule": "test case",
+                          "stack": [{"w_um": 4.92, "l_um": 10.58}, {"w_um": 4.92, "l_um": 10.58}]}
+    text = netlist.subckt(cells.dac_site(sizes.parse(good_sizes)))
+    assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
+    lines = instance_lines(text)
+    assert len(lines) == 32 and len({line.split()[0] for line in lines}) == 32
+    assert all(line.endswith("sky130_fd_pr__nfet_01v8_lvt w=4.92 l=10.58") for line in lines)
+    for unit in range(16):
+        assert f"XMU{unit}_S0 NS VB MU{unit}_N1 VSS sky130_fd_pr__nfet_01v8_lvt w=4.92 l=10.58" in lines
+        assert f"XMU{unit}_S1 MU{unit}_N1 VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.92 l=10.58" in lines
+
+
+def test_stack_of_three_with_fingers_is_chained_per_finger(good_sizes):
+    size = sizes.Size(1.0, 2.0, 2, 3)
+    device = cells.Device("MX", "nfet_01v8_lvt", size, "D", "G", "S", "B")
+    lines = list(netlist.device_lines(device))
+    assert lines[:3] == ["XMX_0_S0 D G MX_0_N1 B sky130_fd_pr__nfet_01v8_lvt w=1 l=2",
+                         "XMX_0_S1 MX_0_N1 G MX_0_N2 B sky130_fd_pr__nfet_01v8_lvt w=1 l=2",
+                         "XMX_0_S2 MX_0_N2 G S B sky130_fd_pr__nfet_01v8_lvt w=1 l=2"]
+    assert len(lines) == 6 and lines[3].startswith("XMX_1_S0 D G MX_1_N1 B ")
 
 
 def test_switch_ports_and_cascode(table):

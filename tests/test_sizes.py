@@ -18,6 +18,41 @@ def test_good_file_loads(good_sizes, write_sizes):
     assert table["cascode"].w * table["cascode"].fingers == 8.0
 
 
+def stacked(good_sizes, devices):
+    good_sizes["unit"]["l_um"] = sum(device["l_um"] for device in devices)
+    good_sizes["unit"]["stack"] = devices
+    return good_sizes
+
+
+def test_stacked_unit_loads(good_sizes, write_sizes):
+    data = stacked(good_sizes, [{"w_um": 4.3, "l_um": 10.5}, {"w_um": 4.3, "l_um": 10.5}])
+    unit = sizes.load(write_sizes(data))["unit"]
+    assert unit == sizes.Size(4.3, 10.5, 1, 2)
+    assert unit.total_l == 21.0
+
+
+@pytest.mark.parametrize("devices, message", [
+    ([{"w_um": 4.3, "l_um": 21.0}], "two or more devices"),
+    ("two", "two or more devices"),
+    ([{"w_um": 4.3, "l_um": 10.5}, {"w_um": 4.3}], r"stack'\[1\] needs exactly w_um and l_um"),
+    ([{"w_um": 4.3, "l_um": 10.5}, {"w_um": 4.3, "l_um": "10.5"}], r"\[1\].l_um must be a positive"),
+    ([{"w_um": 4.3, "l_um": 10.5}, {"w_um": 4.4, "l_um": 10.5}], r"\[1\].w_um is 4.4 um"),
+    ([{"w_um": 4.3, "l_um": 10.0}, {"w_um": 4.3, "l_um": 11.0}], "lengths 10, 11 um differ"),
+])
+def test_garbled_stack_names_key(good_sizes, write_sizes, devices, message):
+    data = stacked(good_sizes, [{"w_um": 4.3, "l_um": 10.5}, {"w_um": 4.3, "l_um": 10.5}])
+    data["unit"]["stack"] = devices
+    with pytest.raises(sizes.SizeError, match=message):
+        sizes.load(write_sizes(data))
+
+
+def test_stack_that_does_not_add_up_is_refused(good_sizes, write_sizes):
+    data = stacked(good_sizes, [{"w_um": 4.3, "l_um": 10.5}, {"w_um": 4.3, "l_um": 10.5}])
+    data["unit"]["l_um"] = 21.01
+    with pytest.raises(sizes.SizeError, match="add up to 21 um, not the l_um of 21.01 um"):
+        sizes.load(write_sizes(data))
+
+
 def test_missing_entry_names_key_and_writes_nothing(good_sizes, write_sizes, tmp_path):
     del good_sizes["cascode"]
     out = tmp_path / "out"

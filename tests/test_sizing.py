@@ -10,6 +10,7 @@ from statistics import NormalDist
 import pytest
 
 from dacgen import sizing, spec, sizes
+from dacgen.mismatch import Corner
 from dacgen.spec import Bins
 
 ROOT = Path(__file__).parent.parent
@@ -56,10 +57,11 @@ def test_unit_length_against_the_hand_calculation():
     sigma, _ = sizing.required_sigma(0.995, 10)
     length = sizing.unit_length(7.72e-3, 0.0, 226e-6, LSB, sigma, 0.2)
     assert length == pytest.approx(21.1, abs=0.05)
-    drawn, note = sizing.clip_length(length, BINS)
-    assert drawn == 20.0 and "clipped" in note
-    achieved = sizing.unit_sigma(sizing.unit_width(LSB, drawn, 226e-6, 0.2), drawn, 7.72e-3, 0.0, 0.2)
-    assert 100 * achieved == pytest.approx(0.587, abs=0.002)
+    series, each = sizing.split_length(length, BINS)
+    assert series == 2 and each == pytest.approx(10.55, abs=0.006) and each * 2 >= length
+    achieved = sizing.unit_sigma(sizing.unit_width(LSB, 2 * each, 226e-6, 0.2), 2 * each, 7.72e-3, 0.0, 0.2)
+    assert 100 * achieved == pytest.approx(0.557, abs=0.001)
+    assert achieved <= sigma
 
 
 def test_achieved_sigma_does_not_depend_on_width_at_fixed_length():
@@ -73,20 +75,61 @@ def test_beta_term_adds_in_quadrature():
     assert sizing.unit_sigma(10.0, 10.0, 0.0, 0.005, 0.2) == pytest.approx(0.005 / math.sqrt(200))
 
 
+def test_sigma_of_a_stack_by_hand_at_its_total_area():
+    # two 4.92/10.58 um in series, W L = 4.92 x 21.16 = 104.11 um2, A_VT 8.026 mV um,
+    # A_beta 0.1547 % um, V_ov 0.2 V:
+    # 4 A_VT^2 / V_ov^2 = 4 x 64.42e-6 / 0.04 = 6.442e-3 um2, A_beta^2 = 2.39e-6 um2
+    # sigma = sqrt(6.4443e-3 / (2 x 104.11)) = sqrt(30.95e-6) = 0.5563 %
+    achieved = sizing.unit_sigma(4.92, 2 * 10.58, 8.026e-3, 0.1547e-2, 0.2)
+    assert 100 * achieved == pytest.approx(0.5563, abs=2e-4)
+    one_device = sizing.unit_sigma(4.92, 10.58, 8.026e-3, 0.1547e-2, 0.2)
+    assert one_device == pytest.approx(achieved * math.sqrt(2))
+
+
 def test_unit_width_by_hand():
     # W = 2 I L / (K' V_ov^2) = 2 x 0.9775 uA x 20 / (226 uA/V2 x 0.04) = 4.325 um
     assert sizing.unit_width(LSB, 20.0, 226e-6, 0.2) == pytest.approx(4.325, abs=1e-3)
 
 
-def test_length_just_past_the_top_bin_is_clipped():
-    drawn, note = sizing.clip_length(20.21, BINS)
-    assert drawn == 20.0 and "20.21 um clipped" in note
-    assert sizing.clip_length(19.99, BINS) == (19.99, "")
+def test_length_inside_the_top_bin_stays_one_device():
+    assert sizing.split_length(20.2, BINS) == (1, 20.2)
+    assert sizing.split_length(19.991, BINS) == (1, 20.0)
+    assert sizing.split_length(0.15, BINS) == (1, 0.15)
+
+
+def test_length_just_past_the_top_bin_becomes_a_stack():
+    series, each = sizing.split_length(20.21, BINS)
+    assert (series, each) == (2, 10.11)
+    low, high = BINS.l_um
+    assert low <= each <= high and series * each >= 20.21
+    assert sizing.split_length(40.4, BINS) == (2, 20.2)
+    assert sizing.split_length(40.41, BINS) == (3, 13.47)
+
+
+def test_stack_rounding_keeps_every_device_in_its_bin():
+    # 20.2 um split two ways is exactly the top bin; rounding up must not step past it
+    bins = Bins(l_um=(0.15, 10.1), w_um=(0.42, 100.0))
+    series, each = sizing.split_length(20.2, bins)
+    assert (series, each) == (2, 10.1)
+    series, each = sizing.split_length(20.201, bins)
+    assert series == 3 and each <= 10.1
 
 
 def test_length_below_the_bottom_bin_is_refused():
     with pytest.raises(sizing.SizingError, match="below"):
-        sizing.clip_length(0.14, BINS)
+        sizing.split_length(0.14, BINS)
+
+
+@pytest.mark.parametrize("limits", [None, (0.15,), (0.15, None), (0.15, "20.2"), (0.15, math.nan),
+                                    (20.2, 0.15), (0.15, -1.0), (0.15, True)])
+def test_missing_or_garbled_top_bin_fails(limits):
+    with pytest.raises(sizing.SizingError, match="L bins"):
+        sizing.split_length(21.0, Bins(l_um=limits, w_um=(0.42, 100.0)))
+
+
+def test_bins_without_lengths_fail():
+    with pytest.raises(sizing.SizingError, match="L bins"):
+        sizing.split_length(21.0, object())
 
 
 def test_width_just_past_the_bin_is_refused():
@@ -96,9 +139,27 @@ def test_width_just_past_the_bin_is_refused():
 
 
 def test_unit_measured_at_another_width_is_refused():
-    sizing.check_measured_unit({"w_um": 4.58, "l_um": 20.0}, 4.60, 20.0)
+    sizing.check_measured_unit({"w_um": 4.58, "l_um": 20.0, "stack": 1}, 4.60, 20.0)
     with pytest.raises(sizing.SizingError, match="set mismatch.unit"):
-        sizing.check_measured_unit({"w_um": 4.3, "l_um": 20.0}, 4.58, 20.0)
+        sizing.check_measured_unit({"w_um": 4.3, "l_um": 20.0, "stack": 1}, 4.58, 20.0)
+
+
+def test_unit_measured_as_another_stack_is_refused():
+    sizing.check_measured_unit({"w_um": 4.92, "l_um": 10.58, "stack": 2}, 4.92, 10.58, 2)
+    with pytest.raises(sizing.SizingError, match="stack: 2"):
+        sizing.check_measured_unit({"w_um": 4.92, "l_um": 10.58, "stack": 1}, 4.92, 10.58, 2)
+    with pytest.raises(sizing.SizingError, match="set mismatch.unit"):
+        sizing.check_measured_unit({"w_um": 4.92, "l_um": 10.58, "stack": 2}, 4.92, 10.59, 2)
+
+
+def test_stacked_unit_writes_each_device():
+    unit = sizing.Device(4.92, 10.58, 1, "test case", 2)
+    entry = unit.entry()
+    assert entry["l_um"] == 21.16
+    assert entry["stack"] == [{"w_um": 4.92, "l_um": 10.58}] * 2
+    assert sizes.parse({"kit": "sky130A", **{role: entry for role in sizes.ROLES}})["unit"] == \
+        sizes.Size(4.92, 10.58, 1, 2)
+    assert "stack" not in sizing.Device(4.92, 20.0, 1, "test case").entry()
 
 
 # ------------------------------------------------------------------------------
@@ -123,34 +184,52 @@ def headroom_log(vcas=1.0, drop=None, garble=None):
     names = ["v(vcas)", "v(vb)", "v(msb_ns)", "v(msb_tail)"]
     lines = [f"{name} = 0.5" for name in names]
     lines[0] = f"v(vcas) = {vcas}"
-    for device, vds, vdsat in (("xmsb_u0", 0.40, 0.20), ("xmsb_c0", 0.35, 0.12), ("xmsb_sp", 0.25, 0.15)):
-        lines += [f"vds_{device} = {vds}", f"vdsat_{device} = {vdsat}"]
+    for device, margin in (("xmsb_u0_s0", 0.20), ("xmsb_u1_s0", 0.19), ("xmsb_c0", 0.23), ("xmsb_sp", 0.10)):
+        lines.append(f"margin_{device} = {margin}")
     if drop:
         lines = [line for line in lines if not line.startswith(drop)]
     if garble:
-        lines = [line.replace("= 0.25", "= nan") if line.startswith(garble) else line for line in lines]
+        lines = [line.replace("= 0.1", "= nan") if line.startswith(garble) else line for line in lines]
     return "\n".join(lines) + "\n"
 
 
-DEVICES = {"msb": {"source": ["xmsb_u0"], "cascode": ["xmsb_c0"], "switch": ["xmsb_sp"]}}
+DEVICES = {"msb": {"source": [["xmsb_u0_s0", "xmsb_u0_s1"], ["xmsb_u1_s0", "xmsb_u1_s1"]],
+                   "cascode": [["xmsb_c0"]], "switch": [["xmsb_sp"]]}}
 PLAN = {"msb": None}
 
 
 def test_headroom_log_is_read():
     figures = sizing.read_headroom(headroom_log(), PLAN, DEVICES)
     cell = figures["cells"]["msb"]
-    assert cell["margins_mv"] == pytest.approx({"source": 200.0, "cascode": 230.0, "switch": 100.0})
+    assert cell["margins_mv"] == pytest.approx({"source": 190.0, "cascode": 230.0, "switch": 100.0})
     assert (cell["least_mv"], cell["least_device"]) == (pytest.approx(100.0), "switch")
 
 
 def test_headroom_log_missing_a_value_fails():
-    with pytest.raises(sizing.SizingError, match="vdsat_xmsb_c0"):
-        sizing.read_headroom(headroom_log(drop="vdsat_xmsb_c0"), PLAN, DEVICES)
+    with pytest.raises(sizing.SizingError, match="margin_xmsb_c0"):
+        sizing.read_headroom(headroom_log(drop="margin_xmsb_c0"), PLAN, DEVICES)
 
 
 def test_headroom_log_with_a_garbled_value_fails():
-    with pytest.raises(sizing.SizingError, match="vds_xmsb_sp"):
-        sizing.read_headroom(headroom_log(garble="vds_xmsb_sp"), PLAN, DEVICES)
+    with pytest.raises(sizing.SizingError, match="margin_xmsb_sp"):
+        sizing.read_headroom(headroom_log(garble="margin_xmsb_sp"), PLAN, DEVICES)
+
+
+def test_headroom_deck_takes_each_stack_by_its_drain_side_device():
+    unit = sizing.Device(4.92, 10.58, 1, "test case", 2)
+    cascode = sizing.Device(4.0, 0.5, 2, "test case")
+    switch = sizing.Device(0.9, 0.15, 1, "test case")
+    corner = Corner("tt", "tt", 1.6, 27)
+    text, devices = sizing.headroom_deck(corner, {"msb": (16, unit, cascode, switch)}, LSB, "/kit/lib")
+    assert devices["msb"]["source"][3] == ["xmsb_u3_s0", "xmsb_u3_s1"]
+    assert "xmsb_u3_s0 msb_ns vb xmsb_u3_n1 0 " in text and "xmsb_u3_s1 xmsb_u3_n1 vb 0 0 " in text
+    assert "xref_u15_s1 xref_u15_n1 vb 0 0 " in text
+    drain = "@m.xmsb_u3_s0.msky130_fd_pr__nfet_01v8_lvt"
+    assert f"let margin_xmsb_u3_s0 = abs({drain}[vds]) - {drain}[vdsat]" in text
+    assert "margin_xmsb_u3_s1" not in text
+    rule = "let margin_unit_now = abs(@m.xmsb_u0_s0.msky130_fd_pr__nfet_01v8_lvt[vds])"
+    assert rule in text
+    assert "m=" not in text
 
 
 def test_low_order_choice_keeps_every_margin():
@@ -179,7 +258,13 @@ def test_bad_mismatch_file_fails(tmp_path):
     path.write_text("{")
     with pytest.raises(sizing.SizingError, match="not JSON"):
         sizing.load_mismatch(path)
-    path.write_text(json.dumps({"a_vt_mv_um": 8.0, "a_beta_pct_um": 0.1, "unit": {}, "corners": {"tt": {}}}))
+    data = {"a_vt_mv_um": 8.0, "a_beta_pct_um": 0.1, "unit": {"w_um": 4.92, "l_um": 10.58},
+            "corners": {"tt": {}}}
+    path.write_text(json.dumps(data))
+    with pytest.raises(sizing.SizingError, match="unit.stack is missing"):
+        sizing.load_mismatch(path)
+    data["unit"]["stack"] = 2
+    path.write_text(json.dumps(data))
     with pytest.raises(sizing.SizingError, match="corners.tt.k_prime_ua_per_v2"):
         sizing.load_mismatch(path)
 
@@ -215,9 +300,20 @@ def test_every_margin_holds_at_every_corner(result):
 
 
 def test_unit_follows_the_specification(result):
-    table = spec.load(ROOT / "specs" / "dac10.yaml")
-    assert result["unit"]["w_um"] == table.mismatch.unit.w_um
-    assert result["unit"]["l_um"] == table.mismatch.unit.l_um
+    unit = spec.load(ROOT / "specs" / "dac10.yaml").mismatch.unit
+    assert result["unit"]["w_um"] == unit.w_um
+    assert result["unit"]["l_um"] == pytest.approx(unit.total_l_um)
+    stack = result["unit"].get("stack", [{"w_um": unit.w_um, "l_um": unit.l_um}])
+    assert stack == [{"w_um": unit.w_um, "l_um": unit.l_um}] * unit.stack
+
+
+def test_unit_carries_the_area_of_the_equations(result):
+    equations = result["equations"]
+    assert equations["w_l_drawn_um2"] >= equations["w_l_equations_um2"]
+    assert equations["w_l_drawn_um2"] <= 1.01 * equations["w_l_equations_um2"]
+    assert result["sigma_i_pct"]["unit"] <= result["sigma_i_pct"]["required"]
+    for device in result["unit"].get("stack", [result["unit"]]):
+        assert BINS.l_um[0] <= device["l_um"] <= BINS.l_um[1]
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with W at the 0.42 um bin the unary and binary "

@@ -107,6 +107,12 @@ DELETE = object()
     ("mismatch.unit.l_um", 20.21, "mismatch.unit.l_um"),
     ("mismatch.unit.w_um", 4.4, "mismatch.unit"),
     ("mismatch.geometries", [{"w_um": 1.0, "l_um": 1.0}], "mismatch.geometries"),
+    ("mismatch.unit.stack", 1, "mismatch.unit"),
+    ("mismatch.unit.stack", 0, "mismatch.unit.stack"),
+    ("mismatch.unit.stack", 2.0, "mismatch.unit.stack"),
+    ("mismatch.unit.stack", "two", "mismatch.unit.stack"),
+    ("mismatch.geometries[6].stack", 9, "mismatch.geometries[6].stack"),
+    ("mismatch.geometries[6].series", 2, "mismatch.geometries[6].series"),
     ("mismatch.two_point.vgs_v", [1.2, 0.8], "mismatch.two_point.vgs_v"),
     ("mismatch.two_point.vds_v", 0.21, "mismatch.two_point.vds_v"),
     ("mismatch.corner_sweep.window", [0.5], "mismatch.corner_sweep.window"),
@@ -114,6 +120,23 @@ DELETE = object()
 ])
 def test_bad_value_names_its_key_and_writes_nothing(tmp_path, capsys, good, key, value, named):
     refused(tmp_path, capsys, edit(good, key, value), named)
+
+
+def test_project_unit_is_a_stack_among_the_geometries():
+    plan = spec.load(SPEC).mismatch
+    assert plan.unit.stack == 2
+    assert plan.unit.total_l_um == pytest.approx(2 * plan.unit.l_um)
+    assert plan.unit.area_um2 == pytest.approx(plan.unit.w_um * plan.unit.total_l_um)
+    assert plan.geometries[6] == plan.unit
+
+
+def test_stack_at_its_limit_is_accepted_and_past_it_refused(tmp_path, capsys, good):
+    good["mismatch"]["unit"]["stack"] = 8
+    good["mismatch"]["geometries"][6]["stack"] = 8
+    assert spec.load(write(tmp_path, good)).mismatch.unit.stack == 8
+    good["mismatch"]["unit"]["stack"] = 9
+    good["mismatch"]["geometries"][6]["stack"] = 9
+    refused(tmp_path, capsys, good, "mismatch.unit.stack")
 
 
 def test_unknown_key_is_named(tmp_path, capsys, good):

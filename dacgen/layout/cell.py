@@ -29,7 +29,7 @@ def ns_line_length(site_height, switch_height, unit):
     sites, the dummy row (one unit device with its contacts) and the guard
     ring, and crosses the near switch row to reach the far one.
     """
-    dummy_row = device_height(unit.l, 1) + 1.0
+    dummy_row = device_height(unit.l, 1, unit.series) + 1.0
     guard_ring = 2.0
     return snap((MATRIX_ROWS - 0.5) * site_height + dummy_row + guard_ring + switch_height)
 

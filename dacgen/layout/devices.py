@@ -7,6 +7,10 @@ Diffusion spans x from 0 to the finger width.  Source and drain rows
 alternate up the device, starting with a source row at y = 0.  The fingers
 join in a poly bar right of the diffusion, whose contact sits below the
 device, so every terminal leaves to the right on its own met1 strip.
+
+A series stack draws each finger as several equal gates between the same
+two contacted rows.  The diffusion between two gates of a stack is left
+bare, without licon, li1 or metal, so it is the stack's inner node.
 """
 
 from dataclasses import dataclass, field
@@ -45,6 +49,7 @@ GATE_CUT_Y = -0.38   # bottom of the gate licon, below the first contact row
 TAP_HEIGHT = 0.41    # tap strip, licon with 0.12 enclosure
 MARGIN_BELOW = 0.48  # npc of the gate contact below y = 0
 MARGIN_ABOVE = 0.18  # LVT layer above the top row
+INNER_GAP  = 0.21    # bare diffusion between stacked gates, poly.2
 
 
 @dataclass
@@ -55,7 +60,7 @@ class Drawn:
     diffusion: Box = None
 
 
-def check_size(kind, width, length):
+def check_size(kind, width, length, series=1):
     if kind not in KINDS:
         raise LayoutError(f"unknown device kind {kind!r}")
     low, high = BINS[kind]["w"]
@@ -64,15 +69,22 @@ def check_size(kind, width, length):
     low, high = BINS[kind]["l"]
     if not low <= length <= high:
         raise LayoutError(f"{kind} length {length} um is outside {low} to {high} um")
+    if isinstance(series, bool) or not isinstance(series, int) or series < 1:
+        raise LayoutError(f"a stack needs a whole number of devices, not {series!r}")
 
 
-def device_height(length, fingers):
-    return round((fingers + 1) * SD_ROW + fingers * length, 3)
+def finger_span(length, series=1):
+    """One finger along the channel axis: its gates and the bare gaps between them."""
+    return round(series * length + (series - 1) * INNER_GAP, 3)
 
 
-def device_extent(width, length, fingers):
+def device_height(length, fingers, series=1):
+    return round((fingers + 1) * SD_ROW + fingers * finger_span(length, series), 3)
+
+
+def device_extent(width, length, fingers, series=1):
     """Outline of a device in its own coordinates, implants and contacts included."""
-    height = device_height(length, fingers)
+    height = device_height(length, fingers, series)
     return Box(-RULES.lvtn_gate_enc, -MARGIN_BELOW,
                width + BAR_GAP + BAR_WIDTH + 0.05, height + MARGIN_ABOVE)
 
@@ -81,13 +93,17 @@ def device_extent(width, length, fingers):
 # MOSFET
 # ------------------------------------------------------------------------------
 
-def mosfet(canvas, kind, width, length, fingers=1):
-    """Draw a MOSFET of the given finger width, length and finger count."""
-    check_size(kind, width, length)
+def mosfet(canvas, kind, width, length, fingers=1, series=1):
+    """Draw a MOSFET of the given finger width, length, finger count and series stack.
+
+    length is that of each device of the stack.
+    """
+    check_size(kind, width, length, series)
     if fingers < 1:
         raise LayoutError("a device needs at least one finger")
     style = KINDS[kind]
-    height = device_height(length, fingers)
+    span = finger_span(length, series)
+    height = device_height(length, fingers, series)
 
     # diffusion and implants
     diffusion = Box(0, 0, width, height)
@@ -96,11 +112,11 @@ def mosfet(canvas, kind, width, length, fingers=1):
     if style["lvt"]:
         canvas.box(LVTN, diffusion.grown(RULES.lvtn_gate_enc))
 
-    drawn = Drawn(outline=device_extent(width, length, fingers), diffusion=diffusion)
+    drawn = Drawn(outline=device_extent(width, length, fingers, series), diffusion=diffusion)
 
     # source and drain rows
     for row in range(fingers + 1):
-        bottom = row * (SD_ROW + length)
+        bottom = row * (SD_ROW + span)
         role = "source" if row % 2 == 0 else "drain"
         strip = _contact_row(canvas, Box(0, bottom, width, bottom + SD_ROW))
         drawn.terminals.append((role, strip))
@@ -110,9 +126,10 @@ def mosfet(canvas, kind, width, length, fingers=1):
     bar_right = bar_left + BAR_WIDTH
     top = 0.0
     for finger in range(fingers):
-        bottom = SD_ROW + finger * (SD_ROW + length)
-        top = bottom + length
-        canvas.box(POLY, Box(-RULES.poly_endcap, bottom, bar_right, top))
+        for device in range(series):
+            bottom = SD_ROW + finger * (SD_ROW + span) + device * (length + INNER_GAP)
+            top = bottom + length
+            canvas.box(POLY, Box(-RULES.poly_endcap, bottom, bar_right, top))
     canvas.box(POLY, Box(bar_left, GATE_CUT_Y - RULES.poly_licon_enc_end, bar_right, top))
 
     # gate contact below the device

@@ -2,12 +2,18 @@
 # dummy.py  layout of the dummies dac_dummy and dac_dummy_unit
 # ------------------------------------------------------------------------------
 """A dummy is one gate pair of the source site (dac_dummy) or one unit
-device (dac_dummy_unit) with its tap columns and VSS buses, drawn by the
-site's own frame.  The gate and drain rows carry met1 bars like the site's
+(dac_dummy_unit) with its tap columns and VSS buses, drawn by the site's own
+frame, so its units are drawn exactly as a site's and give the sites the
+same surroundings.  The gate and drain rows carry met1 bars like the site's
 VB and NS buses, and a met1 strap over the poly bar ties both to the VSS
 buses.  Those two bars stop short of both tap columns because a dummy abuts
 source sites and other dummies on a shared tap column, where the site's VB
 bus reaches the column's far edge.
+
+Every outer terminal of a dummy unit is on VSS.  A unit drawn as a series
+stack keeps the bare diffusion between its gates without any contact, as a
+live unit does.  That inner node floats between two devices whose gates are
+on VSS, so neither of them ever conducts.
 """
 
 from ..cells import NMOS_LVT

@@ -1,13 +1,17 @@
 # ------------------------------------------------------------------------------
 # site.py  layout of the source sites dac_site and dac_lowsite
 # ------------------------------------------------------------------------------
-"""Eight gate pairs side by side, each pair two unit gates in series along
-the channel axis that share the drain row between them (the architecture's
-8 rows of 2, with rows running along y).  A p+ tap column on VSS stands
-between neighbouring pairs and at both ends.  Met1 buses run across the
-site: VB under the gate contacts, VSS on the two outer source rows, and the
-drain bus on the middle row.  A met2 strap over each tap column joins both
-VSS buses and the tap.
+"""Eight gate pairs side by side, each pair two units along the channel
+axis that share the drain row between them (the architecture's 8 rows of 2,
+with rows running along y).  A unit drawn as a series stack has its gates
+one after another between its source and drain rows, with bare diffusion
+between them.  A pair of two-device stacks therefore reads up the channel
+axis as source row (VSS), source-side gate, inner gap, drain-side gate,
+drain row (NS), drain-side gate, inner gap, source-side gate and source row
+(VSS).  A p+ tap column on VSS stands between neighbouring pairs and at both
+ends.  Met1 buses run across the site: VB under the gate contacts, VSS on
+the two outer source rows, and the drain bus on the middle row.  A met2
+strap over each tap column joins both VSS buses and the tap.
 
 Sites tile on their end tap columns.  The right column of one site lies
 on the left column of the next, so the x pitch is the pair pitch times the
@@ -17,23 +21,28 @@ the same drain net, and every segment stops inside the end tap columns to
 keep the drains of abutting sites apart.  Each segment carries its pin at
 its left end.
 
-With the 4.58/20 um unit, rows of sites stack DRC-clean at y pitches from
-41.61 to 41.72 um, the diffusion height of 40.87 um plus 0.74 to 0.85 um.
-Over that range the tap columns of the two rows overlap and join.  LVTN
-spacing (lvtn.2) sets the lower end and tap spacing (difftap.3) the upper,
-and the boundary's own height of 41.97 um is not clean.  Another unit
-length moves the tap contacts, so the range must be checked again.
+With the 4.92 um unit of two 10.58 um devices in series, rows of sites stack
+DRC-clean in the kit's KLayout deck at y pitches from 44.42 to 44.46 um,
+the diffusion height of 43.61 um plus 0.81 to 0.85 um, and a row of dummy
+units above or below a row of sites only at rises from 0.84 to 0.85 um
+(studies/row_pitch.py, in steps of 0.01 um).  Over that range the tap columns of the two rows
+overlap or abut and join.  Below it the li1 at the ends of the two tap
+columns comes closer than li.3 allows, and LVTN spacing (lvtn.2) fails
+under 0.74 um.  Above it tap spacing (difftap.3) fails.  Another unit
+length moves the tap contacts, so the study must be run again.
 
 The upper unit of a pair may have its gate on the source net (the
-low-order site's spare).  Its part of the poly bar is then cut off from the
-lower gate's and tied in li1 to the tap column on its right.
+low-order site's spare).  Its part of the poly bar, which holds every gate
+of its stack, is then cut off from the lower unit's and tied in li1 to the
+tap column on its right.
 """
 
 import klayout.db as kdb
 
 from ..cells import NMOS_LVT
 from .canvas import Box, Canvas, LayoutError
-from .devices import BAR_GAP, BAR_WIDTH, SD_ROW, STRIP, TAP_HEIGHT, device_height, mosfet, tap
+from .devices import (BAR_GAP, BAR_WIDTH, SD_ROW, STRIP, TAP_HEIGHT, device_height, finger_span,
+                      mosfet, tap)
 from .tech import BOUNDARY, LI1, LICON, MCON, MET1, MET2, NPC, POLY, RULES, snap
 
 TAP_GAP = 0.37       # tap column to diffusion, above difftap.3 with the implants apart
@@ -53,21 +62,28 @@ def geometry(unit, fingers=2):
     fingers=1 gives the height of a single unit, as the dummy row draws it.
     """
     pitch = snap(unit.w + PAIR_GAP)
-    height = device_height(unit.l, fingers)
+    height = device_height(unit.l, fingers, unit.series)
     return pitch, height
+
+
+def unit_span(unit):
+    """One unit along the channel axis between its source and drain rows."""
+    return finger_span(unit.l, unit.series)
 
 
 def bus_rows(unit):
     """Centre y of each met1 bus."""
+    span = unit_span(unit)
     return {"vss_low":  SD_ROW / 2,
-            "ns":       SD_ROW + unit.l + SD_ROW / 2,
-            "vss_high": 2 * (SD_ROW + unit.l) + SD_ROW / 2,
+            "ns":       SD_ROW + span + SD_ROW / 2,
+            "vss_high": 2 * (SD_ROW + span) + SD_ROW / 2,
             "vb":       GATE_Y}
 
 
 def source_rows(unit, fingers=2):
     """Centre y of every source row, each of which carries a VSS bus."""
-    return [round(k * (SD_ROW + unit.l) + SD_ROW / 2, 3) for k in range(0, fingers + 1, 2)]
+    span = unit_span(unit)
+    return [round(k * (SD_ROW + span) + SD_ROW / 2, 3) for k in range(0, fingers + 1, 2)]
 
 
 def outline(unit, pairs, fingers=2):
@@ -97,7 +113,8 @@ def frame(canvas, kind, unit, pairs, fingers=2):
     for k in range(pairs + 1):
         x0 = round(k * pitch, 3)
         if k < pairs:
-            mosfet(canvas.moved(kdb.DTrans(kdb.DVector(x0, 0))), kind, unit.w, unit.l, fingers)
+            mosfet(canvas.moved(kdb.DTrans(kdb.DVector(x0, 0))), kind, unit.w, unit.l, fingers,
+                   unit.series)
         column = Box(x0 - TAP_GAP - TAP_WIDTH, -0.6, x0 - TAP_GAP, height + 0.25)
         tap(canvas, "p", column)
         tap_x.append(round(x0 - TAP_GAP - TAP_WIDTH / 2, 3))
@@ -120,16 +137,18 @@ def frame(canvas, kind, unit, pairs, fingers=2):
 
 
 def tie_upper_gate(canvas, unit, pair, tap_right):
-    """Cut the upper gate of one pair off the poly bar and tie it to a tap column.
+    """Cut the upper unit's gates of one pair off the poly bar and tie them to a tap column.
 
+    Every gate of a stacked upper unit stays on the bar above the drain row.
     tap_right is the x centre of the tap column right of the pair.
     """
     pitch, _ = geometry(unit)
+    span = unit_span(unit)
     bar_left = round(pair * pitch + unit.w + BAR_GAP, 3)
     bar_right = round(bar_left + BAR_WIDTH, 3)
 
     # cut the bar where it crosses the drain row
-    gap = canvas.place(Box(bar_left, SD_ROW + unit.l, bar_right, 2 * SD_ROW + unit.l))
+    gap = canvas.place(Box(bar_left, SD_ROW + span, bar_right, 2 * SD_ROW + span))
     dbu = canvas.layout.dbu
     cut = kdb.DBox(gap.x1, gap.y1, gap.x2, gap.y2).to_itype(dbu)
     shapes = canvas.cell.shapes(canvas.index(POLY))
@@ -140,9 +159,9 @@ def tie_upper_gate(canvas, unit, pair, tap_right):
     shapes.erase(hit[0])
     shapes.insert(pieces)
 
-    # poly contact halfway along the upper gate, li1 across to the tap
+    # poly contact halfway along the upper unit, li1 across to the tap
     x = bar_left + RULES.poly_licon_enc
-    y = snap(2 * SD_ROW + 1.5 * unit.l - RULES.licon / 2)
+    y = snap(2 * SD_ROW + 1.5 * span - RULES.licon / 2)
     contact = Box(x, y, x + RULES.licon, y + RULES.licon)
     canvas.box(LICON, contact)
     canvas.box(NPC, contact.grown(RULES.npc_licon_enc))

@@ -52,7 +52,8 @@ def _elements(devices):
 
 def _stack(canvas, devices, x0, nbody, pbody):
     """Draw one stack from x0; returns its nets' column x, landings, top and right edge."""
-    width = max(max(device_extent(d.size.w, d.size.l, d.size.fingers).x2 for d in devices), TAP_LENGTH)
+    width = max(max(device_extent(d.size.w, d.size.l, d.size.fingers, d.size.series).x2 for d in devices),
+                TAP_LENGTH)
     x_first = round(x0 + width + 0.3 + COLUMN_WIDTH / 2, 3)
     column_x = {net: round(x_first + k * COLUMN_PITCH, 3) for k, net in enumerate(_nets(devices))}
     landings = {net: [] for net in column_x}
@@ -84,10 +85,10 @@ def _stack(canvas, devices, x0, nbody, pbody):
                 well_bottom = y - WELL_MARGIN
         else:
             size = device.size
-            outline = device_extent(size.w, size.l, size.fingers)
+            outline = device_extent(size.w, size.l, size.fingers, size.series)
             origin = round(y - outline.y1, 3)
             drawn = mosfet(here.moved(kdb.DTrans(kdb.DVector(0, origin))),
-                           device.kind, size.w, size.l, size.fingers)
+                           device.kind, size.w, size.l, size.fingers, size.series)
             for role_name, strip in drawn.terminals:
                 net = {"source": device.s, "drain": device.d, "gate": device.g}[role_name]
                 to_column(net, strip, origin)

@@ -7,7 +7,8 @@ It reads the extracted dac_cell from $SIGNOFF_NETLIST, finds the source
 units, the cascode and the switches by their nets (extraction renumbers
 devices and may swap source and drain), fills benches/cell.sp, runs ngspice
 in $SIGNOFF_DIR, and prints every figure as "name = value".  Any fault stops
-it with a message and a non-zero exit, and no figure is printed.
+it with a message and a non-zero exit, and no figure is printed.  A source
+unit may be a series stack, and counts by its drain-side device.
 """
 
 import os
@@ -18,6 +19,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from .. import headroom
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "cell.sp"
@@ -86,13 +89,55 @@ def read_cell(text, cell=CELL):
 
 @dataclass
 class Roles:
-    units: list
+    units: list           # every device of every stack
+    stacks: list          # headroom.Stack, drain side first
     cascode: list
     switch_on: list
     ns: str
     tail: str
     gp: str
     gn: str
+    vss: str
+
+
+def find_ns(units, cascode):
+    """The one net that every cascode finger shares with the source units."""
+    unit_nets = {net for d in units for net in (d.d, d.s)}
+    shared = {net for d in cascode for net in (d.d, d.s) if net in unit_nets}
+    if len(shared) != 1 or not all(d.touches(next(iter(shared))) for d in cascode):
+        found = ", ".join(sorted(shared)) or "none"
+        raise BenchError(f"the cascode of {CELL} shares no single node NS with the source units "
+                         f"(shared: {found})")
+    return shared.pop()
+
+
+def find_stacks(units, devices, ns, vss):
+    """The source units as stacks from NS to VSS, each checked against the whole cell."""
+    try:
+        stacks = headroom.stacks(units, ns, vss)
+    except headroom.StackError as error:
+        raise BenchError(f"the source units of {CELL} do not form stacks from one drain node "
+                         f"{ns} to {vss}: {error}") from None
+
+    placed = sorted(d.name for stack in stacks for d in stack.devices)
+    if placed != sorted(d.name for d in units):
+        raise BenchError(f"the source units of {CELL} do not lie on exactly one stack each")
+
+    # inner nets against devices that are no units
+    for stack in stacks:
+        members = {d.name for d in stack.devices}
+        for net in stack.inner:
+            strangers = [d.name for d in devices
+                         if d.name not in members and net in (d.d, d.g, d.s, d.b)]
+            if strangers:
+                raise BenchError(f"inner net {net} of the unit from {stack.drain_side.name} "
+                                 f"also touches {', '.join(strangers)}")
+
+    lengths = sorted({len(stack.devices) for stack in stacks})
+    if len(lengths) != 1:
+        raise BenchError(f"the source units of {CELL} are stacks of unequal length "
+                         f"({', '.join(map(str, lengths))} devices)")
+    return stacks
 
 
 def find_roles(ports, devices):
@@ -105,14 +150,15 @@ def find_roles(ports, devices):
     cascode = [d for d in lvt if d.g == net["VCAS"]]
     if not units or not cascode:
         raise BenchError(f"{CELL} has {len(units)} source units and {len(cascode)} cascode devices")
-    ns = {d.other(net["VSS"]) for d in units if d.touches(net["VSS"])}
-    if len(ns) != 1 or len([d for d in units if d.touches(net["VSS"])]) != len(units):
-        raise BenchError(f"the source units of {CELL} do not share one drain node")
-    ns = ns.pop()
-    tail = {d.other(ns) for d in cascode if d.touches(ns)}
-    if len(tail) != 1 or len([d for d in cascode if d.touches(ns)]) != len(cascode):
+
+    ns = find_ns(units, cascode)
+    stacks = find_stacks(units, devices, ns, net["VSS"])
+
+    tail = {d.other(ns) for d in cascode}
+    if len(tail) != 1:
         raise BenchError(f"the cascode of {CELL} does not join NS to one tail node")
     tail = tail.pop()
+
     sides = {}
     for port in ("IOUTP", "IOUTN"):
         found = [d for d in lvt if d.touches(net[port]) and d.other(net[port]) == tail]
@@ -120,7 +166,10 @@ def find_roles(ports, devices):
         if not found or len(gates) != 1:
             raise BenchError(f"{CELL} has no single switch from the tail to {port}")
         sides[port] = (found, gates.pop())
-    return Roles(units, cascode, sides["IOUTP"][0], ns, tail, sides["IOUTP"][1], sides["IOUTN"][1])
+
+    ordered = [d for stack in stacks for d in stack.devices]
+    return Roles(ordered, stacks, cascode, sides["IOUTP"][0], ns, tail,
+                 sides["IOUTP"][1], sides["IOUTN"][1], net["VSS"])
 
 
 def wiring_scale(cap, pdk_root):
@@ -163,22 +212,43 @@ def probe(instance, device):
 
 
 def reference_lines(roles):
-    """A copy of the cell's units and cascode as the wide-swing reference diode."""
-    lines = [f"xref_unit{k} nsr vb 0 0 {LVT} {d.params}" for k, d in enumerate(roles.units)]
+    """A copy of the cell's stacks and cascode as the wide-swing reference diode.
+
+    Each device keeps its own terminal order, so a swapped device is copied
+    swapped, with its own drain and source areas.
+    """
+    lines = []
+    for k, stack in enumerate(roles.stacks):
+        nets = {roles.ns: "nsr", roles.vss: "0"}
+        nets.update({inner: f"nsr{k}_{j + 1}" for j, inner in enumerate(stack.inner)})
+        for j, device in enumerate(stack.devices):
+            name = f"xref_unit{k}" if len(stack.devices) == 1 else f"xref_unit{k}_s{j}"
+            lines.append(f"{name} {nets[device.d]} vb {nets[device.s]} 0 {LVT} {device.params}")
     lines += [f"xref_cascode{k} vb vcas nsr 0 {LVT} {d.params}" for k, d in enumerate(roles.cascode)]
     return "\n".join(lines)
 
 
+def unit_probes(stack):
+    return [probe("xdc", device) for device in stack.devices]
+
+
 def margin_lines(roles):
+    """A let and a print of every margin that counts: one per stack, then each finger and the on switch."""
+    groups = (("source", [headroom.unit_margin(unit_probes(stack)) for stack in roles.stacks]),
+              ("cascode", [headroom.margin(probe("xdc", d)) for d in roles.cascode]),
+              ("switch", [headroom.margin(probe("xdc", d)) for d in roles.switch_on]))
     lines = []
-    groups = (("source", roles.units), ("cascode", roles.cascode), ("switch", roles.switch_on))
-    for role, members in groups:
-        for k, device in enumerate(members):
-            path = probe("xdc", device)
-            lines += [f"let vds_{role}_{k} = abs({path}[vds])",
-                      f"let vdsat_{role}_{k} = {path}[vdsat]",
-                      f"print vds_{role}_{k} vdsat_{role}_{k}"]
+    for role, expressions in groups:
+        for k, expression in enumerate(expressions):
+            lines += [f"let margin_{role}_{k} = {expression}", f"print margin_{role}_{k}"]
     return "\n".join(lines)
+
+
+def vcas_lines(roles, indent="  "):
+    source = headroom.unit_margin(unit_probes(roles.stacks[0]))
+    cascode = headroom.margin(probe("xdc", roles.cascode[0]))
+    rule = headroom.vcas_rule(source, cascode, f"v(xdc.{roles.ns})", "vvcas")
+    return "\n".join(indent + line for line in rule)
 
 
 def fill(template, values):
@@ -195,8 +265,7 @@ def write_deck(roles, header, netlist, waves, vcas_fixed=0.0):
         "HEADER": header, "NETLIST": netlist, "WAVES": waves,
         "REFERENCE": reference_lines(roles), "PRINT_MARGINS": margin_lines(roles),
         "VCAS_FIXED": f"{vcas_fixed:g}", "PERIOD": f"{PERIOD:g}", "STOP": f"{STOP:g}",
-        "UNIT": probe("xdc", roles.units[0]), "CASCODE": probe("xdc", roles.cascode[0]),
-        "NS": roles.ns, "TAIL": roles.tail, "GP": roles.gp, "GN": roles.gn,
+        "VCAS_RULE": vcas_lines(roles), "NS": roles.ns, "TAIL": roles.tail, "GP": roles.gp, "GN": roles.gn,
     })
 
 
@@ -240,12 +309,12 @@ def read_waves(path):
 # Figures
 # ------------------------------------------------------------------------------
 
-def least_margin(pairs):
-    """(least V_ds - V_dsat, its device) over {device: (vds, vdsat)}."""
-    if not pairs:
+def least_margin(margins):
+    """(least margin, its device) over {device: V_ds - V_dsat}."""
+    if not margins:
         raise BenchError("no device to judge the headroom on")
-    name = min(pairs, key=lambda k: pairs[k][0] - pairs[k][1])
-    return pairs[name][0] - pairs[name][1], name
+    name = min(margins, key=margins.get)
+    return margins[name], name
 
 
 def _window(time, start, stop):
@@ -315,24 +384,34 @@ def clock_to_cross(time, clk, gp, gn, vdd, edges, window=WINDOW):
     return worst
 
 
-def figures(printed, time, waves, vdd, devices):
-    """Every figure of the cell bench, from ngspice's printout and waveforms.
+def margin_figures(printed, devices):
+    """The margin figures (mV) and the device with the least margin.
 
-    devices is the number of devices whose headroom the deck prints.
+    devices is the number of margins the deck prints: one per unit stack,
+    cascode finger and on switch.
     """
-    pairs = {}
-    for name in printed:
-        match = re.fullmatch(r"vds_(\w+_\d+)", name)
+    margins = {}
+    for name, value in printed.items():
+        match = re.fullmatch(r"margin_((?:source|cascode|switch)_\d+)", name)
         if match:
-            pairs[match[1]] = tuple(need(printed, name, f"vdsat_{match[1]}"))
-    for role in ("source", "cascode", "switch"):
-        if not any(k.startswith(role + "_") for k in pairs):
-            raise BenchError(f"ngspice printed no headroom of the {role}")
-    if len(pairs) != devices:
-        raise BenchError(f"ngspice printed the headroom of {len(pairs)} devices, not {devices}")
-    margin, device = least_margin(pairs)
-    by_role = {role: least_margin({k: v for k, v in pairs.items() if k.startswith(role + "_")})[0]
+            margins[match[1]] = value
+    missing = [role for role in ("source", "cascode", "switch")
+               if not any(k.startswith(role + "_") for k in margins)]
+    if missing:
+        raise BenchError(f"ngspice printed no headroom of the {', '.join(missing)}")
+    if len(margins) != devices:
+        raise BenchError(f"ngspice printed the headroom of {len(margins)} devices, not {devices}")
+    margin, device = least_margin(margins)
+    by_role = {role: least_margin({k: v for k, v in margins.items() if k.startswith(role + "_")})[0]
                for role in ("source", "cascode", "switch")}
+    result = {"margin_mv": margin * 1e3}
+    result.update({f"margin_{role}_mv": value * 1e3 for role, value in by_role.items()})
+    return result, device
+
+
+def figures(printed, time, waves, vdd, devices):
+    """Every figure of the cell bench, from ngspice's printout and waveforms."""
+    margins, device = margin_figures(printed, devices)
     current, ac_current, vcas, tail = need(printed, "i(vdc_p)", "ac_current", "v(vcas)", "tail_v")
     if ac_current == 0:
         raise BenchError("the output resistance is infinite: no AC current at IOUTP")
@@ -340,10 +419,7 @@ def figures(printed, time, waves, vdd, devices):
     ns_fall, ns_rise = excursions(time, waves["ns"], FALLING_EDGES)
     result = {
         "i_cell_ua": abs(current) * 1e6,
-        "margin_mv": margin * 1e3,
-        "margin_source_mv": by_role["source"] * 1e3,
-        "margin_cascode_mv": by_role["cascode"] * 1e3,
-        "margin_switch_mv": by_role["switch"] * 1e3,
+        **margins,
         "rout_mohm": 1e-6 / abs(ac_current),
         "tail_dip_mv": dip * 1e3,
         "tail_rise_mv": rise * 1e3,
@@ -391,7 +467,7 @@ def run(folder, netlist, header, vdd, vcas_fixed=0.0, cap="typ", pdk_root=""):
     tail_key = f"v(xdc.{roles.tail})".lower()
     printed["tail_v"] = need(printed, tail_key)[0]
     time, wave = read_waves(waves)
-    counted = len(roles.units) + len(roles.cascode) + len(roles.switch_on)
+    counted = len(roles.stacks) + len(roles.cascode) + len(roles.switch_on)
     result, device = figures(printed, time, wave, vdd, counted)
     result["wire_cap_scale"] = scale
     return result, device

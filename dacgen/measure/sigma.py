@@ -4,7 +4,8 @@
 """Run as python3 -m dacgen.measure.sigma --sizes FILE --mismatch FILE --out DIR.
 
 It exits non-zero on any fault, and when the measured sigma(I)/I of a group
-lies outside TOLERANCE of the sizer's prediction.
+lies outside TOLERANCE of the sizer's prediction.  Each unit is drawn as the
+sizer's stack, one instance per device.
 """
 
 import argparse
@@ -17,15 +18,17 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import mismatch
+from .. import mismatch, sizes
 from ..mismatch import MismatchError
-from ..spec import KITS
+from ..spec import KITS, Geometry
 
-# Kept clear of the extractor's seeds (2213 and up, one per geometry), so the
-# deck never repeats a geometry's draw.
+# Deck k takes SEED + k, kept clear of the extractor's seeds (2213 and up,
+# one per geometry), so no deck repeats a geometry's draw.
 SEED = 4091
 UNITS = 200
 CELLS = 200
+DECKS = 4             # one deck of all 6,800 stacked devices took 60 s, four on two jobs 20 s
+JOBS = 2
 CELL_UNITS = 16
 TEMP_C = 27
 TOLERANCE = 0.20
@@ -43,7 +46,11 @@ class SigmaError(Exception):
 @dataclass(frozen=True)
 class Unit:
     w_um: float
-    l_um: float
+    l_um: float           # of each device of the stack
+    series: int = 1
+
+    def geometry(self):
+        return Geometry(self.w_um, self.l_um, self.series)
 
 
 @dataclass(frozen=True)
@@ -92,9 +99,17 @@ def read_sizes(path):
     fingers = lookup(data, path, ("unit", "fingers"))
     if fingers != 1:
         raise SigmaError(f"{path}: unit.fingers is {fingers!r}; the deck draws single-finger units")
-    unit = Unit(number(data, path, ("unit", "w_um")), number(data, path, ("unit", "l_um")))
+    whole = sizes.Size(number(data, path, ("unit", "w_um")), number(data, path, ("unit", "l_um")), 1)
+    if sizes.STACK in data["unit"]:
+        try:
+            whole = sizes.stacked(data["unit"][sizes.STACK], whole, f"{path}: unit.{sizes.STACK}")
+        except sizes.SizeError as error:
+            raise SigmaError(str(error)) from None
+    unit = Unit(whole.w, whole.l, whole.series)
+    required = number(data, path, ("sigma_i_pct", "required"))
     predicted = {"unit": number(data, path, ("sigma_i_pct", "unit")),
-                 "msb_cell": number(data, path, ("sigma_i_pct", "msb_cell"))}
+                 "msb_cell": number(data, path, ("sigma_i_pct", "msb_cell")),
+                 "required": {"unit": required, "msb_cell": required / math.sqrt(CELL_UNITS)}}
     return unit, predicted
 
 
@@ -116,20 +131,20 @@ def read_bias(path):
 # Deck
 # ------------------------------------------------------------------------------
 
-def unit_names():
-    return [f"i(vu{index})" for index in range(UNITS)]
+def unit_names(units=UNITS):
+    return [f"i(vu{index})" for index in range(units)]
 
 
-def cell_names():
-    return [f"i(vc{index})" for index in range(CELLS)]
+def cell_names(cells=CELLS):
+    return [f"i(vc{index})" for index in range(cells)]
 
 
-def deck(unit, bias, models, seed=SEED):
-    """UNITS single units and CELLS cells of CELL_UNITS units, each on its own drain source."""
+def deck(unit, bias, models, seed=SEED, units=UNITS, cells=CELLS, name=DECK):
+    """Single units and cells of CELL_UNITS units, each on its own drain source."""
     model = KITS[bias.kit].prefix + bias.device
-    size = f"w={unit.w_um:g} l={unit.l_um:g}"
-    lines = [f"* sigma(I)/I: {UNITS} units and {CELLS} cells of {CELL_UNITS} units, "
-             f"{bias.device} W {unit.w_um:g} um L {unit.l_um:g} um",
+    geometry = unit.geometry()
+    lines = [f"* sigma(I)/I: {units} units and {cells} cells of {CELL_UNITS} units, "
+             f"{bias.device} {geometry.describe()}",
              f".option seed={seed}",
              f".lib {models} {mismatch.MISMATCH_SECTION}",
              f".temp {TEMP_C:g}",
@@ -137,22 +152,22 @@ def deck(unit, bias, models, seed=SEED):
              f"vd d 0 {bias.vds_v:g}"]
 
     # single units
-    for index in range(UNITS):
+    for index in range(units):
         lines.append(f"vu{index} d du{index} 0")
-        lines.append(f"xu{index} du{index} g 0 0 {model} {size}")
+        lines += mismatch.chain(f"u{index}", f"du{index}", "g", model, geometry)
 
     # MSB cells
-    for index in range(CELLS):
+    for index in range(cells):
         lines.append(f"vc{index} d dc{index} 0")
         for part in range(CELL_UNITS):
-            lines.append(f"xc{index}_{part} dc{index} g 0 0 {model} {size}")
+            lines += mismatch.chain(f"c{index}_{part}", f"dc{index}", "g", model, geometry)
 
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
               "op",
-              f"wrdata {DECK}.txt {' '.join(unit_names() + cell_names())}",
+              f"wrdata {name}.txt {' '.join(unit_names(units) + cell_names(cells))}",
               "quit 0",
               ".endc",
               ".end"]
@@ -201,6 +216,11 @@ def inside(measured_pct, predicted_pct, tolerance=TOLERANCE):
     return abs(ratio(measured_pct, predicted_pct) - 1) <= tolerance
 
 
+def meets(spread, required_pct):
+    """Whether a measured sigma(I)/I lies at or below a required figure plus two standard errors."""
+    return spread.sigma_pct <= required_pct + 2 * spread.se_pct
+
+
 @dataclass(frozen=True)
 class Group:
     name: str
@@ -208,6 +228,11 @@ class Group:
     spread: Spread
     mean_lsb: float
     predicted_pct: float
+    required_pct: float
+
+    @property
+    def meets_required(self):
+        return meets(self.spread, self.required_pct)
 
     @property
     def ratio(self):
@@ -226,55 +251,91 @@ class Figures:
     devices: int
     seconds: float
     groups: tuple
+    decks: int = 1
 
 
-def faults(figures):
-    return [f"{group.name}: sigma(I)/I {group.spread.sigma_pct:.4f} % is {group.ratio:.3f} times "
-            f"the predicted {group.predicted_pct:.4f} %, outside {TOLERANCE:.0%}"
-            for group in figures.groups if not group.inside]
+def faults(figures, required=False):
+    """Groups outside the tolerance of the prediction and, if asked, above the required figure."""
+    found = [f"{group.name}: sigma(I)/I {group.spread.sigma_pct:.4f} % is {group.ratio:.3f} times "
+             f"the predicted {group.predicted_pct:.4f} %, outside {TOLERANCE:.0%}"
+             for group in figures.groups if not group.inside]
+    if required:
+        found += [f"{group.name}: sigma(I)/I {group.spread.sigma_pct:.4f} % +- {group.spread.se_pct:.4f} % "
+                  f"lies above the required {group.required_pct:.4f} % plus two standard errors"
+                  for group in figures.groups if not group.meets_required]
+    return found
 
 
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 
-def run(sizes_path, mismatch_path, folder, seed=SEED):
+def shares(count, decks):
+    """count split as evenly as it goes over decks, the larger shares first."""
+    return [count // decks + (1 if index < count % decks else 0) for index in range(decks)]
+
+
+def run(sizes_path, mismatch_path, folder, seed=SEED, units=UNITS, cells=CELLS, decks=DECKS, jobs=JOBS):
+    """The Monte Carlo in decks of their own seed (seed, seed + 1, ...), at most jobs at a time."""
     unit, predicted = read_sizes(sizes_path)
     bias = read_bias(mismatch_path)
-    if seed in bias.plan_seeds:
-        raise SigmaError(f"seed {seed} is one of the extraction's seeds and would repeat its draw")
+    if decks < 1 or units < 2 * decks or cells < 2 * decks:
+        raise SigmaError(f"{units} units and {cells} cells in {decks} decks do not give a spread; "
+                         "two or more of each per deck are needed")
+    seeds = list(range(seed, seed + decks))
+    repeated = sorted(set(seeds) & set(bias.plan_seeds))
+    if repeated:
+        raise SigmaError(f"seed {repeated[0]} is one of the extraction's seeds and would repeat its draw")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    result = folder / f"{DECK}.txt"
-    result.unlink(missing_ok=True)
+    names = [DECK] if decks == 1 else [f"{DECK}{index}" for index in range(decks)]
+    for name in names:
+        (folder / f"{name}.txt").unlink(missing_ok=True)
 
-    text = deck(unit, bias, mismatch.library(bias.kit), seed)
+    models = mismatch.library(bias.kit)
+    plan = list(zip(names, seeds, shares(units, decks), shares(cells, decks)))
+    texts = [(name, deck(unit, bias, models, value, count, cell_count, name))
+             for name, value, count, cell_count in plan]
     start = time.monotonic()
-    mismatch.run_decks(folder, [(DECK, text)], 1)
+    mismatch.run_decks(folder, texts, jobs)
     seconds = time.monotonic() - start
 
-    currents = read_currents(result, unit_names() + cell_names())
+    unit_currents, cell_currents = [], []
+    for name, _, count, cell_count in plan:
+        currents = read_currents(folder / f"{name}.txt", unit_names(count) + cell_names(cell_count))
+        unit_currents += list(currents[:count])
+        cell_currents += list(currents[count:])
     lsb = bias.lsb_ua * 1e-6
     groups = []
-    for name, devices, values in (("unit", 1, currents[:UNITS]),
-                                  ("msb_cell", CELL_UNITS, currents[UNITS:])):
+    for name, devices, values in (("unit", 1, unit_currents), ("msb_cell", CELL_UNITS, cell_currents)):
         found = spread(values)
-        groups.append(Group(name, devices, found, found.mean / lsb, predicted[name]))
-    return Figures(unit, bias, seed, UNITS + CELLS * CELL_UNITS, seconds, tuple(groups))
+        groups.append(Group(name, devices, found, found.mean / lsb, predicted[name],
+                            predicted["required"][name]))
+    count = (units + cells * CELL_UNITS) * unit.series
+    return Figures(unit, bias, seed, count, seconds, tuple(groups), decks)
+
+
+def seeds(figures):
+    if figures.decks == 1:
+        return f"seed {figures.seed}"
+    return f"{figures.decks} decks, seeds {figures.seed} to {figures.seed + figures.decks - 1}"
 
 
 def table(figures):
     unit, bias = figures.unit, figures.bias
-    lines = [f"{figures.devices} devices, {bias.device} W {unit.w_um:g} um L {unit.l_um:g} um, "
-             f"V_gs {bias.vgs_v:g} V, V_ds {bias.vds_v:g} V, {TEMP_C} C, seed {figures.seed}, "
+    lines = [f"{figures.devices} devices, {bias.device} {unit.geometry().describe()}, "
+             f"V_gs {bias.vgs_v:g} V, V_ds {bias.vds_v:g} V, {TEMP_C} C, {seeds(figures)}, "
              f"ngspice {figures.seconds:.1f} s",
              f"{'group':10} {'units':>5} {'count':>5} {'mean (LSB)':>10} "
-             f"{'sigma(I)/I (%)':>18} {'predicted (%)':>13} {'ratio':>6}"]
+             f"{'sigma(I)/I (%)':>18} {'predicted (%)':>13} {'ratio':>6} {'required (%)':>12} "
+             f"{'met':>4}"]
     for group in figures.groups:
         found = group.spread
         lines.append(f"{group.name:10} {group.devices:5d} {found.count:5d} {group.mean_lsb:10.4f} "
                      f"{found.sigma_pct:8.4f} +- {found.se_pct:6.4f} {group.predicted_pct:13.4f} "
-                     f"{group.ratio:6.3f}")
+                     f"{group.ratio:6.3f} {group.required_pct:12.4f} "
+                     f"{'yes' if group.meets_required else 'no':>4}")
+    lines.append("met: sigma(I)/I at or below the required figure plus two standard errors")
     return "\n".join(lines)
 
 
@@ -283,14 +344,22 @@ def main(argv=None):
     parser.add_argument("--sizes", default="build/dac10/sizes.json")
     parser.add_argument("--mismatch", default="build/dac10/mismatch.json")
     parser.add_argument("--out", default="build/dac10/sigma")
+    parser.add_argument("--units", type=int, default=UNITS)
+    parser.add_argument("--cells", type=int, default=CELLS)
+    parser.add_argument("--seed", type=int, default=SEED, help="seed of the first deck; deck k takes seed + k")
+    parser.add_argument("--decks", type=int, default=DECKS)
+    parser.add_argument("-j", "--jobs", type=int, default=JOBS)
+    parser.add_argument("--required", action="store_true",
+                        help="also fail when a group lies above the required sigma(I)/I plus two standard errors")
     args = parser.parse_args(argv)
     try:
-        figures = run(args.sizes, args.mismatch, args.out)
+        figures = run(args.sizes, args.mismatch, args.out, args.seed, args.units, args.cells,
+                      args.decks, args.jobs)
     except (SigmaError, MismatchError) as error:
         print(f"sigma: {error}", file=sys.stderr)
         return 1
     print(table(figures))
-    problems = faults(figures)
+    problems = faults(figures, args.required)
     for problem in problems:
         print(f"sigma: {problem}", file=sys.stderr)
     return 1 if problems else 0

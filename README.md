@@ -32,7 +32,8 @@ on the pending list `signoff/pending`.
 | `specs/dac10.yaml` | the specification and the mismatch plan |
 | `dacgen/spec.py` | loads and checks the specification |
 | `dacgen/mismatch.py` | pair Monte Carlo, A_VT and A_beta fit, K' and V_th per corner (`python -m dacgen extract`) |
-| `dacgen/sizing.py` | equations (1) to (3), headroom at every corner, low-order switches (`python -m dacgen size`) |
+| `dacgen/sizing.py` | equations (1) to (3), the unit's series stack, headroom at every corner, low-order switches (`python -m dacgen size`) |
+| `dacgen/headroom.py` | the margin of a unit stack and the VCAS rule, shared by the sizer and the cell bench |
 | `dacgen/driver.py` | the deglitch driver's fall-delay equation and its sizes |
 | `dacgen/sizes.py` | reads the sizer's `sizes.json` for the cell generators |
 | `dacgen/cells.py` | the cell descriptions: devices, nets, ports |
@@ -43,6 +44,7 @@ on the pending list `signoff/pending`.
 | `dacgen/views/` | `picture.py`: a PNG of a cell's layout |
 | `dacgen/measure/` | measurement code of the benches; `sigma.py` runs the sigma(I)/I Monte Carlo |
 | `benches/` | ngspice decks of the benches |
+| `studies/` | scripts of the studies that set a size or a figure in the datasheets, run by hand: `row_pitch.py` (the rises at which rows of the matrix stack DRC-clean), `unit_sigma_1000.sh` (the 1,000-sample Monte Carlo of the unit) |
 | `signoff/` | the sign-off configuration, the locked limits and pending list; `crossings.toml` for the corner crossings, run by hand |
 | `doc/cells.md` | the current cell's datasheet |
 | `doc/mismatch.md` | the unit device's matching and square-law figures |

@@ -10,17 +10,24 @@ bench of section 5 on the extracted `dac_cell`, and the sizer carries them.
 
 ## 2. dac_site: MSB source site
 
-Sixteen unit `nfet_01v8_lvt`, gates on VB, sources and bodies on VSS, drains
-joined on NS (architecture, sections 4.1, 4.2 and 4.4).  The site is drawn as
-eight gate pairs side by side.  Each pair is two 20 um gates along the
-channel axis that share the drain row between them (the architecture's 8 rows
-of 2, turned so that the rows run along y).  A p+ tap column with li1 stands
-between every two pairs and at both ends.  Met1 buses carry VB below the
-gates, VSS on both outer source rows and NS on the middle drain row.  A met2
-strap over each tap column joins the two VSS buses and the tap.  VB and VSS
-run the full width, so sites placed on a shared end tap column join them.
-The NS bus stops inside the end tap columns, so the drains of abutting sites
-stay apart.
+Sixteen unit sources, gates on VB, sources and bodies on VSS, drains joined
+on NS (architecture, sections 4.1, 4.2 and 4.4).  Each unit is a series
+stack of two `nfet_01v8_lvt` of 4.92/10.58 um, because the length that
+equations (1) to (3) give (21.15 um) passes the kit's top bin (sizing
+datasheet, section 2).  The site is drawn as eight gate pairs side by side.
+Each pair is two units along the channel axis that share the drain row
+between them (the architecture's 8 rows of 2, turned so that the rows run
+along y).  Up the channel axis a pair reads: source row (VSS), source-side
+gate, inner diffusion, drain-side gate, drain row (NS), drain-side gate,
+inner diffusion, source-side gate, source row (VSS).  The inner diffusion of
+each stack is 0.21 um long (the poly spacing, poly.2) and carries no
+contact, li1 or metal.  A p+ tap column with li1 stands between every two
+pairs and at both ends.  Met1 buses carry VB below the gates, VSS on both
+outer source rows and NS on the middle drain row.  A met2 strap over each
+tap column joins the two VSS buses and the tap.  VB and VSS run the full
+width, so sites placed on a shared end tap column join them.  The NS bus
+stops inside the end tap columns, so the drains of abutting sites stay
+apart.
 
 The ports are listed below.
 
@@ -30,11 +37,14 @@ The ports are listed below.
 | VB | met1 | gates of all 16 units |
 | VSS | met2 | sources, bodies, substrate taps |
 
-The site holds one kind of device.
+The site holds one kind of device, 32 in all.  The netlist names the two
+devices of unit MUk as XMUk_S0 (drain side) and XMUk_S1, joined by the
+inner net MUk_N1.
 
-| Device | Kind | W (um) | L (um) | Count |
-|---|---|---|---|---|
-| MU0 to MU15 | nfet_01v8_lvt | 4.58 | 20 | 16 |
+| Device | Kind | W (um) | L (um) | Count | Nets d g s |
+|---|---|---|---|---|---|
+| MU0_S0 to MU15_S0 | nfet_01v8_lvt | 4.92 | 10.58 | 16 | NS VB MUk_N1 |
+| MU0_S1 to MU15_S1 | nfet_01v8_lvt | 4.92 | 10.58 | 16 | MUk_N1 VB VSS |
 
 ## 3. dac_switch: switch cell
 
@@ -92,14 +102,14 @@ never crosses the driver or the latch.  A VSS line runs beside the NS line at
 the minimum met2 spacing, as the quiet neighbouring lines of a column channel
 would, and joins the grounds of both cells on metal.
 
-The line is drawn 364.5 um long, from the top of the switch's NS column to
+The line is drawn 386.4 um long, from the top of the switch's NS column to
 the site's NS row.  That is the longest NS run of the 8 x 8 matrix as
 `dacgen/layout/cell.py` computes it: from the middle of the top site of a
-column through seven more sites (41.97 um each), the dummy row (21.6 um) and
-the guard ring (2 um), and across the near switch row to the far one (one
-switch cell, 26.2 um).  It is shorter than the architecture's 400 um because
-the folded switch cell is 26.2 um tall instead of 43.8 um.  Extraction gives
-42.3 fF on NS.
+column through seven more sites (44.71 um each), the dummy row (22.95 um)
+and the guard ring (2 um), and across the near switch row to the far one
+(one switch cell, 26.2 um).  It is shorter than the architecture's 400 um
+because the folded switch cell is 26.2 um tall instead of 43.8 um.
+Extraction gives 44.8 fF on NS.
 
 The ports are listed below.
 
@@ -118,19 +128,26 @@ The ports are listed below.
 
 The bench is `benches/cell.sp`, filled and run by the command
 `python3 -m dacgen.measure.cell` that `signoff` calls once per corner on the
-extracted `dac_cell`.  The command finds the source units (gate on VB), the
-cascode (gate on VCAS), the tail and the switches from the ports alone,
-because extraction renumbers devices and may swap source and drain.  VB comes
-from a wide-swing reference diode of copies of the cell's 16 units and its
-cascode fingers, fed by an ideal 15.64 uA.  AVDD and DVDD are the corner's
+extracted `dac_cell`.  The command finds the source devices (gate on VB),
+the cascode (gate on VCAS), the tail and the switches from the ports alone,
+because extraction renumbers devices and may swap source and drain.  NS is
+the one net that every cascode finger shares with the source devices, and
+each unit is followed by its nets from NS through its inner node to VSS
+(`headroom.stacks`).  The bench stops unless every source device lies on
+exactly one stack, all stacks have the same length and no other device
+touches an inner node.  VB comes
+from a wide-swing reference diode of copies of the cell's 16 unit stacks
+and its cascode fingers, fed by an ideal 15.64 uA.  AVDD and DVDD are the corner's
 supply.  The reference current, VCAS and the loads are ideal, because the
 bias is not built yet.
 
-VCAS is set by the balanced-margin rule: NS is placed so that the source
-units and the cascode get equal margin,
-V_NS - V_dsat,source = V_tail - V_NS - V_dsat,cascode, with the tail set by
-the switch whose gate is at DVDD.  The bench reaches it in eight operating
-points, each moving VCAS by the error of NS.  The replica bias (architecture,
+The source-side device of each stack runs in triode by design, so the
+margin of a unit is its drain-side device's V_ds - V_dsat.  VCAS is set by
+the balanced-margin rule: NS is placed so that the units and the cascode
+get equal margin, with the tail set by the switch whose gate is at DVDD.
+The bench reaches it in eight operating points, each moving VCAS by half
+the difference of the two margins.  The margin and the rule are the
+sizer's own (`dacgen/headroom.py`).  The replica bias (architecture,
 section 4.3) must reproduce this rule, since its replica switch is gated from
 DVDD.
 
@@ -149,7 +166,7 @@ by its magnitude.
 | Figure | Unit | Definition |
 |---|---|---|
 | i_cell_ua | uA | current into IOUTP with IOUTP at AVDD - 0.5 V and D high |
-| margin_mv | mV | least V_ds - V_dsat of the 16 units, both cascode fingers and the on switch |
+| margin_mv | mV | least V_ds - V_dsat of the drain-side devices of the 16 units, both cascode fingers and the on switch |
 | margin_source_mv, margin_cascode_mv, margin_switch_mv | mV | the same per device group |
 | rout_mohm | Mohm | 1 / Re(Y) at IOUTP at 1 Hz, from an AC run at that operating point |
 | tail_dip_mv | mV | largest fall of the tail below its value settled before the falling CLK edge, within 10 ns, over both directions of D |
@@ -169,24 +186,32 @@ from the DC state, in which the driver's inner nodes MP and MN hold no charge.
 ### 5.3 Results at the five corners
 
 The table below is from `signoff run signoff/dac10.toml` on 2026-12-22 with
-the sizer's sizes (unit 4.58/20), `build/signoff/dac10/spec/values.csv` and
-each corner's `command.log`.  Every row of the bench is met at every corner.
+the sizer's sizes (unit of two 4.92/10.58 um in series),
+`build/signoff/dac10/spec/values.csv` and each corner's `command.log`.
+Every row of the bench is met at every corner.
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| i_cell_ua | 15.33 to 15.95 | 15.643 | 15.636 | 15.638 | 15.650 | 15.685 |
-| margin_mv | at least 50 | 209.6 | 143.6 | 101.5 | 222.0 | 99.9 |
-| margin_source_mv | | 252.0 | 143.9 | 101.8 | 393.0 | 356.2 |
-| margin_cascode_mv | | 251.8 | 143.6 | 101.5 | 392.8 | 356.0 |
-| margin_switch_mv | | 209.6 | 298.4 | 172.6 | 222.0 | 99.9 |
-| rout_mohm | at least 100 | 936 | 560 | 286 | 889 | 874 |
-| tail_dip_mv | at most 50 | 29.8 | 22.1 | 20.3 | 40.8 | 37.3 |
-| tail_rise_mv | reported | 185.3 | 171.8 | 160.9 | 202.4 | 182.3 |
-| q_tail_fc | reported | 2.05 | 2.36 | 2.10 | 1.94 | 1.95 |
-| ns_move_mv | at most 2 | 1.29 | 0.83 | 0.57 | 1.70 | 1.42 |
+| i_cell_ua | 15.33 to 15.95 | 15.642 | 15.637 | 15.639 | 15.647 | 15.669 |
+| margin_mv | at least 50 | 209.6 | 139.9 | 97.1 | 222.0 | 99.8 |
+| margin_source_mv | | 247.5 | 139.9 | 97.1 | 388.7 | 351.4 |
+| margin_cascode_mv | | 247.5 | 139.9 | 97.1 | 388.7 | 351.4 |
+| margin_switch_mv | | 209.6 | 298.4 | 172.6 | 222.0 | 99.8 |
+| rout_mohm | at least 100 | 1437 | 869 | 440 | 1350 | 1355 |
+| tail_dip_mv | at most 50 | 29.8 | 22.1 | 20.2 | 40.8 | 37.2 |
+| tail_rise_mv | reported | 185.4 | 172.1 | 160.9 | 202.4 | 182.3 |
+| q_tail_fc | reported | 2.05 | 2.35 | 2.09 | 1.94 | 1.95 |
+| ns_move_mv | at most 2 | 1.46 | 1.07 | 0.71 | 1.72 | 1.47 |
 | clk_to_cross_ns | at most 1.5 | 0.563 | 1.221 | 0.937 | 0.354 | 0.346 |
-| vcas_v | | 1.066 | 0.968 | 0.938 | 1.193 | 1.167 |
+| vcas_v | | 1.071 | 0.972 | 0.943 | 1.198 | 1.173 |
 | tail_v | | 0.766 | 0.498 | 0.549 | 0.991 | 1.049 |
+
+The margins equal the sizer's (sizing datasheet, section 5.1) to 0.1 mV.
+Against the 4.58/20 um single-device unit of the previous revision, the
+least margin at ss_cold fell from 143.6 mV to 139.9 mV and at ss_hot from
+101.5 mV to 97.1 mV, where the stack's source margin sets it.  The output
+resistance rose by half (936 Mohm to 1437 Mohm at tt), because the stack
+has a higher output resistance than the 20 um device.
 
 The tail rises by 160 mV to 200 mV at every corner.  While both gates are
 high the switches share the current and the floating falling gate is lifted
@@ -218,35 +243,39 @@ swapped cascode terminals of section 3 removed most of it (3.2 mV to
 Review finding 2 states that a fixed VCAS of 1.11 V puts the cascode in
 triode at ss_cold.  `tests/test_cell_bench.py` runs
 `signoff sim signoff/dac10.toml cell --corner ss_cold --at vcas_fixed=1.11`
-and expects a negative margin on the cascode.  On the extracted cell the
-bench reports the cascode as the least margin but at +20.7 mV (rout 169 Mohm
-against 555 Mohm under the rule), so the test is a listed miss.  At that
+and expects a negative margin on the cascode.  On the extracted cell with
+the stacked unit (run again on 2026-12-22 with `--out
+build/signoff/vcas_fixed`) the bench reports the cascode as the least
+margin but at +20.7 mV (rout 253 Mohm against 869 Mohm under the rule), so
+the test is a listed miss.  At that
 point NS is 0.397 V, the cascode's V_gs is 0.713 V against a V_th of 0.666 V,
 and its V_ds of 0.101 V is above both BSIM's V_dsat (0.080 V) and
 V_gs - V_th (0.047 V).  The cascode is near weak inversion rather than in
 triode, with 21 mV to spare.  A fixed VCAS still leaves far less margin than
-the rule's 141 mV.
+the rule's 140 mV, and NS moves by 2.44 mV through a transition there.
 
 ## 7. Corner crossings
 
 The crossings that the specification's ranges allow were run with the
-sizer's sizes (unit 4.58/20) by `signoff sim signoff/crossings.toml cell
---corner NAME --out build/signoff/cross_NAME` on 2026-12-22.  Each
-process corner meets the opposite parasitic corner through the capacitor
-factor of section 5.1.  Every row is met at every crossing.
+sizer's sizes (unit of two 4.92/10.58 um in series) by `signoff sim
+signoff/crossings.toml cell --corner NAME --out build/signoff/cross_NAME`
+on 2026-12-22.  Each process corner meets the opposite parasitic corner
+through the capacitor factor of section 5.1.  Every row is met at every
+crossing.
 
 | Crossing | Process, temp, supply, R and C | i_cell_ua | margin_mv | rout_mohm | tail_dip_mv | tail_rise_mv | q_tail_fc | ns_move_mv | clk_to_cross_ns |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_supply | ss, -40 C, 1.8 V, high | 15.644 | 326.6 | 1218 | 34.1 | 198.8 | 2.69 | 1.80 | 0.600 |
-| ff_hot_low_supply | ff, 125 C, 1.4 V, low | 15.643 | 77.0 | 366 | 25.2 | 159.9 | 1.52 | 0.65 | 0.512 |
-| ss_cold_low_rc | ss, -40 C, 1.4 V, low | 15.636 | 143.6 | 560 | 20.5 | 181.9 | 1.80 | 0.73 | 0.963 |
-| ss_hot_low_rc | ss, 125 C, 1.4 V, low | 15.637 | 101.5 | 286 | 18.6 | 169.3 | 1.57 | 0.47 | 0.746 |
-| ff_cold_high_rc | ff, -40 C, 1.8 V, high | 15.650 | 222.0 | 889 | 43.5 | 185.5 | 2.72 | 1.87 | 0.443 |
-| ff_hot_high_rc | ff, 125 C, 1.8 V, high | 15.685 | 99.9 | 874 | 39.6 | 172.3 | 2.68 | 1.65 | 0.432 |
+| ss_cold_high_supply | ss, -40 C, 1.8 V, high | 15.643 | 326.6 | 1849 | 34.2 | 198.9 | 2.69 | 1.88 | 0.600 |
+| ff_hot_low_supply | ff, 125 C, 1.4 V, low | 15.642 | 77.0 | 579 | 25.2 | 160.0 | 1.52 | 0.81 | 0.512 |
+| ss_cold_low_rc | ss, -40 C, 1.4 V, low | 15.637 | 139.9 | 869 | 20.4 | 182.1 | 1.79 | 0.96 | 0.963 |
+| ss_hot_low_rc | ss, 125 C, 1.4 V, low | 15.639 | 97.1 | 440 | 18.4 | 169.3 | 1.56 | 0.60 | 0.746 |
+| ff_cold_high_rc | ff, -40 C, 1.8 V, high | 15.647 | 222.0 | 1350 | 43.5 | 185.5 | 2.72 | 1.88 | 0.443 |
+| ff_hot_high_rc | ff, 125 C, 1.8 V, high | 15.669 | 99.8 | 1355 | 39.6 | 172.3 | 2.68 | 1.69 | 0.432 |
 
 The least margin of all, 77 mV, is the switch's at ff, 125 C, 1.4 V.  The
-tightest rows are the NS movement (1.87 mV against 2 mV) and the tail dip
-(43.5 mV against 50 mV) at ff_cold with high capacitance.
+tightest rows are the NS movement (1.88 mV against 2 mV at ss, -40 C,
+1.8 V and at ff_cold with high capacitance) and the tail dip (43.5 mV
+against 50 mV at ff_cold with high capacitance).
 
 ## 8. Size and sign-off
 
@@ -256,9 +285,9 @@ klayout.db after `make`, both on 2026-12-22.
 
 | Cell | Bounding box (um) | Area (um2) |
 |---|---|---|
-| dac_site | 49.30 x 41.97 | 2069.1 |
-| dac_switch | 18.47 x 26.16 | 483.3 |
-| dac_cell | 57.93 x 408.78 | 23681 |
+| dac_site | 52.02 x 44.71 | 2325.8 |
+| dac_switch | 18.47 x 26.17 | 483.3 |
+| dac_cell | 60.65 x 432.07 | 26205 |
 
 In that run the three cells pass `drc` (KLayout's kit deck and Magic's full
 rules), `lvs` (Magic and Netgen, device kinds and sizes) and `pex`.  Antenna
@@ -282,10 +311,11 @@ right.
 | NS_B1 | 6 | 2 | binary, 2 LSB |
 | NS_B0 | 7 | 1 | binary, 1 LSB |
 
-The spare unit is the upper gate of pair 7.  It shares that pair's drain
-with the 1-LSB unit, so its drain is on NS_B0, while its gate and source are
-on VSS and it never conducts.  Its part of the poly bar is cut from the lower
-gate's and tied in li1 to the tap column on its right.  The groups are placed
+The spare unit is the upper unit of pair 7, a stack like every other.  It
+shares that pair's drain with the 1-LSB unit, so its drain is on NS_B0,
+while both of its gates and its outer source are on VSS and it never
+conducts.  Its part of the poly bar, which holds both of its gates, is cut
+from the lower unit's and tied in li1 to the tap column on its right.  The groups are placed
 in order so that every cell's pairs are neighbours and its NS segment is one
 straight piece of met1.  A gradient along x then gives the three unary cells
 currents in equal steps, and the binary cells sit at the right end.  The
@@ -294,20 +324,27 @@ switching sequence is built.
 
 ## 10. dac_dummy and dac_dummy_unit: dummies
 
-`dac_dummy` is one gate pair of unit devices, drawn by the same code as a
-site's pair.  `dac_dummy_unit` is a single unit device with one finger
-(source row, gate, drain row) between the same two tap columns, and is
-21.68 um tall where the pair is 41.97 um.  Both have every terminal on VSS
-and one port, VSS, on the met2 of the left tap column over its lower VSS
-via.  A met1 strap over the poly bar ties the gate and drain bars to the VSS
-bus.  Those bars stop short of the tap columns, so a dummy placed on the
+`dac_dummy` is one gate pair of unit stacks, drawn by the same code as a
+site's pair.  `dac_dummy_unit` is a single unit stack with one finger
+(source row, two gates, drain row) between the same two tap columns, and is
+23.05 um tall where the pair is 44.71 um.  Both have every outer terminal
+on VSS and one port, VSS, on the met2 of the left tap column over its lower
+VSS via.  A met1 strap over the poly bar ties the gate and drain bars to the
+VSS bus.  Those bars stop short of the tap columns, so a dummy placed on the
 end tap column of a site or of another dummy never touches the site's VB
 bus.
 
-Magic extracts no wiring capacitance from either cell, because its only net
-is the substrate net, and `signoff` fails a cell with 0 fF of wiring.  The
-pending list holds each of them as a `tool:` row, and LVS and
-`tests/test_lowsite.py` check the dummies instead.
+The inner diffusion of a dummy stack is drawn exactly as a unit's, without
+contact, li1 or metal, so the dummies give the sites the same surroundings.
+It is left floating between two devices whose gates are on VSS, so it never
+conducts.  Each dummy therefore has one inner net per stack (MD0_N1 and so
+on), which is not VSS.  The dummy writer checks the outer terminals of each
+description, and `tests/test_lowsite.py` checks that every outer terminal is
+on VSS and that each inner net joins exactly the two devices of one stack.
+Magic extracts 0.05 fF of wiring on the inner nets of `dac_dummy` and
+0.016 fF on that of `dac_dummy_unit`, so both now pass `pex`.  Before the
+stack their only net was the substrate net, Magic reported no wiring, and
+two `tool:` rows of the pending list stood for them; those rows are dropped.
 
 ## 11. dac_matrix: MSB matrix
 
@@ -317,20 +354,28 @@ The matrix is built by `dacgen/matrix.py` as one placement object
 (`dacgen/placement.py`), from which `dacgen/netlist.py` writes its
 subcircuit and `dacgen/layout/tiler.py` its GDS.  It holds 8 x 8 sites, 63
 `dac_site` and `dac_lowsite` at row 3, column 3 (row 0 at the top).  Sites
-abut along x on a shared tap column (x pitch 48.64 um, eight pair pitches),
-and rows stack at 41.66 um, 0.79 um above the diffusion height, where the
-tap columns of neighbouring rows overlap.  Rows of sites stack DRC-clean only
-for pitches from 41.61 um to 41.72 um with this unit, so the pitch must be
-checked again when the unit length changes.
+abut along x on a shared tap column (x pitch 51.36 um, eight pair pitches),
+and rows stack at 44.45 um, 0.84 um above the diffusion height of 43.61 um,
+where the tap columns of neighbouring rows overlap.  `python3
+studies/row_pitch.py` (KLayout's kit deck on two-row test layouts, rises
+from 0.60 um to 1.00 um in steps of 0.01 um, run on 2026-12-22) found the
+windows below.  The rise of 0.84 um is the one value clean for both kinds
+of neighbour with a step to spare on each side.  The window must be found
+again whenever the unit changes, because the unit's length moves the tap
+contacts.
 
-A dummy ring one unit device deep surrounds the sites on the same tap
-columns.  A column of `dac_dummy` pairs stands beside the eight site rows
-on each side (16 pairs), and a row of 66 `dac_dummy_unit` stands above
-row 0 and below row 7, corners included (132 units), which makes 164 dummy
-devices.  Each dummy row is placed 0.79 um above the diffusion of the row
-below it, as the site rows are, so the tap columns overlap.  With this unit
-a dummy row is DRC-clean for rises from 0.74 um to 0.85 um, the same range
-as for the site rows.  A closed p+ tap guard ring on
+| Neighbouring rows | Clean rises (um) | Below the window | Above the window |
+|---|---|---|---|
+| site on site | 0.81 to 0.85 | li.3, licon.2, lvtn.2, nsdm.1 | difftap.3 |
+| site and dummy-unit row, either side | 0.84 to 0.85 | li.3, licon.2, lvtn.2, nsdm.1 | difftap.3 |
+
+A dummy ring one unit deep surrounds the sites on the same tap columns.  A
+column of `dac_dummy` pairs stands beside the eight site rows on each side
+(16 pairs), and a row of 66 `dac_dummy_unit` stands above row 0 and below
+row 7, corners included (132 units), which makes 164 dummy units of two
+devices each.  Each dummy row is placed 0.84 um above the diffusion of the
+row below it, as the site rows are, so the tap columns overlap.  A closed
+p+ tap guard ring on
 VSS, 0.6 um wide with li1 and met1 over its whole length, surrounds the
 dummies 1 um away.  The ground mesh is the sites' met1 VSS rails, which run
 unbroken along each row, a met2 strap over every tap column from the bottom
@@ -343,8 +388,10 @@ column 0 joins every row through via1 and ends in the VB pin at the top edge.
 Every NS line is a met2 lane, 0.3 um wide, that leaves its site's NS bus
 through via1 and runs straight down its column, over the sites below it,
 the dummy row and the guard ring, to its pin at the bottom edge.  The
-longest lane, from row 0, is 336.9 um of met2, within the 338.4 um that
-the NS line of `dac_cell` allows for the matrix (section 4).  The lanes
+longest lane, from row 0, is 359.2 um of met2, within the 360.3 um that
+the NS line of `dac_cell` allows for the matrix (section 4).  The lanes, the
+VB spine and the met3 straps pass over the unconnected inner diffusion of
+the stacks as they pass over the gates.  The lanes
 lie over the gate pairs, clear of the met2 straps over the tap columns.  The
 MSB site of row r uses the lane 1 um left of the centre of pair r, and each
 low-order cell the lane 1 um right of the centre of its first pair.  Every
@@ -377,17 +424,23 @@ The figures below come from `make` and `signoff run signoff/dac10.toml` on
 
 | Figure | Value |
 |---|---|
-| Bounding box | 405.39 um x 381.53 um |
-| Area (`dac_matrix.area_um2`) | 154,668 um2 (0.155 mm2) |
-| Architecture's estimate (section 4.6), matrix with rings and channels | 0.166 mm2 |
-| Devices in LVS | 1,188 (1,024 in sites, 164 dummies), 70 ports |
-| Extracted wiring | 8,526 fF |
+| Bounding box | 427.83 um x 406.64 um |
+| Area (`dac_matrix.area_um2`) | 173,973 um2 (0.174 mm2) |
+| Architecture's estimate (section 4.6), matrix with rings and channels, series unit | 0.166 mm2 |
+| Devices in LVS | 2,376 (2,048 in sites, 328 in the 164 dummy units), 70 ports |
+| Extracted wiring | 9,102 fF |
+
+With the single 4.58/20 um unit of the previous revision the matrix was
+405.39 um x 381.53 um (154,668 um2) and held 1,188 devices with 8,526 fF of
+wiring, so the stack added 12.5 % of area and doubled the device count.
+The matrix is 5 % above the architecture's estimate for the series unit.
 
 `dac_matrix` passes drc (KLayout's kit deck and Magic), lvs (device kinds and
 sizes, no black box) and pex.  For the seven cells of the library together,
-`signoff run signoff/dac10.toml --only drc,lvs,pex` took 50 s for drc, 29 s
-for lvs and 28 s for pex (51 s wall, run in parallel) on the 8-core machine.
-Antenna and density rules were not run.
+`signoff run signoff/dac10.toml` took 48 s for drc, 30 s for lvs and 30 s
+for pex on the 8-core machine, against 38 s, 22 s and 21 s before the
+stack (in the clean-clone CI runs of the two revisions, see the sizing
+datasheet, section 9).  Antenna and density rules were not run.
 
 ## 12. Open
 

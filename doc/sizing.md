@@ -8,7 +8,8 @@ figures in `build/dac10/mismatch.json`.  It writes `build/dac10/sizes.json`,
 which is the only file the cell generators read.  Every size in it carries
 `w_um`, `l_um`, `fingers` and `rule`, the equation or rule that set it.
 The unit follows from equations (1) to (3) of the 10-bit 210 MHz DAC paper
-(section II.2).  Cascode and switch start from seed sizes and are widened
+(section II.2), drawn as equal devices in series once its length passes the
+kit's top bin.  Cascode and switch start from seed sizes and are widened
 until every device keeps 50 mV of V_ds - V_dsat at every corner.  The
 unary and binary switches are fitted to their own currents, and the
 deglitch driver's input devices follow from the fall-delay equation of
@@ -35,34 +36,64 @@ Together they fix L, and with A_beta small L hardly depends on V_ov.
 
     L^2 = (A_beta^2 V_ov^2 + 4 A_VT^2) K' / (4 (sigma(I)/I)^2 I_LSB)
 
-L is clipped to 20 um, inside the device's top bin (20.2 um).  At a fixed L
-the achieved sigma(I)/I does not depend on W, so W is set by the source's
-V_dsat target of 0.2 V at tt through equation (3), and rounded to 0.01 um.
-The achieved figure is equation (2) solved for sigma(I)/I at the drawn W and
-L, and an MSB cell of 16 units has a quarter of it.  K' must come from the
-unit that is drawn, so the sizer stops when the extraction's unit geometry
-differs from its own by more than 1 % in W.
+At a fixed L the achieved sigma(I)/I does not depend on W, so W is set by
+the source's V_dsat target of 0.2 V at tt through equation (3).  L and W are
+rounded up to 0.01 um, so the drawn W L is never below the equations'
+figure.  The achieved figure is equation (2) solved for sigma(I)/I at the
+drawn W and total L, and an MSB cell of 16 units has a quarter of it.
+
+The `nfet_01v8_lvt` bins end at L = 20.2 um.  When L passes that, the unit
+becomes a series stack of n equal devices on one diffusion strip, n the
+least number for which L/n fits the top bin, and each device's L is L/n
+rounded up.  A kit Monte Carlo of the review of the unit stack found a stack
+equal in matching to one device of the same total W L, and the extraction's
+stacked geometry agrees (mismatch datasheet, section 2), so the prediction
+uses the total W L.  K' and V_th come from the stack itself, because a
+stack carries less current than one device of the same total L.  The sizer
+stops when the extraction's unit differs from its own in W by more than 1 %,
+in the L of a device, or in the number of devices.
+
+Equal devices were chosen over one device at the top bin with a short one
+on the source side.  Both of the 10.58 um devices lie in the same model bin
+(8 um to 20.2 um) as any long device of the extraction.  A 20 um device over
+a 1.16 um one would put the source-side device in the 1 um to 2 um bin,
+whose threshold carries the kit's short-channel terms and its own corner
+shifts, so the stack would no longer track the long devices across corners
+(the reason the architecture gives for identical units in section 4.1).
+Equal devices also draw as identical gates on the strip, so a gate pair of
+the site stays symmetric about its shared drain row.  The kit's matching
+does not favour either split: the review's Monte Carlo gave 0.557 % +- 0.012 %
+for 4.58/1.5 um under 4.58/20 um and 0.582 % +- 0.013 % for two 4.58/10 um,
+against 0.586 % +- 0.013 % for one 4.58/20 um.
+
+The source-side device of a stack runs in triode by design.  The margin of
+a unit is therefore defined once, in `dacgen/headroom.py`, as the drain-side
+device's V_ds - V_dsat, and the sizer's headroom decks, the VCAS rule and
+the cell bench all use that definition.
 
 ## 3. Unit
 
 The figures below come from `make` on 2026-12-22 (`python3 -m dacgen size
 --spec specs/dac10.yaml --mismatch build/dac10/mismatch.json --out
-build/dac10`), with A_VT = 8.063 mV um, A_beta = 0.151 % um and K' = 213.6
-uA/V2 at tt from the mismatch datasheet's run of that day.
+build/dac10`), with A_VT = 8.026 mV um, A_beta = 0.155 % um and the stack's
+K' = 210.2 uA/V2 at tt from the mismatch datasheet's run of that day.
 
 | Quantity | Value |
 |---|---|
 | Equation (1) at 99.5 % yield, 10 bits | C = 2.807, sigma(I)/I = 0.557 % |
 | Paper's printed value beside it, not gated | 0.26 % |
-| L from equations (2) and (3), unclipped | 21.41 um |
-| Drawn unit | W 4.58 um, L 20 um, W L 91.6 um2 |
-| Achieved sigma(I)/I of one unit | 0.596 % |
-| Predicted sigma(I)/I of an MSB cell | 0.149 % |
+| L from equations (2) and (3) | 21.149 um |
+| W L from equations (2) and (3) at W 4.92 um | 104.0 um2 |
+| Drawn unit | two 4.92/10.58 um devices in series, W 4.92 um, total L 21.16 um |
+| Drawn W L | 104.1 um2 |
+| Achieved sigma(I)/I of one unit | 0.556 % |
+| Predicted sigma(I)/I of an MSB cell | 0.139 % |
 
 The paper's 0.26 % is not what its own equation (1) gives at 99.5 % and
-10 bits.  Because L is clipped, the unit misses the 0.557 % of equation (1)
-by 7 %.  The INL budget does not rest on that figure, since the random part
-at midscale is about 16 sigma(I)/I = 0.095 LSB (one sigma).
+10 bits.  The first sizer clipped L to 20 um (4.58/20 um, 0.596 %), 7 %
+short of equation (1).  The stacked unit meets it, and the 1,000-sample
+Monte Carlo of section 7 confirms it.  The random part of the INL at
+midscale is about 16 sigma(I)/I = 0.089 LSB (one sigma).
 
 ## 4. Sizes
 
@@ -71,7 +102,7 @@ Widths are per finger.
 
 | Role | W (um) | L (um) | Fingers | Rule |
 |---|---|---|---|---|
-| unit | 4.58 | 20 | 1 | equations (2) and (3), L clipped; W for V_ov 0.2 V at tt |
+| unit | 4.92 | 2 x 10.58 in series | 1 | equations (2) and (3), L split over two equal devices; W for V_ov 0.2 V at tt |
 | cascode | 4.0 | 0.5 | 2 | seed (L 0.5 um for output resistance); not widened |
 | switch | 0.9 | 0.15 | 1 | seed from the switch study of the extracted cell; not widened |
 | unary_cascode | 2.0 | 0.5 | 1 | MSB cascode scaled to 4 units |
@@ -80,7 +111,7 @@ Widths are per finger.
 | binary2_switch | 0.42 | 0.18 | 1 | narrowest W, L fitted (section 5.2) |
 | binary1_cascode | 0.5 | 0.5 | 1 | MSB cascode scaled to 1 unit |
 | binary1_switch | 0.42 | 0.18 | 1 | narrowest W, L fitted (section 5.2) |
-| reference_unit | 4.58 | 20 | 1 | the unit, 16 of them sink IREF (architecture, section 4.3) |
+| reference_unit | 4.92 | 2 x 10.58 in series | 1 | the unit, 16 of them sink IREF (architecture, section 4.3) |
 | reference_cascode | 4.0 | 0.5 | 2 | the MSB cascode, wide-swing arrangement |
 | driver_delay (M3, M4) | 0.42 | 0.15 | 1 | narrowest bin, so the falling gate waits (section 6) |
 | driver_input (M5, M6) | 0.5 | 0.15 | 1 | fall-delay equation at the target delay (section 6) |
@@ -92,32 +123,34 @@ Widths are per finger.
 
 ### 5.1 MSB cell
 
-One ngspice operating point per corner holds an MSB chain (16 units, the
-cascode, the switch pair with the on gate at DVDD and IOUTP at AVDD - 0.5 V),
-one chain of each low-order cell, and a reference of 16 units and the MSB
-cascode fed by 16 LSB, whose drain is VB.  Every body is at VSS, so the
-cascode and the switch carry body effect, and V_dsat is BSIM's.  VCAS is set
-on the MSB chain by the balanced-margin rule (eight passes), which the
-replica bias must reproduce:
+One ngspice operating point per corner holds an MSB chain (16 stacked
+units, the cascode, the switch pair with the on gate at DVDD and IOUTP at
+AVDD - 0.5 V), one chain of each low-order cell, and a reference of 16
+stacked units and the MSB cascode fed by 16 LSB, whose drain is VB.  Every
+body is at VSS, so the cascode and the switch carry body effect, and V_dsat
+is BSIM's.  The margin of a unit is its drain-side device's
+V_ds - V_dsat.  VCAS is set on the MSB chain by the balanced-margin rule
+(eight passes), which the replica bias must reproduce.  Each pass moves NS
+by half the difference of the two margins, so that
 
-    V_NS - V_dsat,source = V_tail - V_NS - V_dsat,cascode
+    margin of the unit = V_tail - V_NS - V_dsat,cascode
 
 The sizer widens the cascode by a finger (up to four) and then the switch
 by 0.1 um while the MSB cell's least margin is under 50 mV.  It stops with
 a message when the switch itself is the limit, because widening does not
 raise the switch's margin.  With the seeds no widening was needed.
 
-The margins below are from the same run as section 3.  The cell bench
-(current-cell datasheet, section 5.3) reports the same least margins on the
-extracted cell, within 0.1 mV.
+The margins below are from the same run as section 3.  The source column
+is the least drain-side margin of the 16 stacks.  The cell bench's figures
+on the extracted cell are in the current-cell datasheet, section 5.3.
 
 | Corner | VCAS (V) | Tail (V) | NS (V) | Source (mV) | Cascode (mV) | Switch (mV) | Least (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.066 | 0.766 | 0.419 | 252.0 | 251.8 | 209.6 | 209.6 |
-| ss_cold | 0.968 | 0.498 | 0.278 | 143.9 | 143.6 | 298.4 | 143.6 |
-| ss_hot | 0.938 | 0.549 | 0.321 | 101.8 | 101.5 | 172.6 | 101.5 |
-| ff_cold | 1.193 | 0.991 | 0.524 | 393.0 | 392.8 | 222.0 | 222.0 |
-| ff_hot | 1.167 | 1.049 | 0.571 | 356.2 | 356.0 | 99.9 | 99.9 |
+| tt | 1.071 | 0.766 | 0.423 | 247.5 | 247.5 | 209.6 | 209.6 |
+| ss_cold | 0.972 | 0.498 | 0.281 | 139.9 | 139.9 | 298.4 | 139.9 |
+| ss_hot | 0.943 | 0.549 | 0.325 | 97.1 | 97.1 | 172.6 | 97.1 |
+| ff_cold | 1.198 | 0.991 | 0.528 | 388.7 | 388.7 | 222.0 | 222.0 |
+| ff_hot | 1.173 | 1.050 | 0.576 | 351.4 | 351.4 | 99.8 | 99.8 |
 
 ### 5.2 Unary and binary cells
 
@@ -445,24 +478,42 @@ devices account for the rest.
 
 ## 7. The sigma(I)/I invariant
 
-One deck holds 200 single units and 200 MSB cells of 16 units, every
-device its own instance of the kit subcircuit, 3,400 devices in all.  It
-loads the kit's mismatch section (`tt_mm`) with one fixed seed (4091, clear
-of the extractor's seeds), biases every gate at the unit's V_gs for one LSB
-at tt (0.6104 V from the extraction) and every drain at 0.4 V, and reads
-each current through its own 0 V source.  ngspice is started with
+Four decks hold 200 single units and 200 MSB cells of 16 units between
+them, 50 of each per deck.  Every unit is the sizer's stack of two devices,
+and every device is its own instance of the kit subcircuit, 6,800 devices
+in all.  Each deck loads the kit's mismatch section (`tt_mm`) with its own
+fixed seed (4091 to 4094, clear of the extractor's seeds), biases every gate
+at the unit's V_gs for one LSB at tt (0.6128 V from the extraction) and
+every drain at 0.4 V, and reads each current through its own 0 V source.
+The decks run two at a time.  One deck of all 6,800 devices (`--decks 1 -j 1`) took 60.5 s
+against 20 s for the four, because ngspice's time grows faster than the
+device count.  ngspice is started with
 `-D ngbehavior=hsa`.  `dacgen/measure/sigma.py` writes and runs it, and
 `tests/test_sigma_invariant.py` runs it in `make test`, where each group
 must lie within 20 % of the sizer's prediction.
 
 The figures below are from `python3 -m dacgen.measure.sigma --sizes
 build/dac10/sizes.json --mismatch build/dac10/mismatch.json --out
-build/dac10/sigma` on 2026-12-22 (ngspice 25.6 s on one core).
+build/dac10/sigma` on 2026-12-22 (20.2 s wall).
 
 | Group | Samples | Mean current (LSB) | sigma(I)/I (%) | Predicted (%) | Ratio |
 |---|---|---|---|---|---|
-| unit | 200 | 1.0003 | 0.603 +- 0.030 | 0.596 | 1.012 |
-| MSB cell | 200 | 15.9998 | 0.149 +- 0.008 | 0.149 | 1.000 |
+| unit | 200 | 1.0000 | 0.527 +- 0.026 | 0.556 | 0.947 |
+| MSB cell | 200 | 15.9977 | 0.146 +- 0.007 | 0.139 | 1.047 |
+
+Whether the unit meets equation (1) is judged on a larger run,
+`studies/unit_sigma_1000.sh`, kept outside CI.  It runs 1,000 units and
+1,000 MSB cells (34,000 devices) in 20 decks of 50 units and 50 cells, deck
+k seeded 6007 + k, and fails unless each group lies within 20 % of the
+prediction and at or below the required sigma(I)/I plus two standard
+errors.  A single deck of 34,000 devices had not finished after 17 minutes,
+so the run is split.  The figures below are from `bash
+studies/unit_sigma_1000.sh` on 2026-12-22 (50 s with four jobs).
+
+| Group | Samples | Mean current (LSB) | sigma(I)/I (%) | Predicted (%) | Required (%) | Required + 2 SE (%) |
+|---|---|---|---|---|---|---|
+| unit | 1,000 | 0.9996 | 0.563 +- 0.013 | 0.556 | 0.557 | 0.582 |
+| MSB cell | 1,000 | 15.9974 | 0.140 +- 0.003 | 0.139 | 0.139 | 0.145 |
 
 ## 8. Checks
 
@@ -473,11 +524,14 @@ with a hand calculation are listed below.
 | Figure | Compared with | Result |
 |---|---|---|
 | Equation (1) | 0.557 % at 99.5 % and 10 bits by hand; 99.4 % and 99.6 % move it the right way | met |
-| Equations (2) and (3) | architecture section 4.1: A_VT 7.72 mV um, K' 226 uA/V2, 0.557 % | L 21.1 um unclipped, 0.587 % at 20 um |
+| Equations (2) and (3) | architecture section 4.1: A_VT 7.72 mV um, K' 226 uA/V2, 0.557 % | L 21.1 um, split into two 10.55 um devices, 0.557 % at the total W L |
+| Equation (2) at a stack's total W L | two 4.92/10.58 um, A_VT 8.026 mV um, A_beta 0.1547 % um, by hand | 0.5563 % |
 | Driver fall delay | transistor-level transient of the driver alone at tt (section 6.8) | 52.8 ps against 66.3 ps, ratio 0.80, limit 35 % |
-| Bin limits | L 20.21 um clipped to 20 um, L 0.14 um and W 0.41 um refused | met |
+| Bin limits | L 20.2 um stays one device, 20.21 um becomes two of 10.11 um, 40.41 um three; a missing or garbled top bin, L 0.14 um and W 0.41 um refused | met |
 | Margin routine | three unequal margins in every order; a missing or garbled value fails | met |
-| Unit sigma(I)/I | the 3,400-device Monte Carlo of section 7 | ratios 1.012 and 1.000 |
+| Unit margin | drain-side device taken in both orders of a stack; a stack without its drain-side device fails (`tests/test_headroom.py`) | met |
+| Unit sigma(I)/I | the 6,800-device Monte Carlo of section 7 | ratios 0.947 and 1.047 |
+| Unit against equation (1) | the 1,000-sample run of section 7 | 0.563 % against 0.582 %, met |
 
 ## 9. Run time
 
