@@ -206,7 +206,11 @@ with the fix made in this project and the test or run that covers each.
      - Stacked units double the source devices, so every deck and every
        CI stage grows.
      - medium
-     - The cost is measured and recorded.  No reduction was needed yet.
+     - The cost is measured and recorded.  ``dac_matrix`` went from 1,188
+       to 2,376 devices, and CI on two cores from 276 s to 334 s.  The
+       sigma(I)/I invariant, three times slower in one deck, runs in four
+       decks two at a time and is back at 20 s.  No other reduction was
+       needed.
      - ``doc/cells.md`` section 11.3 (device count of ``dac_matrix`` before
        and after) and ``doc/sizing.md`` section 9 (every CI stage and the
        sigma(I)/I run, before and after).
@@ -217,8 +221,10 @@ with the fix made in this project and the test or run that covers each.
      - low
      - A dummy's inner diffusion is drawn exactly as a unit's, uncontacted,
        and left floating between two off devices.  The dummy writer checks
-       the outer terminals only.  The tests and the ``tool:`` rows name the
-       inner net.
+       the outer terminals only, and the two tests now name the inner net.
+       Magic now extracts wiring on the inner nets, so ``pex`` passes on
+       both dummies and the two ``tool:`` rows were dropped rather than
+       narrowed.
      - ``tests/test_lowsite.py`` (dummy netlists: outer terminals on VSS,
        each inner net on exactly the two devices of one stack) and LVS of
        both dummies.  VSS check: not yet built

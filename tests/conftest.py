@@ -2,9 +2,8 @@
 # conftest.py  shared fixtures for the unit tests
 # ------------------------------------------------------------------------------
 
-import os
-
 import json
+import os
 
 import pytest
 
@@ -16,6 +15,17 @@ CASES = os.path.join(HERE, "cases")
 def good_sizes():
     with open(os.path.join(CASES, "sizes_good.json")) as handle:
         return json.load(handle)
+
+
+STACKED_UNIT = {"w_um": 4.92, "l_um": 21.16, "fingers": 1, "rule": "test case",
+                "stack": [{"w_um": 4.92, "l_um": 10.58}, {"w_um": 4.92, "l_um": 10.58}]}
+
+
+@pytest.fixture
+def stacked_sizes(good_sizes):
+    """The good sizes with the unit as two 4.92/10.58 um devices in series."""
+    good_sizes["unit"] = dict(STACKED_UNIT)
+    return good_sizes
 
 
 @pytest.fixture

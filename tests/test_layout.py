@@ -10,19 +10,14 @@ from dacgen.layout import cell, devices, site, switch
 from dacgen.layout.canvas import Canvas, LayoutError, new_layout
 from dacgen.layout.tech import DIFF, POLY, LABEL, PIN, MET1, MET2
 
-STACKED_UNIT = {"w_um": 4.92, "l_um": 21.16, "fingers": 1, "rule": "test case",
-                "stack": [{"w_um": 4.92, "l_um": 10.58}, {"w_um": 4.92, "l_um": 10.58}]}
-
-
 @pytest.fixture
 def table(good_sizes):
     return sizes.parse(good_sizes)
 
 
 @pytest.fixture
-def stacked(good_sizes):
-    good_sizes["unit"] = STACKED_UNIT
-    return sizes.parse(good_sizes)
+def stacked(stacked_sizes):
+    return sizes.parse(stacked_sizes)
 
 
 def region(layout, cell, layer):

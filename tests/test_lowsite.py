@@ -12,21 +12,15 @@ from dacgen.layout.devices import INNER_GAP, STRIP
 from dacgen.layout.site import bus_rows
 from dacgen.layout.tech import DIFF, LABEL, LI1, LICON, MCON, MET1, MET2, POLY, TAP
 
+from conftest import STACKED_UNIT
+
 LOW_ORDER_NETS = {"NS_U0": 4, "NS_U1": 4, "NS_U2": 4, "NS_B1": 2, "NS_B0": 1}
 MASTERS = ["dac_site", "dac_lowsite", "dac_dummy", "dac_dummy_unit"]
-STACKED_UNIT = {"w_um": 4.92, "l_um": 21.16, "fingers": 1, "rule": "test case",
-                "stack": [{"w_um": 4.92, "l_um": 10.58}, {"w_um": 4.92, "l_um": 10.58}]}
 
 
 @pytest.fixture
 def table(good_sizes):
     return sizes.parse(good_sizes)
-
-
-@pytest.fixture
-def stacked_sizes(good_sizes):
-    good_sizes["unit"] = STACKED_UNIT
-    return good_sizes
 
 
 @pytest.fixture
@@ -38,7 +32,7 @@ def stacked(stacked_sizes):
 def either(request, good_sizes):
     """The unit as one device and as a stack of two."""
     if request.param == "stacked":
-        good_sizes["unit"] = STACKED_UNIT
+        good_sizes["unit"] = dict(STACKED_UNIT)
     return sizes.parse(good_sizes)
 
 

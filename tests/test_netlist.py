@@ -49,10 +49,8 @@ def test_site_holds_sixteen_units(table):
     assert all(l.endswith("sky130_fd_pr__nfet_01v8_lvt w=4.3 l=20") for l in lines)
 
 
-def test_stacked_site_holds_every_device_of_every_unit_once(good_sizes):
-    good_sizes["unit"] = {"w_um": 4.92, "l_um": 21.16, "fingers": 1, "rule": "test case",
-                          "stack": [{"w_um": 4.92, "l_um": 10.58}, {"w_um": 4.92, "l_um": 10.58}]}
-    text = netlist.subckt(cells.dac_site(sizes.parse(good_sizes)))
+def test_stacked_site_holds_every_device_of_every_unit_once(stacked_sizes):
+    text = netlist.subckt(cells.dac_site(sizes.parse(stacked_sizes)))
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
     lines = instance_lines(text)
     assert len(lines) == 32 and len({line.split()[0] for line in lines}) == 32

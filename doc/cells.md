@@ -436,11 +436,11 @@ wiring, so the stack added 12.5 % of area and doubled the device count.
 The matrix is 5 % above the architecture's estimate for the series unit.
 
 `dac_matrix` passes drc (KLayout's kit deck and Magic), lvs (device kinds and
-sizes, no black box) and pex.  For the seven cells of the library together,
-`signoff run signoff/dac10.toml` took 48 s for drc, 30 s for lvs and 30 s
-for pex on the 8-core machine, against 38 s, 22 s and 21 s before the
-stack (in the clean-clone CI runs of the two revisions, see the sizing
-datasheet, section 9).  Antenna and density rules were not run.
+sizes, no black box) and pex.  For the seven cells of the library
+together, the clean-clone CI run on the 8-core machine took 54 s for drc,
+39 s for lvs and 39 s for pex, against 38 s, 22 s and 21 s before the stack
+(sizing datasheet, section 9, with the 2-core figures).  Antenna and density
+rules were not run.
 
 ## 12. Open
 
@@ -453,5 +453,9 @@ datasheet, section 9).  Antenna and density rules were not run.
 - The dummy ring and the guard ring are drawn, but the own layout check that
   must hold them (a closed tap loop around every source device, dummies on
   all four sides) is not built; `brief:invariant:rings` stays pending.
+- The row rise of 0.84 um has 0.01 um of DRC margin on each side (section
+  11.1), and any change of the unit needs `studies/row_pitch.py` again.
+- The NS movement comes within 0.12 mV of its 2 mV row at two corner
+  crossings (section 7).
 - The position of the low-order site and the order of the MSB sites wait
   for the switching sequence.

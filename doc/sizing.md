@@ -535,12 +535,31 @@ with a hand calculation are listed below.
 
 ## 9. Run time
 
-On a clean clone with an empty HOME (`bash .ci/run`, 8-core development
-machine, 2026-12-22) the build stage (extraction, sizing and the cell build)
-took 34 s and the test stage 96 s, of which pytest took 70 s (the
-sigma(I)/I deck about 26 s of it).  The sizer's own ngspice runs (headroom
-at five corners and the driver's DC and AC decks) take about 20 s with
-eight jobs.  The same CI run restricted to two cores of that machine
-(`taskset -c 0,1 bash .ci/run` on a clean clone of the matrix commit) took
-5 s to install, 69 s to build and 173 s to test.  No separate 2-core
-machine was used.
+The stage times below come from `.ci/run` on clean clones with an empty
+HOME on 2026-12-22, before the stack (commit b9e52dc, single 4.58/20 um
+unit) and after it, each on the 8-core development machine (`bash .ci/run`)
+and restricted to two of its cores (`taskset -c 0,1 bash .ci/run`).  No
+separate 2-core machine was used.  The sign-off checks run in parallel, so
+their times overlap.
+
+| Stage | 8 cores, before | 8 cores, after | 2 cores, before | 2 cores, after |
+|---|---|---|---|---|
+| install | 6 s | 5 s | 6 s | 5 s |
+| build (extraction, sizing, cells) | 21 s | 33 s | 84 s | 79 s |
+| test, all | 93 s | 178 s | 186 s | 250 s |
+| of which pytest | 54 s | 123 s | 73 s | 99 s |
+| of which sign-off drc | 38 s | 54 s | 56 s | 51 s |
+| of which sign-off lvs | 22 s | 39 s | 77 s | 54 s |
+| of which sign-off pex | 21 s | 39 s | 75 s | 51 s |
+| of which sign-off spec (cell bench, five corners) | 18 s | 41 s | 112 s | 149 s |
+| total | 120 s | 216 s | 276 s | 334 s |
+
+The sigma(I)/I invariant of section 7 took 19.7 s with the single-device
+unit (one deck of 3,400 devices).  The stacked unit in one deck of 6,800
+devices took 60.5 s, and in four decks run two at a time 20.2 s, which is
+what CI now runs.  The pytest stage grew mostly by two bench runs of the
+cell: `test_bench_runs_on_the_stacked_schematic_at_tt` (33.5 s, new) and
+`test_fixed_vcas_puts_the_cascode_in_triode_at_ss_cold` (31.6 s), by
+`pytest --durations` on the 8-core machine.  The 8-core times vary by tens
+of seconds from run to run, because the checks share the machine's cores
+with each other.
