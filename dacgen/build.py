@@ -13,14 +13,20 @@ WRITERS = {**cell.WRITERS, "dac_lowsite": site.draw, "dac_dummy": dummy.draw,
 MATRIX_MASTERS = ("dac_site", "dac_lowsite", "dac_dummy", "dac_dummy_unit")
 
 
-def matrix_views(table, layout, source):
-    """The matrix placement, then its GDS and subcircuit from that placement alone."""
+def matrix_placement(table, layout=None):
+    """The matrix placement, its masters drawn into layout (a scratch one if none)."""
+    layout = new_layout() if layout is None else layout
     drawn = {name: WRITERS[name](cells.CELLS[name](table), layout) for name in MATRIX_MASTERS}
     footprints = {}
     for name, master in drawn.items():
         box = master.dbbox()
         footprints[name] = Box(box.left, box.bottom, box.right, box.top)
-    block = matrix.place(table, footprints)
+    return matrix.place(table, footprints), drawn
+
+
+def matrix_views(table, layout, source):
+    """The matrix placement, then its GDS and subcircuit from that placement alone."""
+    block, drawn = matrix_placement(table, layout)
     tiler.draw(block, layout, WRITERS, drawn)
     return netlist.placement_subckt(block, source)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from dacgen import build, cells, matrix, netlist, sizes
-from dacgen.layout.canvas import Box, new_layout
+from dacgen.layout.canvas import new_layout
 from dacgen.layout.tech import MET2
 
 ROOT = Path(__file__).parent.parent
@@ -22,11 +22,7 @@ def made():
     table = sizes.load(SIZES)
     layout = new_layout()
     spice = build.matrix_views(table, layout, "test")
-    scratch = new_layout()
-    drawn = {name: build.WRITERS[name](cells.CELLS[name](table), scratch) for name in build.MATRIX_MASTERS}
-    footprints = {name: Box(c.dbbox().left, c.dbbox().bottom, c.dbbox().right, c.dbbox().top)
-                  for name, c in drawn.items()}
-    block = matrix.place(table, footprints)
+    block, _ = build.matrix_placement(table)
     return table, layout, spice, block
 
 
