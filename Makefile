@@ -12,9 +12,9 @@ CELLS   := dac_site dac_switch dac_cell dac_lowsite dac_dummy dac_dummy_unit dac
 VIEWS   := $(foreach cell,$(CELLS),$(OUT)/$(cell).gds $(OUT)/$(cell).spice)
 SOURCES := $(wildcard dacgen/*.py dacgen/layout/*.py)
 
-.PHONY: all test unit signoff clean
+.PHONY: all test unit checks signoff clean
 
-all: $(VIEWS)
+all: $(VIEWS) $(OUT)/sequence.txt
 
 $(OUT)/mismatch.json: $(SPEC) $(LIMITS) dacgen/spec.py dacgen/mismatch.py
 	$(PYTHON) -m dacgen extract --spec $(SPEC) --corners $(LIMITS) --out $(OUT) -j $(JOBS)
@@ -25,10 +25,17 @@ $(OUT)/sizes.json: $(OUT)/mismatch.json $(SPEC) $(LIMITS) dacgen/sizing.py dacge
 $(VIEWS) &: $(OUT)/sizes.json $(SOURCES)
 	$(PYTHON) -m dacgen build --sizes $(OUT)/sizes.json --out $(OUT)
 
-test: unit signoff
+$(OUT)/sequence.txt: $(OUT)/sizes.json $(SPEC) $(SOURCES)
+	$(PYTHON) -m dacgen sequence --spec $(SPEC) --sizes $(OUT)/sizes.json --out $(OUT)
 
-unit: $(OUT)/sizes.json
+test: unit checks signoff
+
+unit: $(OUT)/sizes.json $(OUT)/sequence.txt
 	$(PYTHON) -m pytest -q tests
+
+checks: $(OUT)/dac_matrix.gds
+	$(PYTHON) -m dacgen.checks.rings $(OUT)/dac_matrix.gds
+	$(PYTHON) -m dacgen.checks.vss $(OUT)/dac_matrix.gds
 
 signoff: all
 	signoff run signoff/dac10.toml

@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from . import mismatch, sizing, spec
+from . import mismatch, sequence, sizing, spec
 from .build import build
 from .layout.canvas import LayoutError
 from .sizes import SizeError
@@ -31,6 +31,13 @@ def run_size(args):
     result = sizing.size(table, args.mismatch, corners, args.out, args.jobs)
     print(sizing.report(result))
     print(f"dacgen: wrote {os.path.join(args.out, 'sizes.json')}")
+
+
+def run_sequence(args):
+    table = spec.load(args.spec)
+    result = sequence.make(table, args.sizes or os.path.join(args.out, "sizes.json"), args.out)
+    print(sequence.report(result))
+    print(f"dacgen: wrote {os.path.join(args.out, 'sequence.txt')}")
 
 
 def main(argv=None):
@@ -58,11 +65,17 @@ def main(argv=None):
     sizer.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     sizer.set_defaults(run=run_size)
 
+    order = commands.add_parser("sequence", help="search the switching sequence of the MSB sites")
+    order.add_argument("--spec", default="specs/dac10.yaml")
+    order.add_argument("--sizes", default=None, help="default: OUT/sizes.json")
+    order.add_argument("--out", default="build/dac10")
+    order.set_defaults(run=run_sequence)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (SizeError, LayoutError, KeyError, spec.SpecError, mismatch.MismatchError,
-            sizing.SizingError) as error:
+            sizing.SizingError, sequence.SequenceError) as error:
         print(f"dacgen: {error}", file=sys.stderr)
         return 1
     return 0

@@ -28,8 +28,13 @@ part of the work that will carry the check.
      - high
      - Bound of 1.25 times the largest single-site deviation, for all seven
        gradient terms with one order.
-     - Not yet built: sequence search and its unit tests
-       (``brief:part:sequence``).
+     - ``tests/test_sequence.py``: the floor of every term lies below the
+       bound, the committed order (``dacgen/sequence.txt``) meets the bound
+       on all seven terms (worst 0.959 times the deviation), an order just
+       past the bound on one term fails, the row-by-row order fails (2.3 to
+       18.2 times), and one term on a 2 x 2 case by hand.  Read back from
+       the layout of the core: not yet built
+       (``brief:invariant:sequence_gradients``).
    * - 2
      - Switch body effect ignored: the tail sits near 0.5 V at ss_cold and a
        fixed VCAS of 1.11 V was said to put the cascode in triode.
@@ -115,8 +120,8 @@ part of the work that will carry the check.
 2. Cases from the second review of the plan
 -------------------------------------------
 
-Both cases were found by reading the plan; no simulation or check has been
-run on them, because the checks they call for are not built yet.
+Both cases were found by reading the plan.  The VSS case now has its
+check; the low-bit case waits for the decoder.
 
 .. list-table::
    :header-rows: 1
@@ -142,9 +147,12 @@ run on them, because the checks they call for are not built yet.
        vias only, without the substrate, and fails unless the VSS pin reaches
        every source device, tap and guard ring; it is tested on a copy with
        one via removed.
-     - ``brief:review:vss_on_metal``: the guard ring and the mesh are drawn
-       in ``dac_matrix``, the check is not built yet.  Finding 15 below
-       defines it on the outer source of each unit stack.
+     - Built: ``dacgen/checks/vss.py``, run by ``make checks`` on
+       ``dac_matrix`` and tested in ``tests/test_checks.py`` (two taps on
+       metal pass; without a contact, or joined only through the substrate,
+       they fail).  The fault ``ring_off_ground`` (mesh straps off the ring)
+       is caught by it under ``signoff run``, and on that copy LVS failed
+       too.
 
 3. Findings of the review of the changes after the matrix
 ---------------------------------------------------------
@@ -227,6 +235,7 @@ with the fix made in this project and the test or run that covers each.
        narrowed.
      - ``tests/test_lowsite.py`` (dummy netlists: outer terminals on VSS,
        each inner net on exactly the two devices of one stack) and LVS of
-       both dummies.  VSS check: not yet built
-       (``brief:review:vss_on_metal``), defined on the outer source of
-       each stack.
+       both dummies.  The VSS check asks for one end of every stack on VSS
+       and not for the bare inner diffusion; ``tests/test_checks.py`` passes
+       a stacked device with its outer source on VSS and fails it without
+       the source contact.

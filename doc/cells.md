@@ -442,7 +442,130 @@ together, the clean-clone CI run on the 8-core machine took 54 s for drc,
 (sizing datasheet, section 9, with the 2-core figures).  Antenna and density
 rules were not run.
 
-## 12. Open
+## 12. Switching sequence
+
+### 12.1 Model and criterion
+
+`dacgen/sequence.py` (`python -m dacgen sequence --spec specs/dac10.yaml
+--out build/dac10`, step 4 of the flow) chooses the order in which the
+thermometer lines T1 to T63 switch the MSB sites.  The site centres are
+taken from the matrix's own placement object and scaled to +-1 in x and y
+(row 0 at the top, y = +1).  Each of the seven gradient terms of the
+architecture's model (section 4.4) is applied alone, scaled to 1 % peak to
+peak across the 63 MSB sites, with no random part.
+
+| Term | Error at (x, y) before scaling |
+|---|---|
+| linear_x | x |
+| linear_y | y |
+| diagonal_up | x + y |
+| diagonal_down | x - y |
+| radial | x^2 + y^2 |
+| saddle_xy | x y |
+| saddle_x2_y2 | x^2 - y^2 |
+
+For an order of the sites the INL is the running sum of the site errors
+(each site 16 LSB) less its endpoint line.  An order meets the criterion
+when on every term its worst INL is at most 1.25 times the largest
+deviation of one site from the mean under that term.  No order can go below
+half that deviation (the floor), because one step of the running sum takes
+a whole site's error.
+
+The order is found by annealing over swaps of two places, with seed 103,
+120,000 iterations and a temperature falling from 0.3 to 0.0005.  The cost
+is the worst term's ratio plus 1 % of the mean ratio.  The result is
+`dacgen/sequence.txt`, committed beside its generator, one line per
+thermometer line naming the site's row, column and NS pin of `dac_matrix`.
+`make` writes it again into `build/dac10/sequence.txt`, and
+`tests/test_sequence.py` fails when the two differ.
+
+### 12.2 Results
+
+The table below is from `python -m dacgen sequence --spec specs/dac10.yaml
+--out build/dac10` on 2026-12-22 (6.7 s).  INL figures are in LSB.  The
+score is the chosen order's INL over that of the row-by-row order and gates
+nothing.
+
+| Term | Deviation | Floor | Bound | INL, chosen | Ratio | INL, row by row | Score | Low-order gain error |
+|---|---|---|---|---|---|---|---|---|
+| linear_x | 0.0802 | 0.0401 | 0.1002 | 0.0747 | 0.932 | 0.1865 | 0.401 | -0.0109 |
+| linear_y | 0.0802 | 0.0401 | 0.1002 | 0.0769 | 0.959 | 1.4571 | 0.053 | 0.0109 |
+| diagonal_up | 0.0800 | 0.0400 | 0.1000 | 0.0571 | 0.714 | 0.7314 | 0.078 | 0.0000 |
+| diagonal_down | 0.0802 | 0.0401 | 0.1002 | 0.0733 | 0.914 | 0.7949 | 0.092 | -0.0109 |
+| radial | 0.0923 | 0.0461 | 0.1153 | 0.0851 | 0.922 | 0.4353 | 0.195 | -0.0635 |
+| saddle_xy | 0.0800 | 0.0400 | 0.1000 | 0.0736 | 0.920 | 0.1830 | 0.402 | -0.0016 |
+| saddle_x2_y2 | 0.0800 | 0.0400 | 0.1000 | 0.0667 | 0.833 | 0.4667 | 0.143 | 0.0000 |
+
+Every term meets the bound, the worst at 0.959 times the deviation.  The
+row-by-row order lies between 2.3 and 18.2 times it, so it fails.
+
+The random part of the model was run as a score: 1,000 draws (seed 7919) of
+independent site errors with the sizer's sigma(I)/I of one MSB cell,
+0.1391 %.  The chosen order's worst INL averaged 0.141 LSB (95th percentile
+0.228 LSB), and the row-by-row order's 0.138 LSB (0.221 LSB).  Independent
+errors are spread alike in every order, so the sequence buys nothing
+against them.
+
+### 12.3 The low-order site
+
+The low-order site keeps its place at row 3, column 3.  Its five cells
+switch with D[3:0], below every MSB step, so it takes no place in the MSB
+order and no thermometer line.  Under each gradient term its units carry
+the error of their site centre.  Against the MSB mean that is a gain error
+of the 15-LSB low-order part, given in the last column of the table above
+at 15 LSB.  It is largest under the radial term (-0.064 LSB), because the
+centre sits at the bottom of the bowl.
+
+## 13. Own layout checks
+
+Two checks under `dacgen/checks/` read the GDS of `dac_matrix` with
+klayout.db.  `make checks`, part of `make test`, runs both on the built
+matrix.  Each prints what it found and stops at the first fault with a
+non-zero exit.  A missing or unreadable file, a missing top cell, an empty
+top cell and a missing layer fail too.
+
+The guard-ring check (`python3 -m dacgen.checks.rings GDS`) takes the p+
+tap polygon whose hole holds gates (poly over diffusion) as the ring.
+Exactly one such polygon may exist, with exactly one hole, every gate of
+the cell must lie in that hole, and li1 and met1 must cover the whole ring.
+Between the ring and the sites (gates inside `dac_site` and `dac_lowsite`
+instances) dummy gates (inside `dac_dummy` and `dac_dummy_unit`) must stand
+on all four sides, beside every site gate along each side.
+
+The VSS check (`python3 -m dacgen.checks.vss GDS`) grows the VSS net from
+the metal under the VSS label through met3, via2, met2, via1, met1, mcon,
+li1 and licon into taps, poly and source and drain diffusion (diffusion
+cut apart by the gates), and never through the substrate or a well.  Every
+tap, the guard ring among them, must be on that net.  The gates of the
+source and dummy cells are grouped into stacks, gates joined through bare
+diffusion.  The inner diffusion of a stack is bare by design and is not
+asked for.  At least one end of every stack must be on VSS, and an end
+without a contact counts as off VSS.
+
+On the built matrix both checks pass.  The lines below are from `make
+checks` on 2026-12-22 (0.5 s and 5.4 s).
+
+| Check | Found |
+|---|---|
+| rings | one closed tap loop, one hole, li1 and met1 over it; 2,376 gates inside; dummies beside every site gate on all four sides (32, 32, 128 and 128 gates) |
+| vss | 68 taps on VSS through metal; 1,188 stacks of two gates in the site and dummy cells, each with an end on VSS |
+
+Two faults of `signoff/dac10.toml` are patches in `tests/faults/`, applied
+by `signoff` to a copy of the project, which then rebuilds only
+`dac_matrix`.  `signoff run signoff/dac10.toml --only faults` caught both
+on 2026-12-22.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| guard_ring_gap | the tiler draws the tap ring without its right side | rings: "no closed tap loop encloses the devices" |
+| ring_off_ground | the met2 straps of the mesh no longer land on the ring through via1 | vss: "the tap ... is not on VSS through metal" |
+
+On a copy with the ring_off_ground patch, `signoff run signoff/dac10.toml
+--only lvs` failed `dac_matrix`: "the device at (310.62, 272.28) reaches
+the rest of its net only through the well or substrate".  LVS of the
+sign-off command therefore catches this fault too.
+
+## 14. Open
 
 - The switch cell is about 3.1 times the architecture's 156 um2 per switch
   place (section 4.6).
@@ -450,12 +573,10 @@ rules were not run.
   not built.
 - The fixed-VCAS case of review finding 2 is a listed miss (section 6).
 - Mismatch was not simulated on the cell; no row of the cell has samples.
-- The dummy ring and the guard ring are drawn, but the own layout check that
-  must hold them (a closed tap loop around every source device, dummies on
-  all four sides) is not built; `brief:invariant:rings` stays pending.
 - The row rise of 0.84 um has 0.01 um of DRC margin on each side (section
   11.1), and any change of the unit needs `studies/row_pitch.py` again.
 - The NS movement comes within 0.12 mV of its 2 mV row at two corner
   crossings (section 7).
-- The position of the low-order site and the order of the MSB sites wait
-  for the switching sequence.
+- The switching sequence is chosen, but nothing reads it back from a layout
+  yet: the placement-sequence check waits for the switch rows, the decoder
+  and the permutation channel of `dac10_core`.
