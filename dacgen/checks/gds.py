@@ -2,6 +2,8 @@
 # gds.py  reading a layout for the own layout checks
 # ------------------------------------------------------------------------------
 
+import argparse
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -86,3 +88,19 @@ class Drawing:
         if not found:
             raise CheckError(f"{self.path}: no label {text} in the top cell")
         return found
+
+
+def command(name, check, argv=None):
+    """The command line of one check: GDS [--top CELL]; prints what it found, exits 1 on a fault."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m dacgen.checks.{name}")
+    parser.add_argument("gds")
+    parser.add_argument("--top", default="dac_matrix")
+    args = parser.parse_args(argv)
+    try:
+        for line in check(args.gds, args.top):
+            print(f"{name}: {line}")
+    except CheckError as error:
+        print(f"{name}: FAIL: {error}", file=sys.stderr)
+        return 1
+    print(f"{name}: pass")
+    return 0

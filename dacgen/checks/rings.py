@@ -10,12 +10,11 @@ between the ring and the source sites on all four sides, over the whole
 length of the sites along each side.
 """
 
-import argparse
 import sys
 
 import klayout.db as kdb
 
-from .gds import CheckError, Drawing
+from .gds import CheckError, Drawing, command
 from ..layout.tech import LI1, MET1, TAP
 
 SOURCES = ("dac_site", "dac_lowsite")
@@ -114,18 +113,7 @@ def check(path, top="dac_matrix", sources=SOURCES, dummies=DUMMIES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m dacgen.checks.rings")
-    parser.add_argument("gds")
-    parser.add_argument("--top", default="dac_matrix")
-    args = parser.parse_args(argv)
-    try:
-        for line in check(args.gds, args.top):
-            print(f"rings: {line}")
-    except CheckError as error:
-        print(f"rings: FAIL: {error}", file=sys.stderr)
-        return 1
-    print("rings: pass")
-    return 0
+    return command("rings", check, argv)
 
 
 if __name__ == "__main__":

@@ -16,12 +16,11 @@ stack must be on VSS.  An end without a contact floats, and counts as off
 VSS.
 """
 
-import argparse
 import sys
 
 import klayout.db as kdb
 
-from .gds import CheckError, Drawing
+from .gds import CheckError, Drawing, command
 from ..layout.tech import DIFF, LI1, LICON, MCON, MET1, MET2, MET3, POLY, TAP, VIA1, VIA2
 
 UNIT_CELLS = ("dac_site", "dac_lowsite", "dac_dummy", "dac_dummy_unit")
@@ -195,18 +194,7 @@ def check(path, top="dac_matrix", cells=UNIT_CELLS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m dacgen.checks.vss")
-    parser.add_argument("gds")
-    parser.add_argument("--top", default="dac_matrix")
-    args = parser.parse_args(argv)
-    try:
-        for line in check(args.gds, args.top):
-            print(f"vss: {line}")
-    except CheckError as error:
-        print(f"vss: FAIL: {error}", file=sys.stderr)
-        return 1
-    print("vss: pass")
-    return 0
+    return command("vss", check, argv)
 
 
 if __name__ == "__main__":
