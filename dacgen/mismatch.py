@@ -59,13 +59,17 @@ def current_names(devices):
     return [f"i(vm{index})" for index in range(devices)]
 
 
+def stack_names(name, stack):
+    """Instance names of one device or of a stack's devices, drain side first."""
+    return [f"x{name}"] if stack == 1 else [f"x{name}_s{k}" for k in range(stack)]
+
+
 def chain(name, drain, gate, model, geometry):
     """One device, or a series stack drain side first, from drain to ground."""
     nets = [drain] + [f"{name}_n{k}" for k in range(1, geometry.stack)] + ["0"]
     size = f"w={geometry.w_um:g} l={geometry.l_um:g}"
-    if geometry.stack == 1:
-        return [f"x{name} {drain} {gate} 0 0 {model} {size}"]
-    return [f"x{name}_s{k} {nets[k]} {gate} {nets[k + 1]} 0 {model} {size}" for k in range(geometry.stack)]
+    return [f"{device} {nets[k]} {gate} {nets[k + 1]} 0 {model} {size}"
+            for k, device in enumerate(stack_names(name, geometry.stack))]
 
 
 def pair_deck(spec, index, geometry, models):

@@ -23,8 +23,8 @@ import numpy as np
 
 from . import driver, headroom
 from .measure.cell import read_printed
-from .mismatch import library, run_decks
-from .spec import KITS
+from .mismatch import chain, library, run_decks, stack_names
+from .spec import KITS, Geometry
 
 
 class SizingError(Exception):
@@ -186,11 +186,8 @@ def probe(name):
 
 def unit_lines(name, drain, gate, unit, model):
     """One unit from drain to ground, a stack drain side first; lines and the stack's names."""
-    names = [name] if unit.series == 1 else [f"{name}_s{k}" for k in range(unit.series)]
-    nets = [drain] + [f"{name}_n{k}" for k in range(1, unit.series)] + ["0"]
-    lines = [f"{device} {nets[k]} {gate} {nets[k + 1]} 0 {model} {unit.size()}"
-             for k, device in enumerate(names)]
-    return lines, names
+    geometry = Geometry(unit.w_um, unit.l_um, unit.series)
+    return chain(name, drain, gate, model, geometry), stack_names(name, unit.series)
 
 
 def chain_lines(name, units, unit, cascode, switch, model):
@@ -203,7 +200,7 @@ def chain_lines(name, units, unit, cascode, switch, model):
     devices = {"source": [], "cascode": [], "switch": []}
     lines = [f"* {name}: {units} units"]
     for k in range(units):
-        unit_text, stack = unit_lines(f"x{name}_u{k}", ns, "vb", unit, model)
+        unit_text, stack = unit_lines(f"{name}_u{k}", ns, "vb", unit, model)
         lines += unit_text
         devices["source"].append(stack)
     for f in range(cascode.fingers):
@@ -237,7 +234,7 @@ def headroom_deck(corner, plan, lsb, models):
              "vvcas vcas 0 1.0",
              f"iref avdd vb {SITE_UNITS * lsb:.6e}"]
     for k in range(SITE_UNITS):
-        lines += unit_lines(f"xref_u{k}", "ref_ns", "vb", unit, model)[0]
+        lines += unit_lines(f"ref_u{k}", "ref_ns", "vb", unit, model)[0]
     for f in range(cascode.fingers):
         lines.append(f"xref_c{f} vb vcas ref_ns 0 {model} {cascode.size()}")
     devices = {}

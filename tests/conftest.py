@@ -7,6 +7,8 @@ import os
 
 import pytest
 
+from dacgen import sizes
+
 HERE = os.path.dirname(__file__)
 CASES = os.path.join(HERE, "cases")
 
@@ -36,3 +38,13 @@ def write_sizes(tmp_path):
         path.write_text(json.dumps(data))
         return str(path)
     return write
+
+
+@pytest.fixture
+def table(good_sizes):
+    return sizes.parse(good_sizes)
+
+
+@pytest.fixture
+def stacked(stacked_sizes):
+    return sizes.parse(stacked_sizes)

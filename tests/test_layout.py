@@ -10,16 +10,6 @@ from dacgen.layout import cell, devices, site, switch
 from dacgen.layout.canvas import Canvas, LayoutError, new_layout
 from dacgen.layout.tech import DIFF, POLY, LABEL, PIN, MET1, MET2
 
-@pytest.fixture
-def table(good_sizes):
-    return sizes.parse(good_sizes)
-
-
-@pytest.fixture
-def stacked(stacked_sizes):
-    return sizes.parse(stacked_sizes)
-
-
 def region(layout, cell, layer):
     return kdb.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
 

@@ -18,16 +18,6 @@ LOW_ORDER_NETS = {"NS_U0": 4, "NS_U1": 4, "NS_U2": 4, "NS_B1": 2, "NS_B0": 1}
 MASTERS = ["dac_site", "dac_lowsite", "dac_dummy", "dac_dummy_unit"]
 
 
-@pytest.fixture
-def table(good_sizes):
-    return sizes.parse(good_sizes)
-
-
-@pytest.fixture
-def stacked(stacked_sizes):
-    return sizes.parse(stacked_sizes)
-
-
 @pytest.fixture(params=["single", "stacked"])
 def either(request, good_sizes):
     """The unit as one device and as a stack of two."""

@@ -9,11 +9,6 @@ import pytest
 from dacgen import cells, netlist, sizes
 
 
-@pytest.fixture
-def table(good_sizes):
-    return sizes.parse(good_sizes)
-
-
 def instance_lines(text):
     return [line for line in text.splitlines() if line.startswith("X")]
 

@@ -222,8 +222,8 @@ def test_headroom_deck_takes_each_stack_by_its_drain_side_device():
     corner = Corner("tt", "tt", 1.6, 27)
     text, devices = sizing.headroom_deck(corner, {"msb": (16, unit, cascode, switch)}, LSB, "/kit/lib")
     assert devices["msb"]["source"][3] == ["xmsb_u3_s0", "xmsb_u3_s1"]
-    assert "xmsb_u3_s0 msb_ns vb xmsb_u3_n1 0 " in text and "xmsb_u3_s1 xmsb_u3_n1 vb 0 0 " in text
-    assert "xref_u15_s1 xref_u15_n1 vb 0 0 " in text
+    assert "xmsb_u3_s0 msb_ns vb msb_u3_n1 0 " in text and "xmsb_u3_s1 msb_u3_n1 vb 0 0 " in text
+    assert "xref_u15_s1 ref_u15_n1 vb 0 0 " in text
     drain = "@m.xmsb_u3_s0.msky130_fd_pr__nfet_01v8_lvt"
     assert f"let margin_xmsb_u3_s0 = abs({drain}[vds]) - {drain}[vdsat]" in text
     assert "margin_xmsb_u3_s1" not in text
