@@ -8,7 +8,9 @@ LIMITS  ?= signoff/dac10.limits.toml
 OUT     ?= build/dac10
 JOBS    ?= $(shell nproc)
 
-CELLS   := dac_site dac_switch dac_cell dac_lowsite dac_dummy dac_dummy_unit dac_matrix
+CELLS   := dac_site dac_switch dac_switch_unary dac_switch_bin2 dac_switch_bin1 dac_cell dac_lowsite \
+           dac_dummy dac_dummy_unit dac_matrix dac_clkload dac_inv_1 dac_inv_2 dac_inv_4 dac_inv_8 \
+           dac_inv_16 dac_switchrows dac_array
 VIEWS   := $(foreach cell,$(CELLS),$(OUT)/$(cell).gds $(OUT)/$(cell).spice)
 SOURCES := $(wildcard dacgen/*.py dacgen/layout/*.py)
 

@@ -4,23 +4,31 @@
 
 import os
 
-from . import cells, matrix, netlist, sizes
-from .layout import cell, dummy, site, tiler
+from . import array, cells, gates, matrix, netlist, sizes, switchrows
+from .layout import cell, dummy, gates as gate_layout, site, switch, tiler
 from .layout.canvas import Box, new_layout
 
 WRITERS = {**cell.WRITERS, "dac_lowsite": site.draw, "dac_dummy": dummy.draw,
-           "dac_dummy_unit": dummy.draw, "dac_cell": cell.draw}
+           "dac_dummy_unit": dummy.draw, "dac_cell": cell.draw,
+           "dac_switch_unary": switch.draw, "dac_switch_bin2": switch.draw,
+           "dac_switch_bin1": switch.draw, switchrows.LOAD: switch.draw,
+           **{name: gate_layout.draw for name in gates.GATES}}
+DESCRIPTIONS = {**cells.CELLS, switchrows.LOAD: switchrows.dac_clkload, **gates.GATES}
 MATRIX_MASTERS = ("dac_site", "dac_lowsite", "dac_dummy", "dac_dummy_unit")
+ROWS_MASTERS = ("dac_switch", "dac_switch_unary", "dac_switch_bin2", "dac_switch_bin1",
+                switchrows.LOAD, switchrows.COLUMN_BUFFER, switchrows.ROOT_BUFFER)
+
+
+def bounding_box(drawn):
+    box = drawn.dbbox()
+    return Box(box.left, box.bottom, box.right, box.top)
 
 
 def matrix_placement(table, layout=None):
     """The matrix placement, its masters drawn into layout (a scratch one if none)."""
     layout = new_layout() if layout is None else layout
     drawn = {name: WRITERS[name](cells.CELLS[name](table), layout) for name in MATRIX_MASTERS}
-    footprints = {}
-    for name, master in drawn.items():
-        box = master.dbbox()
-        footprints[name] = Box(box.left, box.bottom, box.right, box.top)
+    footprints = {name: bounding_box(master) for name, master in drawn.items()}
     return matrix.place(table, footprints), drawn
 
 
@@ -31,7 +39,40 @@ def matrix_views(table, layout, source):
     return netlist.placement_subckt(block, source)
 
 
-BLOCKS = {"dac_matrix": matrix_views}
+def rows_placement(table, layout=None):
+    """The switch-row placement under the matrix, its masters drawn into layout."""
+    layout = new_layout() if layout is None else layout
+    block, _ = matrix_placement(table)
+    masters = {name: DESCRIPTIONS[name](table) for name in ROWS_MASTERS}
+    drawn = {name: WRITERS[name](master, layout) for name, master in masters.items()}
+    shapes = {name: switchrows.shape(layout, master) for name, master in drawn.items()}
+    return switchrows.place(table, block, shapes, masters), drawn
+
+
+def rows_views(table, layout, source):
+    block, drawn = rows_placement(table, layout)
+    tiler.draw(block, layout, WRITERS, drawn)
+    return netlist.placement_subckt(block, source)
+
+
+def array_placement(table, layout=None):
+    """dac_array: the matrix and the rows as drawn cells, and the placement that joins them."""
+    layout = new_layout() if layout is None else layout
+    block, drawn = matrix_placement(table, layout)
+    matrix_cell = tiler.draw(block, layout, WRITERS, drawn)
+    rows, drawn = rows_placement(table, layout)
+    rows_cell = tiler.draw(rows, layout, WRITERS, drawn)
+    placed = array.place(block, rows, bounding_box(matrix_cell), bounding_box(rows_cell))
+    return placed, {"dac_matrix": matrix_cell, "dac_switchrows": rows_cell}
+
+
+def array_views(table, layout, source):
+    block, drawn = array_placement(table, layout)
+    tiler.draw(block, layout, WRITERS, drawn)
+    return netlist.placement_subckt(block, source)
+
+
+BLOCKS = {"dac_matrix": matrix_views, "dac_switchrows": rows_views, "dac_array": array_views}
 
 
 def build(sizes_path, out, names=None):
@@ -48,7 +89,7 @@ def build(sizes_path, out, names=None):
         if name in BLOCKS:
             spice = BLOCKS[name](table, layout, source)
         else:
-            description = cells.CELLS[name](table)
+            description = DESCRIPTIONS[name](table)
             WRITERS[name](description, layout)
             spice = netlist.subckt(description, source)
         views[name] = (layout, spice)

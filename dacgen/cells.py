@@ -9,6 +9,8 @@ change of size or connection reaches both views together.
 
 from dataclasses import dataclass, field
 
+from .sizes import SizeError
+
 NMOS_LVT = "nfet_01v8_lvt"
 NMOS = "nfet_01v8"
 PMOS = "pfet_01v8"
@@ -129,47 +131,83 @@ def dac_dummy_unit(sizes):
 # Switch cell (architecture section 4.2)
 # ------------------------------------------------------------------------------
 
-def dac_switch(sizes):
+SWITCH_PORTS = ["NS", "VCAS", "D", "CLK", "IOUTP", "IOUTN", "DVDD", "VSS"]
+SWITCH_ROLES = ("cascode", "switch", "driver_pullup", "driver_delay", "driver_input")
+LATCH_ROLES = ("latch_n", "latch_p")
+
+
+def switch_cell(name, prefix, sizes):
     """Cascode, switch pair, deglitch driver and static latch of one current cell.
+
+    The cascode, switches and driver take the sizes of roles named with the
+    prefix ("unary_" and so on, none for the MSB cell).  Every cell has the
+    MSB latch, so every cell loads CLK equally.
 
     The layout folds the cell into two stacks, each listed bottom to top:
     the tail devices and the driver in stack 0, so the tail node and the
     switch gates stay short, and the latch in stack 1.  In each stack every
     NMOS comes before every PMOS.
     """
-    cell = Cell("dac_switch", ["NS", "VCAS", "D", "CLK", "IOUTP", "IOUTN", "DVDD", "VSS"])
+    roles = {role: prefix + role for role in SWITCH_ROLES}
+    roles.update({role: role for role in LATCH_ROLES})
+    missing = [key for key in roles.values() if key not in sizes]
+    if missing:
+        raise SizeError(f"{name}: the sizes have no {', '.join(missing)}")
+    size = {role: sizes[key] for role, key in roles.items()}
+
+    cell = Cell(name, list(SWITCH_PORTS))
     add = cell.add
 
     # cascode and switches on the local tail; the cascode's drain and source
     # are given swapped so that its fingers put NS on the inner rows and TAIL
     # on the outer ones, which keeps NS away from the switch-gate strips
-    add("MC",  NMOS_LVT, sizes["cascode"], "NS", "VCAS", "TAIL", "VSS")
-    add("MSP", NMOS_LVT, sizes["switch"], "IOUTP", "GP", "TAIL", "VSS")
-    add("MSN", NMOS_LVT, sizes["switch"], "IOUTN", "GN", "TAIL", "VSS")
+    add("MC",  NMOS_LVT, size["cascode"], "NS", "VCAS", "TAIL", "VSS")
+    add("MSP", NMOS_LVT, size["switch"], "IOUTP", "GP", "TAIL", "VSS")
+    add("MSN", NMOS_LVT, size["switch"], "IOUTN", "GN", "TAIL", "VSS")
 
     # deglitch driver: delay device M3/M4 over input device M5/M6, pull-ups M1/M2
-    add("M3", NMOS, sizes["driver_delay"], "GP", "GN", "MP", "VSS")
-    add("M4", NMOS, sizes["driver_delay"], "GN", "GP", "MN", "VSS")
-    add("M5", NMOS, sizes["driver_input"], "MP", "QB", "VSS", "VSS")
-    add("M6", NMOS, sizes["driver_input"], "MN", "Q", "VSS", "VSS")
-    add("M1", PMOS, sizes["driver_pullup"], "GP", "QB", "DVDD", "DVDD")
-    add("M2", PMOS, sizes["driver_pullup"], "GN", "Q", "DVDD", "DVDD")
+    add("M3", NMOS, size["driver_delay"], "GP", "GN", "MP", "VSS")
+    add("M4", NMOS, size["driver_delay"], "GN", "GP", "MN", "VSS")
+    add("M5", NMOS, size["driver_input"], "MP", "QB", "VSS", "VSS")
+    add("M6", NMOS, size["driver_input"], "MN", "Q", "VSS", "VSS")
+    add("M1", PMOS, size["driver_pullup"], "GP", "QB", "DVDD", "DVDD")
+    add("M2", PMOS, size["driver_pullup"], "GN", "Q", "DVDD", "DVDD")
 
     # latch NMOS: clock inverter, input gate, feedback gate, two inverters
     latch = 1
-    add("MCKN", NMOS, sizes["latch_n"], "CLKB", "CLK", "VSS", "VSS", latch)
-    add("MTIN", NMOS, sizes["latch_n"], "A", "CLKB", "D", "VSS", latch)
-    add("MTFN", NMOS, sizes["latch_n"], "A", "CLK", "Q", "VSS", latch)
-    add("MIAN", NMOS, sizes["latch_n"], "QB", "A", "VSS", "VSS", latch)
-    add("MIBN", NMOS, sizes["latch_n"], "Q", "QB", "VSS", "VSS", latch)
+    add("MCKN", NMOS, size["latch_n"], "CLKB", "CLK", "VSS", "VSS", latch)
+    add("MTIN", NMOS, size["latch_n"], "A", "CLKB", "D", "VSS", latch)
+    add("MTFN", NMOS, size["latch_n"], "A", "CLK", "Q", "VSS", latch)
+    add("MIAN", NMOS, size["latch_n"], "QB", "A", "VSS", "VSS", latch)
+    add("MIBN", NMOS, size["latch_n"], "Q", "QB", "VSS", "VSS", latch)
 
     # latch PMOS in the same order, one n-well on DVDD
-    add("MCKP", PMOS, sizes["latch_p"], "CLKB", "CLK", "DVDD", "DVDD", latch)
-    add("MTIP", PMOS, sizes["latch_p"], "A", "CLK", "D", "DVDD", latch)
-    add("MTFP", PMOS, sizes["latch_p"], "A", "CLKB", "Q", "DVDD", latch)
-    add("MIAP", PMOS, sizes["latch_p"], "QB", "A", "DVDD", "DVDD", latch)
-    add("MIBP", PMOS, sizes["latch_p"], "Q", "QB", "DVDD", "DVDD", latch)
+    add("MCKP", PMOS, size["latch_p"], "CLKB", "CLK", "DVDD", "DVDD", latch)
+    add("MTIP", PMOS, size["latch_p"], "A", "CLK", "D", "DVDD", latch)
+    add("MTFP", PMOS, size["latch_p"], "A", "CLKB", "Q", "DVDD", latch)
+    add("MIAP", PMOS, size["latch_p"], "QB", "A", "DVDD", "DVDD", latch)
+    add("MIBP", PMOS, size["latch_p"], "Q", "QB", "DVDD", "DVDD", latch)
     return cell
+
+
+def dac_switch(sizes):
+    """The MSB cell's switch cell, 16 LSB."""
+    return switch_cell("dac_switch", "", sizes)
+
+
+def dac_switch_unary(sizes):
+    """A unary cell's switch cell, 4 LSB."""
+    return switch_cell("dac_switch_unary", "unary_", sizes)
+
+
+def dac_switch_bin2(sizes):
+    """The 2-LSB binary cell's switch cell."""
+    return switch_cell("dac_switch_bin2", "binary2_", sizes)
+
+
+def dac_switch_bin1(sizes):
+    """The 1-LSB binary cell's switch cell."""
+    return switch_cell("dac_switch_bin1", "binary1_", sizes)
 
 
 # ------------------------------------------------------------------------------
@@ -190,4 +228,5 @@ def dac_cell(sizes):
 
 
 CELLS = {"dac_site": dac_site, "dac_lowsite": dac_lowsite, "dac_dummy": dac_dummy,
-         "dac_dummy_unit": dac_dummy_unit, "dac_switch": dac_switch, "dac_cell": dac_cell}
+         "dac_dummy_unit": dac_dummy_unit, "dac_switch": dac_switch, "dac_switch_unary": dac_switch_unary,
+         "dac_switch_bin2": dac_switch_bin2, "dac_switch_bin1": dac_switch_bin1, "dac_cell": dac_cell}

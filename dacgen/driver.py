@@ -25,6 +25,10 @@ class DriverError(MismatchError):
     pass
 
 
+class OutsideBins(DriverError):
+    """The target fall delay needs an input device outside the kit's bins."""
+
+
 KIT      = "sky130A"
 PREFIX   = KITS[KIT].prefix
 NMOS     = "nfet_01v8"
@@ -533,7 +537,7 @@ def size_driver(target_s, network, figures, pullup, vdd):
     slowest, fastest = fall(NARROWEST_UM), fall(WIDEST_UM)
     target_ps = target_s * 1e12
     if not fastest * (1 - 1e-9) <= target_s <= slowest * (1 + 1e-9):
-        raise DriverError(f"a fall of {target_ps:.1f} ps needs M5/M6 outside the {NMOS} bins "
+        raise OutsideBins(f"a fall of {target_ps:.1f} ps needs M5/M6 outside the {NMOS} bins "
                           f"({NARROWEST_UM:g} um to {WIDEST_UM:g} um give {slowest * 1e12:.1f} ps "
                           f"to {fastest * 1e12:.1f} ps)")
 
@@ -572,7 +576,7 @@ def design(corners, folder, jobs, switch, pullup, tail_current):
     """Sizes of M3/M4 and M5/M6 and both models' fall delays at every corner.
 
     switch and pullup are the sizes of MSP/MSN and M1/M2; tail_current (A)
-    is the MSB cell's current, which biases the switch pair.
+    is the cell's current, which biases the switch pair.
     """
     switch = checked_size(switch, "switch")
     pullup = checked_size(pullup, "pull-up")
@@ -595,34 +599,45 @@ def design(corners, folder, jobs, switch, pullup, tail_current):
     run_decks(folder, decks, jobs)
 
     # the network is measured at tt and used at every corner
+    figures, network = read_runs(folder, corners, pullup)
+    delay, driver_input = size_driver(TARGET_FALL_PS * 1e-12, network, figures["tt"], pullup, tt.vdd)
+    return {"driver_delay": delay,
+            "driver_input": driver_input,
+            "report": summary(corners, figures, network, delay, driver_input, pullup)}
+
+
+def read_runs(folder, corners, pullup):
+    """Kit figures per corner and the gate network at tt, from the tables of a run."""
+    pullup = checked_size(pullup, "pull-up")
+    tt = next((corner for corner in corners if corner.name == "tt"), None)
+    if tt is None:
+        raise DriverError("the corner list has no tt corner")
     figures = {corner.name: kit_figures(folder, corner, pullup) for corner in corners}
     c_load = load_capacitance(folder, tt)
     c_rise, c_mutual = rise_loads(folder, tt)
     lift, dip = edge_steps(folder, tt)
-    network = Network(c_load, c_rise, c_mutual, lift, dip)
+    return figures, Network(c_load, c_rise, c_mutual, lift, dip)
 
-    # sizes at tt
-    delay, driver_input = size_driver(TARGET_FALL_PS * 1e-12, network, figures["tt"], pullup, tt.vdd)
+
+def summary(corners, figures, network, delay, driver_input, pullup):
+    """The network at tt and both models' fall delays at every corner."""
+    pullup = checked_size(pullup, "pull-up")
     series = series_ratio(delay, driver_input)
-
-    # both models at every corner
     rows = {}
     for corner in corners:
         (kn, vtn), (kp, vtp), _ = figures[corner.name]
         fall = fall_delay(network, figures[corner.name], delay, driver_input, pullup, corner.vdd)
-        step = step_fall_delay(c_load, kn, series, vtn, corner.vdd)
+        step = step_fall_delay(network.c_fall, kn, series, vtn, corner.vdd)
         rows[corner.name] = {"k_n_ua_per_v2": round(kn * 1e6, 2),
                              "vtn_v": round(vtn, 4),
                              "fall_ps": round(fall * 1e12, 2),
                              "k_p_ua_per_v2": round(kp * 1e6, 2),
                              "vtp_v": round(vtp, 4),
                              "fall_step_model_ps": round(step * 1e12, 2)}
-    return {"driver_delay": delay,
-            "driver_input": driver_input,
-            "report": {"target_fall_ps": TARGET_FALL_PS,
-                       "c_load_ff": round(c_load * 1e15, 3),
-                       "c_rise_ff": round(c_rise * 1e15, 3),
-                       "c_mutual_ff": round(c_mutual * 1e15, 3),
-                       "lift_per_v": round(lift, 4),
-                       "dip_per_v": round(dip, 4),
-                       "corners": rows}}
+    return {"target_fall_ps": TARGET_FALL_PS,
+            "c_load_ff": round(network.c_fall * 1e15, 3),
+            "c_rise_ff": round(network.c_rise * 1e15, 3),
+            "c_mutual_ff": round(network.c_mutual * 1e15, 3),
+            "lift_per_v": round(network.lift, 4),
+            "dip_per_v": round(network.dip, 4),
+            "corners": rows}

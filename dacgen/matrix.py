@@ -20,8 +20,8 @@ unit length needs the study run again."""
 from . import cells
 from .layout import site
 from .layout.canvas import Box
-from .layout.tech import MET1, MET2, MET3, RULES, VIA1, VIA2, snap
-from .placement import Placement
+from .layout.tech import MET1, MET2, MET3, VIA1, VIA2, snap
+from .placement import Placement, via
 
 ROWS = 8
 COLUMNS = 8
@@ -153,16 +153,3 @@ def place(sizes, footprints):
     block.pin("VSS", MET1, Box(outer.x1, outer.y1, outer.x1 + RING_WIDTH, outer.y1 + RING_WIDTH))
     block.check()
     return block
-
-
-def via(block, layer, x, y, net):
-    """One cut with its landings, as plain wires of the placement."""
-    if layer == VIA1:
-        half = RULES.via1 / 2
-        below, above = (MET1, half + RULES.m1_via1_enc_end), (MET2, half + RULES.m2_via1_enc_end)
-    else:
-        half = RULES.via2 / 2
-        below, above = (MET2, half + RULES.m2_via2_enc_end), (MET3, max(half + RULES.m3_via2_enc, RULES.m3_width / 2))
-    block.wire(layer, Box(x - half, y - half, x + half, y + half), net)
-    for metal, land in (below, above):
-        block.wire(metal, Box(x - land, y - land, x + land, y + land), net)

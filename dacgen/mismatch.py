@@ -314,6 +314,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    cap: str = "typ"
 
 
 def read_corners(path):
@@ -329,7 +330,7 @@ def read_corners(path):
     for index, table in enumerate(data.get("corner", [])):
         try:
             corners.append(Corner(str(table["name"]), str(table["process"]),
-                                  float(table["vdd"]), float(table["temp"])))
+                                  float(table["vdd"]), float(table["temp"]), str(table.get("cap", "typ"))))
         except (KeyError, TypeError, ValueError) as error:
             raise MismatchError(f"{path}: corner {index + 1}: bad or missing {error}") from None
     if not corners:

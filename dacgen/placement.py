@@ -8,7 +8,7 @@ disagree on which master sits where or which net joins which port."""
 from dataclasses import dataclass, field
 
 from .layout.canvas import Box
-from .layout.tech import RULES
+from .layout.tech import MET1, MET2, MET3, MET4, RULES, VIA1, VIA2, VIA3, snap
 
 ORIENTATIONS = ("R0", "MX", "MY", "R180")
 
@@ -133,3 +133,23 @@ class Placement:
                 raise PlacementError(f"{self.name}: port {port} joins no instance")
             if not any(pin.name == port for pin in self.pins):
                 raise PlacementError(f"{self.name}: port {port} has no pin")
+
+
+def via(block, layer, x, y, net, alone=False):
+    """One cut with square landings on the metals below and above, as wires.
+
+    Landings of a stack that meets no other wire on a layer (alone) are
+    grown to that layer's least area.
+    """
+    sizes = {VIA1: (RULES.via1, (MET1, RULES.m1_via1_enc_end), (MET2, RULES.m2_via1_enc_end)),
+             VIA2: (RULES.via2, (MET2, RULES.m2_via2_enc_end), (MET3, RULES.m3_via2_enc)),
+             VIA3: (RULES.via3, (MET3, RULES.m3_via3_enc_end), (MET4, RULES.m4_via3_enc))}
+    cut, below, above = sizes[layer]
+    half = cut / 2
+    block.wire(layer, Box(x - half, y - half, x + half, y + half), net)
+    for metal, enclosure in (below, above):
+        land = max(half + enclosure, {MET3: RULES.m3_width, MET4: RULES.m4_width}.get(metal, 0) / 2)
+        if alone:
+            area = {MET1: RULES.m1_area, MET2: RULES.m2_area, MET3: RULES.m3_area}.get(metal, 0)
+            land = max(land, snap(area ** 0.5 / 2))
+        block.wire(metal, Box(x - land, y - land, x + land, y + land), net)

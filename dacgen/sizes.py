@@ -10,9 +10,9 @@ KITS = ("sky130A",)
 ROLES = ("unit", "cascode", "switch", "driver_pullup", "driver_input",
          "driver_delay", "latch_n", "latch_p")
 LOW_ORDER_ROLES = tuple(f"{cell}_{part}" for cell in ("unary", "binary2", "binary1")
-                        for part in ("cascode", "switch"))
+                        for part in ("cascode", "switch", "driver_pullup", "driver_delay", "driver_input"))
 DEVICE_ROLES = ROLES + LOW_ORDER_ROLES + ("reference_unit", "reference_cascode")
-SECTIONS = ("kit", "source", "sigma_i_pct", "equations", "driver", "headroom",
+SECTIONS = ("kit", "source", "sigma_i_pct", "equations", "driver", "low_order_drivers", "headroom",
             "reference_units", "ngspice_seconds")
 FIELDS = {"w_um", "l_um", "fingers", "rule"}
 STACK = "stack"

@@ -9,7 +9,8 @@ passes the top bin is drawn as equal devices in series, as few as fit.  Cascode 
 start from seed sizes and are widened until every device of the MSB cell
 keeps 50 mV of V_ds - V_dsat at every corner.  Each unary and binary switch
 takes the length whose tail comes nearest the MSB tail while its cell keeps
-that margin at every corner.
+that margin at every corner.  Each low-order driver takes the MSB pull-up
+scaled by the rise load of its own switch gate and the MSB's fall delay.
 """
 
 import json
@@ -22,6 +23,7 @@ from statistics import NormalDist
 import numpy as np
 
 from . import driver, headroom
+from .layout.devices import BINS
 from .measure.cell import read_printed
 from .mismatch import chain, library, run_decks, stack_names
 from .spec import KITS, Geometry
@@ -51,6 +53,7 @@ LOW_ORDER_SHORT_UM = 0.3
 LOW_ORDER_REACH = 4.0         # longest candidate L over the W/L-scaled guess
 LVT = "nfet_01v8_lvt"
 INNER = "msky130_fd_pr__nfet_01v8_lvt"
+PULLUP_NARROWEST_UM = BINS[driver.PMOS]["w"][0]
 
 
 @dataclass(frozen=True)
@@ -82,8 +85,10 @@ SWITCH_SEED = Device(0.9, 0.15, 1, "seed 0.9/0.15, shortest L, width from the sw
 FIXED = {
     "driver_pullup": Device(3.0, 0.15, 1, "chosen with the cell bench on the extracted cell: the rising "
                                           "gate reaches DVDD before the other turns the switch off"),
-    "latch_n": Device(1.0, 0.15, 1, "chosen with the cell bench: drives the wiring of two stacks"),
-    "latch_p": Device(1.5, 0.15, 1, "1.5 times the latch NMOS for equal edges"),
+    "latch_n": Device(1.0, 0.15, 1, "chosen with the cell bench: drives the wiring of two stacks; "
+                                    "the same latch in every switch cell, so every cell loads CLK equally"),
+    "latch_p": Device(1.5, 0.15, 1, "1.5 times the latch NMOS for equal edges; the same latch in every "
+                                    "switch cell"),
 }
 
 
@@ -370,6 +375,81 @@ def size_cells(corners, unit, cascode, switch, lsb, bins, folder, jobs):
 
 
 # ------------------------------------------------------------------------------
+# Unary and binary drivers
+# ------------------------------------------------------------------------------
+
+def checked_rise(value, whose):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or not value > 0:
+        raise SizingError(f"{whose} rise load must be a positive number of fF, not {value!r}")
+    return float(value)
+
+
+def scaled_pullup(pullup, c_rise_ff, msb_c_rise_ff, narrowest=PULLUP_NARROWEST_UM):
+    """The MSB pull-up scaled by the ratio of the rising gates' loads, rounded up."""
+    ratio = checked_rise(c_rise_ff, "the cell's") / checked_rise(msb_c_rise_ff, "the MSB cell's")
+    scaled = snap_up(pullup.w_um * ratio)
+    width = max(scaled, narrowest)
+    rule = (f"MSB pull-up {pullup.w_um:g} um scaled by GN's rise load, {c_rise_ff:.3f} fF on this cell's "
+            f"switch against {msb_c_rise_ff:.3f} fF on the MSB switch, rounded up to {GRID_UM:g} um")
+    if width > scaled:
+        rule += f"; held at the narrowest bin ({narrowest:g} um)"
+    return Device(width, pullup.l_um, pullup.fingers, rule)
+
+
+def run_driver(corners, folder, jobs, switch, pullup, tail_current):
+    """driver.design, or on a refusal by the bins (None, its message)."""
+    try:
+        return driver.design(corners, folder, jobs, switch, pullup, tail_current), None
+    except driver.OutsideBins as error:
+        return None, str(error)
+
+
+def narrowest_input(corners, folder, pullup, refusal):
+    """M3 to M6 at the narrowest bin when the target fall needs a narrower M5/M6.
+
+    The slowest fall the bins allow is the nearest to the target.  A target
+    that needs a wider device than the bins hold is not met this way.
+    """
+    narrow = {"w_um": driver.NARROWEST_UM, "l_um": driver.LENGTH_UM, "fingers": 1}
+    figures, network = driver.read_runs(folder, corners, pullup)
+    report = driver.summary(corners, figures, network, narrow, narrow, pullup)
+    fall = report["corners"]["tt"]["fall_ps"]
+    if fall > driver.TARGET_FALL_PS:
+        raise SizingError(f"driver in {folder}: {refusal}")
+    delay = dict(narrow, rule=driver.DELAY_RULE)
+    driver_input = dict(narrow, rule=f"narrowest bin, the slowest fall the bins allow ({fall:.1f} ps at tt "
+                                     f"against the target {driver.TARGET_FALL_PS:g} ps); the fall-delay model "
+                                     f"refuses the target, which needs M5/M6 under {driver.NARROWEST_UM:g} um")
+    return {"driver_delay": delay, "driver_input": driver_input, "report": report}
+
+
+def size_low_order_driver(name, units, switch, msb_pullup, msb_c_rise_ff, lsb, corners, folder, jobs):
+    """Pull-up scaled to the cell's switch, then M3 to M6 for the MSB's fall delay."""
+    tail_current = units * lsb
+
+    # rise load of this switch under the MSB pull-up
+    probe_folder = folder / f"driver_{name}_probe"
+    probe, probe_refusal = run_driver(corners, probe_folder, jobs, switch.entry(), msb_pullup.entry(),
+                                      tail_current)
+    if probe is None:
+        _, network = driver.read_runs(probe_folder, corners, msb_pullup.entry())
+        c_rise_ff = round(network.c_rise * 1e15, 3)
+    else:
+        c_rise_ff = probe["report"]["c_rise_ff"]
+
+    # scaled pull-up, then the delay and input devices
+    pullup = scaled_pullup(msb_pullup, c_rise_ff, msb_c_rise_ff)
+    drive_folder = folder / f"driver_{name}"
+    drive, refusal = run_driver(corners, drive_folder, jobs, switch.entry(), pullup.entry(), tail_current)
+    if drive is None:
+        drive = narrowest_input(corners, drive_folder, pullup.entry(), refusal)
+    record = {"units": units, "c_rise_ff": c_rise_ff, "msb_c_rise_ff": msb_c_rise_ff,
+              "probe": probe_refusal or "solved", "design": refusal or "solved", "report": drive["report"]}
+    return pullup, drive["driver_delay"], drive["driver_input"], record
+
+
+# ------------------------------------------------------------------------------
 # Sizer
 # ------------------------------------------------------------------------------
 
@@ -483,6 +563,15 @@ def size(spec, mismatch_path, corners, out, jobs):
 
     drive = driver.design(corners, folder, jobs, switch.entry(), FIXED["driver_pullup"].entry(),
                           SITE_UNITS * lsb)
+    low_drivers, low_records = {}, {}
+    for name, units in LOW_ORDER.items():
+        pullup, delay, driver_input, record = size_low_order_driver(
+            name, units, low_order[name], FIXED["driver_pullup"], drive["report"]["c_rise_ff"], lsb,
+            corners, folder, jobs)
+        low_drivers[f"{name}_driver_pullup"] = pullup.entry()
+        low_drivers[f"{name}_driver_delay"] = delay
+        low_drivers[f"{name}_driver_input"] = driver_input
+        low_records[name] = record
     devices = {"unit": unit, "cascode": cascode, "switch": switch}
     for name, units in LOW_ORDER.items():
         devices[f"{name}_cascode"] = scaled_cascode(cascode, units, bins)
@@ -500,6 +589,8 @@ def size(spec, mismatch_path, corners, out, jobs):
     result["driver_delay"] = drive["driver_delay"]
     result["driver_input"] = drive["driver_input"]
     result["driver"] = drive["report"]
+    result.update(low_drivers)
+    result["low_order_drivers"] = low_records
     result["reference_units"] = SITE_UNITS
     result["headroom"] = {
         "rule": "VCAS by the balanced-margin rule on the MSB chain; switch gate at DVDD, IOUTP at AVDD - 0.5 V",
@@ -530,10 +621,21 @@ def report(result):
              f"W L {unit['w_um'] * unit['l_um']:.1f} um2, L from the equations "
              f"{equations['l_equations_um']:.2f} um; sigma(I)/I {sigmas['unit']:.3f} % "
              f"(MSB cell {sigmas['msb_cell']:.3f} %)"]
-    for role in ("cascode", "switch", "unary_cascode", "unary_switch", "binary2_cascode",
-                 "binary2_switch", "binary1_cascode", "binary1_switch", "driver_delay", "driver_input"):
+    roles = ["cascode", "switch", "driver_pullup", "driver_delay", "driver_input"]
+    for name in LOW_ORDER:
+        roles += [f"{name}_{part}" for part in ("cascode", "switch", "driver_pullup", "driver_delay",
+                                                "driver_input")]
+    for role in roles:
         device = result[role]
-        lines.append(f"{role:16} {device['w_um']:g}/{device['l_um']:g} x {device['fingers']}")
+        lines.append(f"{role:21} {device['w_um']:g}/{device['l_um']:g} x {device['fingers']}")
+    for name, record in result["low_order_drivers"].items():
+        fall = record["report"]["corners"]["tt"]["fall_ps"]
+        lines.append(f"{name} driver: c_rise {record['c_rise_ff']:.3f} fF under the MSB pull-up "
+                     f"(MSB {record['msb_c_rise_ff']:.3f} fF), fall {fall:.1f} ps at tt "
+                     f"(target {record['report']['target_fall_ps']:g} ps)")
+        for step in ("probe", "design"):
+            if record[step] != "solved":
+                lines.append(f"  {step} refused: {record[step]}")
     for name, figures in result["headroom"]["corners"].items():
         cells = "  ".join(f"{cell} {values['least_mv']:.0f} ({values['least_device']}, tail "
                           f"{values['tail_v']:.3f})" for cell, values in figures["cells"].items())

@@ -79,7 +79,9 @@ part of the work that will carry the check.
      - Digital path from the CLK pin to the switch-gate crossing budgeted at
        1.5 ns, C_int capped at 0.3 pF.
      - Cell level: row ``cell_clk_to_cross`` (``cell.clk_to_cross_ns``) at
-       every corner.  Clock tree: not yet built (``brief:part:decoder``).
+       every corner.  Clock tree: ``dac_switchrows`` measured by
+       ``python3 -m dacgen.measure.rows`` at tt and ss_cold; the path is
+       1.962 ns at ss_cold and misses (``doc/cells.md``, section 15.5).
    * - 7
      - ``make`` reaches the views before any sign-off run, so the datasheet
        has no measured figures.
@@ -106,7 +108,14 @@ part of the work that will carry the check.
        0.42/0.18 and sits 22 mV to 94 mV above the MSB tail at tt, because
        the lengths that would lower the tail leave the switch under 50 mV at
        ff, 125 C (``doc/sizing.md``, section 5.2).  Drivers of the low-order
-       cells and the clock branches: not yet built (``brief:part:decoder``).
+       cells: the pull-up is scaled by the rise load of the cell's switch,
+       and M5/M6 sit at the narrowest bin because the MSB fall delay needs a
+       narrower one.  ``test_low_order_falls_land_with_the_msb_fall`` is a
+       listed miss (7 ps early at tt, up to 13 ps at the ss corners,
+       ``doc/sizing.md``, section 6.9).  Every switch cell has the MSB latch.
+       Clock branches: ``tests/test_switchrows.py`` reads from the placement
+       that every column's branch has one inverter, 12 latch loads (clock-load
+       cells in the empty places) and the same wire.
    * - 10
      - The column of the low-order site needs 12 switch cells; at a pitch of
        nine, lines jog and cross.
@@ -115,7 +124,10 @@ part of the work that will carry the check.
      - Matrix: ``tests/test_matrix.py`` counts the NS lines per column
        (8, and 12 in the column of the low-order site, with room for 13)
        and checks that every line is one vertical met2 segment ending in its
-       own pin.  Switch rows: not yet built (``brief:part:decoder``).
+       own pin.  Switch rows: six rows of two places per column;
+       ``tests/test_switchrows.py`` counts 12 places per column, checks that
+       every cell lies in its site's column and that every NS line is
+       straight, and that no two vertical lines of different nets touch.
 
 2. Cases from the second review of the plan
 -------------------------------------------
@@ -193,8 +205,11 @@ with the fix made in this project and the test or run that covers each.
      - high
      - The switch rows report the clock path and C_out as soon as they are
        drawn, and the rows' bench holds the path and a settling estimate.
-     - Not yet built: switch rows and their timing figures
-       (``brief:part:decoder``, ``brief:part:compiler``).
+     - ``benches/rows.sp`` with ``python3 -m dacgen.measure.rows`` on the
+       extracted ``dac_switchrows``: clock path 0.936 ns (tt) and 1.962 ns
+       (ss_cold), C_out up to 0.52 pF, settling estimate 6.466 ns and
+       7.738 ns (``doc/cells.md``, section 15.5).  Both miss at ss_cold and
+       become rows in the next step.
    * - 13
      - Every headroom rule counted the stack's triode device: the bench took
        every VB device as a unit on one drain node, and the VCAS rule

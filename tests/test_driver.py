@@ -161,7 +161,7 @@ def test_sizing_inverts_the_model(width):
 
 @pytest.mark.parametrize("width", [0.41, 100.01])
 def test_width_past_a_bin_limit_fails(width):
-    with pytest.raises(mismatch.MismatchError, match="outside the nfet_01v8 bins"):
+    with pytest.raises(driver.OutsideBins, match="outside the nfet_01v8 bins"):
         driver.size_driver(target_for(width), NETWORK, FIGURES, PULLUP, 1.6)
 
 
@@ -259,6 +259,31 @@ def test_bad_table_fails(tmp_path, case, name, message):
                "driver_rise.txt": driver.rise_loads}
     with pytest.raises(mismatch.MismatchError, match=message):
         readers.get(name, lambda where, corner: driver.kit_figures(where, corner, PULLUP))(folder, TT)
+
+
+RUN_TABLES = (("driver_sweep_good.txt", "driver_sweep_tt.txt"), ("driver_load_good.txt", "driver_load.txt"),
+              ("driver_rise_good.txt", "driver_rise.txt"), ("driver_edge_good.txt", "driver_edge.txt"))
+
+
+def test_tables_of_a_run_give_the_network_and_the_present_fall(tmp_path):
+    for case, name in RUN_TABLES:
+        place(tmp_path, case, name)
+    figures, network = driver.read_runs(tmp_path, [TT], PULLUP)
+    assert network.c_fall == pytest.approx(2.035e-15, abs=5e-19)
+    assert network.c_rise == pytest.approx(2.816e-15, abs=5e-19)
+    assert network.c_mutual == pytest.approx(0.531e-15, abs=5e-19)
+    report = driver.summary([TT], figures, network, PRESENT["driver_delay"], PRESENT["driver_input"], PULLUP)
+    assert (report["c_load_ff"], report["c_rise_ff"], report["c_mutual_ff"]) == (2.035, 2.816, 0.531)
+    assert report["corners"]["tt"]["fall_ps"] == pytest.approx(driver.TARGET_FALL_PS, abs=0.05)
+
+
+@pytest.mark.parametrize("left_out", [name for _, name in RUN_TABLES])
+def test_tables_of_a_run_missing_one_fail(tmp_path, left_out):
+    for case, name in RUN_TABLES:
+        if name != left_out:
+            place(tmp_path, case, name)
+    with pytest.raises(mismatch.MismatchError, match="cannot read"):
+        driver.read_runs(tmp_path, [TT], PULLUP)
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):

@@ -104,7 +104,8 @@ def test_switch_gate_area_matches_description(table):
 
 
 @pytest.mark.parametrize("name, writer", [("dac_site", site.draw), ("dac_switch", switch.draw),
-                                          ("dac_cell", cell.draw)])
+                                          ("dac_switch_unary", switch.draw), ("dac_switch_bin2", switch.draw),
+                                          ("dac_switch_bin1", switch.draw), ("dac_cell", cell.draw)])
 def test_every_port_is_labelled_on_metal(table, name, writer):
     description = cells.CELLS[name](table)
     layout = new_layout()

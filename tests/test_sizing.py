@@ -4,16 +4,18 @@
 
 import json
 import math
+import shutil
 from pathlib import Path
 from statistics import NormalDist
 
 import pytest
 
-from dacgen import sizing, spec, sizes
+from dacgen import driver, sizing, spec, sizes
 from dacgen.mismatch import Corner
 from dacgen.spec import Bins
 
 ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
 RESULT = ROOT / "build" / "dac10" / "sizes.json"
 BINS = Bins(l_um=(0.15, 20.2), w_um=(0.42, 100.0))
 
@@ -270,6 +272,104 @@ def test_bad_mismatch_file_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Unary and binary drivers
+# ------------------------------------------------------------------------------
+
+MSB_PULLUP = sizing.Device(3.0, 0.15, 1, "test case")
+TT = Corner("tt", "tt", 1.6, 27)
+RUN_TABLES = (("driver_sweep_good.txt", "driver_sweep_tt.txt"), ("driver_load_good.txt", "driver_load.txt"),
+              ("driver_rise_good.txt", "driver_rise.txt"), ("driver_edge_good.txt", "driver_edge.txt"))
+
+
+def test_pullup_scales_by_the_rise_loads():
+    # 3.0 um x 2.449 fF / 2.816 fF = 2.609 um, rounded up to 2.61 um
+    pullup = sizing.scaled_pullup(MSB_PULLUP, 2.449, 2.816)
+    assert (pullup.w_um, pullup.l_um, pullup.fingers) == (2.61, 0.15, 1)
+    assert "2.449 fF" in pullup.rule and "2.816 fF" in pullup.rule
+    assert "narrowest" not in pullup.rule
+
+
+@pytest.mark.parametrize("c_rise, width", [(2.61, 2.61), (2.6101, 2.62), (2.6199, 2.62), (2.62, 2.62)])
+def test_pullup_snaps_up_just_past_each_step(c_rise, width):
+    # against 3 fF on the MSB switch the width in um equals the load in fF
+    assert sizing.scaled_pullup(MSB_PULLUP, c_rise, 3.0).w_um == width
+
+
+@pytest.mark.parametrize("c_rise, width, held", [(0.3, 0.42, True), (0.41, 0.42, True),
+                                                 (0.42, 0.42, False), (0.4201, 0.43, False)])
+def test_pullup_below_the_narrowest_bin_is_held_there(c_rise, width, held):
+    pullup = sizing.scaled_pullup(MSB_PULLUP, c_rise, 3.0)
+    assert pullup.w_um == width
+    assert ("held at the narrowest bin (0.42 um)" in pullup.rule) == held
+
+
+@pytest.mark.parametrize("value", [None, 0.0, -2.4, math.nan, math.inf, "2.4", True])
+def test_missing_or_non_positive_rise_load_fails(value):
+    with pytest.raises(sizing.SizingError, match="the cell's rise load must be a positive"):
+        sizing.scaled_pullup(MSB_PULLUP, value, 2.816)
+    with pytest.raises(sizing.SizingError, match="the MSB cell's rise load must be a positive"):
+        sizing.scaled_pullup(MSB_PULLUP, 2.449, value)
+
+
+def run_tables(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for case, name in RUN_TABLES:
+        shutil.copy(CASES / case, folder / name)
+    return folder
+
+
+def narrowest_fall(folder, pullup):
+    figures, network = driver.read_runs(folder, [TT], pullup)
+    narrow = {"w_um": 0.42, "l_um": 0.15, "fingers": 1}
+    return driver.summary([TT], figures, network, narrow, narrow, pullup)["corners"]["tt"]["fall_ps"]
+
+
+@pytest.mark.parametrize("past_ps", [0.1, -0.1])
+def test_refused_driver_takes_the_narrowest_input_only_when_that_is_nearest(tmp_path, monkeypatch, past_ps):
+    # the case tables are the MSB run's; the target is set just past their
+    # slowest fall, on the side where M5/M6 would have to be narrower and on the other
+    pullup = MSB_PULLUP.entry()
+    folder = run_tables(tmp_path)
+    slowest = narrowest_fall(folder, pullup)
+    monkeypatch.setattr(driver, "TARGET_FALL_PS", slowest + past_ps)
+    if past_ps > 0:
+        drive = sizing.narrowest_input([TT], folder, pullup, "refused by the bins")
+        assert drive["driver_delay"]["w_um"] == drive["driver_input"]["w_um"] == 0.42
+        assert f"({slowest:.1f} ps at tt" in drive["driver_input"]["rule"]
+        assert drive["report"]["corners"]["tt"]["fall_ps"] == slowest
+    else:
+        with pytest.raises(sizing.SizingError, match="refused by the bins"):
+            sizing.narrowest_input([TT], folder, pullup, "refused by the bins")
+
+
+def test_refused_probe_reads_the_rise_load_from_its_tables(tmp_path, monkeypatch):
+    def refuse(corners, folder, jobs, switch, pullup, tail_current):
+        run_tables(Path(folder))
+        raise driver.OutsideBins("a fall of 52.8 ps needs M5/M6 outside the nfet_01v8 bins")
+
+    monkeypatch.setattr(driver, "design", refuse)
+    monkeypatch.setattr(driver, "TARGET_FALL_PS", 200.0)
+    switch = sizing.Device(0.42, 0.18, 1, "test case")
+    pullup, delay, driver_input, record = sizing.size_low_order_driver(
+        "unary", 4, switch, MSB_PULLUP, 3.0, LSB, [TT], tmp_path, 1)
+    c_rise, _ = driver.rise_loads(tmp_path / "driver_unary_probe", TT)
+    assert record["c_rise_ff"] == pytest.approx(c_rise * 1e15, abs=5e-4)
+    assert pullup.w_um == sizing.snap_up(3.0 * record["c_rise_ff"] / 3.0)
+    assert record["probe"].startswith("a fall of 52.8 ps") and record["design"].startswith("a fall of 52.8 ps")
+    assert (delay["w_um"], driver_input["w_um"]) == (0.42, 0.42)
+
+
+def test_other_driver_faults_stop_the_sizer(tmp_path, monkeypatch):
+    def broken(*args):
+        raise driver.DriverError("driver_rise.txt: a capacitance is not positive")
+
+    monkeypatch.setattr(driver, "design", broken)
+    with pytest.raises(driver.DriverError, match="not positive"):
+        sizing.size_low_order_driver("unary", 4, sizing.Device(0.42, 0.18, 1, "test case"), MSB_PULLUP,
+                                     2.816, LSB, [TT], tmp_path, 1)
+
+
+# ------------------------------------------------------------------------------
 # The sizer's output, from make
 # ------------------------------------------------------------------------------
 
@@ -323,3 +423,25 @@ def test_low_order_tails_sit_at_the_msb_tail(result):
     cells = result["headroom"]["corners"]["tt"]["cells"]
     for name in ("unary", "binary2", "binary1"):
         assert abs(cells[name]["tail_v"] - cells["msb"]["tail_v"]) <= 0.010, name
+
+
+def test_low_order_drivers_are_scaled_to_their_switch(result):
+    msb = result["driver"]["c_rise_ff"]
+    for name in sizing.LOW_ORDER:
+        record = result["low_order_drivers"][name]
+        assert 0 < record["c_rise_ff"] < msb, name
+        scaled = sizing.snap_up(result["driver_pullup"]["w_um"] * record["c_rise_ff"] / msb)
+        assert result[f"{name}_driver_pullup"]["w_um"] == max(scaled, sizing.PULLUP_NARROWEST_UM), name
+        for role in ("driver_delay", "driver_input"):
+            assert result[f"{name}_{role}"]["w_um"] >= driver.NARROWEST_UM, (name, role)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with M5/M6 at the 0.42 um bin the low-order gates fall "
+                   "in 45.4 ps to 45.8 ps at tt against the MSB's 52.8 ps, and up to 13.1 ps early at ss_hot "
+                   "(build/dac10/sizes.json); the target needs M5/M6 under the bin")
+def test_low_order_falls_land_with_the_msb_fall(result):
+    msb = result["driver"]["corners"]
+    for name in sizing.LOW_ORDER:
+        rows = result["low_order_drivers"][name]["report"]["corners"]
+        for corner, row in rows.items():
+            assert abs(row["fall_ps"] - msb[corner]["fall_ps"]) <= 1.0, (name, corner)

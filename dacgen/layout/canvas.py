@@ -4,7 +4,7 @@
 
 import klayout.db as kdb
 
-from .tech import DBU, LABEL, PIN, RULES, LI1, MCON, MET1, VIA1, MET2, VIA2, MET3
+from .tech import DBU, LABEL, PIN, RULES, LI1, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4
 
 
 class LayoutError(Exception):
@@ -112,6 +112,15 @@ class Canvas:
         land = max(half + RULES.m3_via2_enc, RULES.m3_width / 2)
         self.box(MET3, Box(x - land, y - land, x + land, y + land))
 
+    def via3(self, x, y):
+        """One via3 at (x, y) with square landings on met3 and met4."""
+        half = RULES.via3 / 2
+        self.box(VIA3, Box(x - half, y - half, x + half, y + half))
+        land = half + RULES.m3_via3_enc_end
+        self.box(MET3, Box(x - land, y - land, x + land, y + land))
+        land = max(half + RULES.m4_via3_enc, RULES.m4_width / 2)
+        self.box(MET4, Box(x - land, y - land, x + land, y + land))
+
     def mcon(self, x, y):
         """One mcon at (x, y) with square landings on li1 and met1."""
         half = RULES.mcon / 2
@@ -122,10 +131,10 @@ class Canvas:
 
     def stack(self, x, y, bottom, top):
         """Contacts and vias from one conductor up to another at (x, y)."""
-        order = [LI1, MET1, MET2, MET3]
+        order = [LI1, MET1, MET2, MET3, MET4]
         if bottom not in order or top not in order or order.index(bottom) >= order.index(top):
             raise LayoutError(f"no via stack from {bottom} to {top}")
-        steps = {LI1: self.mcon, MET1: self.via1, MET2: self.via2}
+        steps = {LI1: self.mcon, MET1: self.via1, MET2: self.via2, MET3: self.via3}
         for layer in order[order.index(bottom):order.index(top)]:
             steps[layer](x, y)
 

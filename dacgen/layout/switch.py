@@ -30,6 +30,24 @@ JUMPER_PITCH = 0.7      # met3 jumpers above the stacks
 VIA_LAND = RULES.via1 / 2 + RULES.m1_via1_enc_end
 VIA2_LAND = RULES.via2 / 2 + RULES.m2_via2_enc_end
 
+# Row strips.  The output strips run in a channel of their own below the
+# devices, 3 um apart, because they become the output buses.  Across the
+# devices they picked up 0.14 pF to 0.2 pF from the cells' own nets.
+STRIP_Y = {"IOUTN": -4.2, "IOUTP": -1.2, "VSS": 1.0, "NS": 1.8, "VCAS": 2.6, "DVDD": 3.4,
+           "D": 4.2, "CLK": 5.0}
+STRIPS = tuple(STRIP_Y)
+STRIP_WIDTH = 0.4
+SHORT_STRIPS = ("NS",)
+
+
+def strip_y(port):
+    """Centre of a port's row strip above the cell's first element."""
+    return STRIP_Y[port]
+
+
+def left_edge():
+    return -RULES.lvtn_gate_enc - WELL_MARGIN
+
 
 def _nets(devices):
     return Cell("", [], list(devices)).nets()
@@ -143,6 +161,17 @@ def draw(cell_description, layout):
                 landings[net].append(y)
     top_edge = height + 0.6 + max(len(shared) - 1, 0) * JUMPER_PITCH + VIA2_LAND
 
+    # each port's first column reaches its row strip
+    strips = {}
+    for port in cell_description.ports:
+        if port not in STRIPS:
+            raise LayoutError(f"{cell_description.name}: port {port} has no row strip")
+        column_x, landings = next(((c, l) for c, l in columns if port in c), (None, None))
+        if column_x is None:
+            raise LayoutError(f"ports ['{port}'] reach no device")
+        landings[port].append(strip_y(port))
+        strips[port] = column_x[port]
+
     # met2 columns, and each port's pin on its first column
     pinned = set()
     for column_x, landings in columns:
@@ -159,6 +188,19 @@ def draw(cell_description, layout):
     if missing:
         raise LayoutError(f"ports {missing} reach no device")
 
-    canvas.box(BOUNDARY, Box(-RULES.lvtn_gate_enc - WELL_MARGIN, -WELL_MARGIN,
-                             right + 0.1, max(top_edge, height + WELL_MARGIN)))
+    # row strips on met3
+    edge = round(right + 0.1, 3)
+    for port, x in strips.items():
+        y = strip_y(port)
+        canvas.via2(x, y)
+        end = x + RULES.via2 / 2 + RULES.m3_via2_enc if port in SHORT_STRIPS else edge
+        strip = Box(left_edge(), y - STRIP_WIDTH / 2, end, y + STRIP_WIDTH / 2)
+        canvas.box(MET3, strip)
+        canvas.port(MET3, port, strip)
+
+    ys = [strip_y(port) for port in strips]
+    strip_top = max(ys) + STRIP_WIDTH / 2 + RULES.m3_space / 2
+    strip_bottom = min(ys) - STRIP_WIDTH / 2 - RULES.m3_space / 2
+    canvas.box(BOUNDARY, Box(left_edge(), min(-WELL_MARGIN, strip_bottom),
+                             edge, max(top_edge, height + WELL_MARGIN, strip_top)))
     return top

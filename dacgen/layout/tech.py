@@ -30,10 +30,12 @@ VIA1      = (68, 44)
 MET2      = (69, 20)
 VIA2      = (69, 44)
 MET3      = (70, 20)
+VIA3      = (70, 44)
+MET4      = (71, 20)
 BOUNDARY  = (235, 4)
 
-LABEL = {LI1: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-PIN   = {LI1: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+LABEL = {LI1: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN   = {LI1: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 DBU = 0.001
 GRID = 0.005
@@ -56,14 +58,15 @@ class Rules:
     nwell_width:         float = 0.84
     nwell_space:         float = 1.27
 
-    # poly (poly.1a, .2, .4, .7, .8)
+    # poly (poly.1a, .2, .4, .5, .7, .8)
     poly_width:          float = 0.15
     poly_space:          float = 0.21
     poly_diff_space:     float = 0.075
+    poly_tap_space:      float = 0.055
     diff_past_gate:      float = 0.25
     poly_endcap:         float = 0.13
 
-    # local interconnect contact (licon.1, .2, .5a, .5c, .7, .8, .8a, .11, .14, .15)
+    # local interconnect contact (licon.1, .2, .5a, .5c, .7, .8, .8a, .9, .11, .14, .15)
     licon:               float = 0.17
     licon_space:         float = 0.17
     diff_licon_enc:      float = 0.04
@@ -72,6 +75,7 @@ class Rules:
     poly_licon_enc_end:  float = 0.08
     licon_gate_space:    float = 0.055
     poly_licon_diff:     float = 0.19
+    poly_licon_psdm:     float = 0.11
     npc_licon_enc:       float = 0.10
     tap_licon_enc:       float = 0.12
 
@@ -116,6 +120,16 @@ class Rules:
     m3_space:            float = 0.30
     m3_via2_enc:         float = 0.065
     m3_area:             float = 0.24
+
+    # via3 and met4 (via3.1a, .2, .4, .5, m4.1, .2, .3, .4a)
+    via3:                float = 0.20
+    via3_space:          float = 0.20
+    m3_via3_enc:         float = 0.06
+    m3_via3_enc_end:     float = 0.09
+    m4_width:            float = 0.30
+    m4_space:            float = 0.30
+    m4_via3_enc:         float = 0.065
+    m4_area:             float = 0.24
 
 
 RULES = Rules()

@@ -22,7 +22,7 @@ on the pending list `signoff/pending`.
 
 ## 2. Commands
 
-    make          # build/dac10: mismatch.json, sizes.json, then the GDS and SPICE of every cell and dac_matrix, sequence.txt
+    make          # build/dac10: mismatch.json, sizes.json, then the GDS and SPICE of every cell, dac_matrix, dac_switchrows and dac_array, sequence.txt
     make test     # unit tests, the own layout checks on dac_matrix, then signoff run signoff/dac10.toml, whole
 
 ## 3. Layout
@@ -37,19 +37,22 @@ on the pending list `signoff/pending`.
 | `dacgen/driver.py` | the deglitch driver's fall-delay equation and its sizes |
 | `dacgen/sizes.py` | reads the sizer's `sizes.json` for the cell generators |
 | `dacgen/cells.py` | the cell descriptions: devices, nets, ports |
+| `dacgen/gates.py` | the gate library's descriptions (inverters so far) |
 | `dacgen/placement.py` | the placement object of a block: instances, nets, pins, wires, rings |
 | `dacgen/matrix.py` | the placement of the 8 x 8 MSB matrix with its dummy ring, guard ring and ground mesh |
+| `dacgen/switchrows.py` | the placement of the 68 switch cells in six rows under the matrix, with the clock tree and the clock-load cell |
+| `dacgen/array.py` | the placement of `dac_array`: the matrix over the switch rows, joined by straight NS lines |
 | `dacgen/sequence.py` | the gradient model and the switching sequence of the MSB sites (`python -m dacgen sequence`); `dacgen/sequence.txt` is its committed result |
 | `dacgen/checks/` | own layout checks on the GDS: `rings.py` (guard ring and dummies), `vss.py` (VSS on metal) |
 | `dacgen/netlist.py` | the SPICE writer, for cells and for placements |
 | `dacgen/layout/` | layers and rules, devices and taps, one writer per cell, the tiler of placements |
 | `dacgen/views/` | `picture.py`: a PNG of a cell's layout |
-| `dacgen/measure/` | measurement code of the benches; `sigma.py` runs the sigma(I)/I Monte Carlo |
+| `dacgen/measure/` | measurement code of the benches; `sigma.py` runs the sigma(I)/I Monte Carlo; `rows.py` the switch rows' clock path and C_out, run by hand on the extracted rows |
 | `benches/` | ngspice decks of the benches |
-| `studies/` | scripts of the studies that set a size or a figure in the datasheets, run by hand: `row_pitch.py` (the rises at which rows of the matrix stack DRC-clean), `unit_sigma_1000.sh` (the 1,000-sample Monte Carlo of the unit) |
+| `studies/` | scripts of the studies that set a size or a figure in the datasheets, run by hand: `row_pitch.py` (the rises at which rows of the matrix stack DRC-clean), `unit_sigma_1000.sh` (the 1,000-sample Monte Carlo of the unit), `rows_stages.py` (the switch rows' clock path split by stage) |
 | `signoff/` | the sign-off configuration, the locked limits and pending list; `crossings.toml` for the corner crossings, run by hand |
 | `tests/` | unit tests; `tests/cases/` own inputs; `tests/faults/` the planted faults, as patches that `signoff` applies to a copy |
-| `doc/cells.md` | the datasheet of the current cell, the sites, the matrix, its switching sequence and its layout checks |
+| `doc/cells.md` | the datasheet of the current cell, the sites, the matrix, its switching sequence and its layout checks, the switch rows and `dac_array` |
 | `doc/mismatch.md` | the unit device's matching and square-law figures |
 | `doc/sizing.md` | the sizer's equations, sizes, headroom and the sigma(I)/I check |
 | `doc/design_review.rst` | the review findings and what covers each |

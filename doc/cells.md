@@ -2,9 +2,10 @@
 
 ## 1. Scope
 
-The MSB current cell `dac_cell` and its two leaf cells, `dac_site` and
-`dac_switch`, as written by `make` (`python -m dacgen build`) from the
-sizer's `build/dac10/sizes.json`.  The sizing datasheet gives the rule that
+The MSB current cell `dac_cell`, its two leaf cells `dac_site` and
+`dac_switch`, the switch cells of the unary and binary cells, the matrix,
+the switch rows with their clock tree and `dac_array`, as written by `make`
+(`python -m dacgen build`) from the sizer's `build/dac10/sizes.json`.  The sizing datasheet gives the rule that
 set each size.  The driver pull-up and latch sizes were chosen with the cell
 bench of section 5 on the extracted `dac_cell`, and the sizer carries them.
 
@@ -58,6 +59,25 @@ stack.  The nets of both stacks (VSS, DVDD, Q, QB) are joined by met3 jumpers
 above the stacks.  Each stack has its PMOS in one n-well with an n+ tap on
 DVDD and p+ taps on VSS below every four NMOS.
 
+For the switch rows (section 15) every port also has a met3 strip at a
+fixed height above the cell's first element, the same in every cell the
+switch writer draws, so that cells side by side join their strips into row
+rails.  The strips are listed below.  The NS strip runs only from the left
+edge to the NS column, over the cascode, so that it crosses no switch-gate
+column.  The output strips lie in a channel of their own below the devices,
+3 um apart, because they become the output buses (section 15.5).
+
+| Strip | Centre y (um) | Length |
+|---|---|---|
+| IOUTN | -4.2 | cell width |
+| IOUTP | -1.2 | cell width |
+| VSS | 1.0 | cell width |
+| NS | 1.8 | left edge to the NS column |
+| VCAS | 2.6 | cell width |
+| DVDD | 3.4 | cell width |
+| D | 4.2 | cell width |
+| CLK | 5.0 | cell width |
+
 The cascode's fingers are drawn with NS on the inner row and TAIL on the two
 outer rows, so that no switch-gate strip passes the NS column (section 5.4).
 
@@ -94,6 +114,37 @@ cell, run by hand before the bench existed, gave 22 mV at ff_hot with
 2/0.15 and 27 mV at ff, 125 C, 1.4 V with 1.5/0.15.  With 0.9/0.15 the
 extracted cell keeps 77 mV at that crossing (section 7).
 
+The unary cells and the two binary cells have their own switch cells,
+`dac_switch_unary` (4 LSB), `dac_switch_bin2` (2 LSB) and `dac_switch_bin1`
+(1 LSB).  They come from the same description as `dac_switch`
+(`cells.switch_cell`), with its ports, device names, nets and stacks, and
+take the cascode, switch and driver sizes of their own cell from the sizer
+(sizing datasheet, sections 5.2 and 6.9).  The latch is the MSB latch in
+every switch cell, so every cell loads CLK equally, and extraction gives
+each of the four cells 5.97 fF of wiring on CLK.  The sizes that differ and
+the bounding boxes as built by `make` on 2026-12-23, with the row strips, are
+listed below.
+
+| Cell | MC | MSP, MSN | M1, M2 | M3, M4 | M5, M6 | Bounding box (um) | Area (um2) |
+|---|---|---|---|---|---|---|---|
+| dac_switch | 4.0/0.5 x 2 | 0.9/0.15 | 3.0/0.15 | 0.42/0.15 | 0.5/0.15 | 18.47 x 30.52 | 563.6 |
+| dac_switch_unary | 2.0/0.5 | 0.42/0.18 | 2.61/0.15 | 0.42/0.15 | 0.42/0.15 | 17.08 x 30.52 | 521.2 |
+| dac_switch_bin2 | 1.0/0.5 | 0.42/0.18 | 2.61/0.15 | 0.42/0.15 | 0.42/0.15 | 17.08 x 30.52 | 521.2 |
+| dac_switch_bin1 | 0.5/0.5 | 0.42/0.18 | 2.60/0.15 | 0.42/0.15 | 0.42/0.15 | 17.07 x 30.52 | 520.9 |
+
+Every low-order cell fits the place of `dac_switch`.  The three cells pass
+`drc`, `lvs` (19 devices and 8 ports each) and `pex` in a `signoff run` of
+those checks alone before the row strips were added, with 68.2 fF to
+68.3 fF of wiring per cell against 73.7 fF in `dac_switch`.  With the
+strips, the four cells pass `drc`, `lvs` and `pex` in the sign-off
+configuration (section 8).
+
+The sizer solves the low-order drivers for the MSB cell's fall delay, but
+the kit's narrowest input devices already fall faster than that target, so
+M3 to M6 sit at the narrowest bin and the low-order gates fall 7 ps (tt) to
+13 ps (ss corners) early by the driver model (sizing datasheet).
+`tests/test_switch_cells.py` lists this as a miss.
+
 ## 4. dac_cell: current cell
 
 One `dac_site` above one `dac_switch`, joined by one straight met2 NS line.
@@ -102,14 +153,16 @@ never crosses the driver or the latch.  A VSS line runs beside the NS line at
 the minimum met2 spacing, as the quiet neighbouring lines of a column channel
 would, and joins the grounds of both cells on metal.
 
-The line is drawn 386.4 um long, from the top of the switch's NS column to
+The line is drawn 390.8 um long, from the top of the switch's NS column to
 the site's NS row.  That is the longest NS run of the 8 x 8 matrix as
 `dacgen/layout/cell.py` computes it: from the middle of the top site of a
 column through seven more sites (44.71 um each), the dummy row (22.95 um)
 and the guard ring (2 um), and across the near switch row to the far one
-(one switch cell, 26.2 um).  It is shorter than the architecture's 400 um
-because the folded switch cell is 26.2 um tall instead of 43.8 um.
-Extraction gives 44.8 fF on NS.
+(one switch cell, 30.5 um with its row strips).  It is shorter than the
+architecture's 400 um because the folded switch cell is 30.5 um tall
+instead of 43.8 um.  The longest MSB line of `dac_array` is 388.1 um
+(section 16), but the low-order lines run 414.8 um, because their cells sit
+in the lowest switch rows.
 
 The ports are listed below.
 
@@ -185,10 +238,10 @@ from the DC state, in which the driver's inner nodes MP and MN hold no charge.
 
 ### 5.3 Results at the five corners
 
-The table below is from `signoff run signoff/dac10.toml` on 2026-12-22 with
-the sizer's sizes (unit of two 4.92/10.58 um in series),
-`build/signoff/dac10/spec/values.csv` and each corner's `command.log`.
-Every row of the bench is met at every corner.
+The table below is from `signoff run signoff/dac10.toml` on 2026-12-23 with
+the sizer's sizes (unit of two 4.92/10.58 um in series) and the switch cell
+with its row strips, `build/signoff/dac10/spec/values.csv` and each corner's
+`command.log`.  Every row of the bench is met at every corner.
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -198,13 +251,19 @@ Every row of the bench is met at every corner.
 | margin_cascode_mv | | 247.5 | 139.9 | 97.1 | 388.7 | 351.4 |
 | margin_switch_mv | | 209.6 | 298.4 | 172.6 | 222.0 | 99.8 |
 | rout_mohm | at least 100 | 1437 | 869 | 440 | 1350 | 1355 |
-| tail_dip_mv | at most 50 | 29.8 | 22.1 | 20.2 | 40.8 | 37.2 |
-| tail_rise_mv | reported | 185.4 | 172.1 | 160.9 | 202.4 | 182.3 |
-| q_tail_fc | reported | 2.05 | 2.35 | 2.09 | 1.94 | 1.95 |
-| ns_move_mv | at most 2 | 1.46 | 1.07 | 0.71 | 1.72 | 1.47 |
-| clk_to_cross_ns | at most 1.5 | 0.563 | 1.221 | 0.937 | 0.354 | 0.346 |
+| tail_dip_mv | at most 50 | 28.7 | 20.9 | 19.2 | 39.0 | 35.6 |
+| tail_rise_mv | reported | 175.1 | 160.7 | 151.7 | 192.2 | 174.0 |
+| q_tail_fc | reported | 2.59 | 2.99 | 2.83 | 2.44 | 2.45 |
+| ns_move_mv | at most 2 | 1.37 | 1.01 | 0.66 | 1.62 | 1.39 |
+| clk_to_cross_ns | at most 1.5 | 0.567 | 1.231 | 0.943 | 0.356 | 0.348 |
 | vcas_v | | 1.071 | 0.972 | 0.943 | 1.198 | 1.173 |
 | tail_v | | 0.766 | 0.498 | 0.549 | 0.991 | 1.049 |
+
+The row strips changed the bench's transient figures only a little.
+Against the cell without strips (run of 2026-12-22), the tail dip fell by
+1 mV to 2 mV and the NS movement by up to 0.1 mV, the crossing came 4 ps to
+10 ps later, and the charge returned through the tail rose from about
+2.0 fC to 2.4 fC to 3.0 fC.  The cause of that rise was not traced.
 
 The margins equal the sizer's (sizing datasheet, section 5.1) to 0.1 mV.
 Against the 4.58/20 um single-device unit of the previous revision, the
@@ -281,13 +340,13 @@ against 50 mV at ff_cold with high capacitance).
 
 The area is the `signoff run signoff/dac10.toml` figure `CELL.area_um2`, and
 the box is the cell's bounding box read from `build/dac10/CELL.gds` with
-klayout.db after `make`, both on 2026-12-22.
+klayout.db after `make`, both on 2026-12-23.
 
 | Cell | Bounding box (um) | Area (um2) |
 |---|---|---|
 | dac_site | 52.02 x 44.71 | 2325.8 |
-| dac_switch | 18.47 x 26.17 | 483.3 |
-| dac_cell | 60.65 x 432.07 | 26205 |
+| dac_switch | 18.47 x 30.52 | 563.6 |
+| dac_cell | 60.65 x 437.30 | 26522 |
 
 In that run the three cells pass `drc` (KLayout's kit deck and Magic's full
 rules), `lvs` (Magic and Netgen, device kinds and sizes) and `pex`.  Antenna
@@ -567,7 +626,7 @@ sign-off command therefore catches this fault too.
 
 ## 14. Open
 
-- The switch cell is about 3.1 times the architecture's 156 um2 per switch
+- The switch cell is about 3.6 times the architecture's 156 um2 per switch
   place (section 4.6).
 - The VCAS rule is ideal in the bench; the replica bias that realises it is
   not built.
@@ -578,5 +637,283 @@ sign-off command therefore catches this fault too.
 - The NS movement comes within 0.12 mV of its 2 mV row at two corner
   crossings (section 7).
 - The switching sequence is chosen, but nothing reads it back from a layout
-  yet: the placement-sequence check waits for the switch rows, the decoder
-  and the permutation channel of `dac10_core`.
+  yet: the placement-sequence check waits for the decoder and the
+  permutation channel.
+- The switch rows miss the clock path (1.962 ns at ss_cold against 1.5 ns)
+  and the settling estimate (7.738 ns against 7 ns); C_out is 0.52 pF
+  against the 0.3 pF of the settling budget (section 15.5).  Neither is a
+  row yet.
+- The clock skew is 46.6 ps at ss_cold against the 20 ps target.
+- The low-order drivers fall 7 ps to 13 ps early by the driver model,
+  because the kit's narrowest input devices are faster than the target
+  (section 3).
+- The low-order NS lines are 414.8 um long, 24 um longer than the line of
+  `dac_cell`, so the cell bench does not cover their NS capacitance.
+- No AVDD rail is drawn in the switch rows (section 15.1).
+
+## 15. dac_switchrows: switch rows
+
+### 15.1 Floorplan
+
+The switch rows are built by `dacgen/switchrows.py` as one placement object,
+from which `dacgen/netlist.py` writes the subcircuit and
+`dacgen/layout/tiler.py` the GDS, in the x coordinates of the matrix.  The
+68 switch cells stand in six rows of two places per column, so every column
+of the matrix (51.36 um pitch) has 12 places and the block has 96.  Row k
+(row 0 at the top) holds the MSB cells of matrix rows k and k + 4, left and
+right.  In the column of the low-order site five places stay free (row 3
+left, rows 4 and 5), and `switchrows.assign` tries the 120 ways of putting
+the five low-order cells there and keeps the one that leaves the most room
+between cells.  The result is listed below.  The 28 places that stay empty
+in the other columns (rows 4 and 5) hold a clock-load cell each (section
+15.2).
+
+| Cell | Master | Row, place |
+|---|---|---|
+| U0 | dac_switch_unary | row 3, left |
+| U1 | dac_switch_unary | row 4, left |
+| B1 | dac_switch_bin2 | row 4, right |
+| U2 | dac_switch_unary | row 5, left |
+| B0 | dac_switch_bin1 | row 5, right |
+
+Each NS line drops straight from the matrix's NS pin, so a cell's x is set
+by that line, which must land on the cell's NS strip (section 3) with the
+via3's enclosure.  Each cell is drawn either as drawn (R0) or mirrored left
+to right (MY), whichever lets the left cell of a place pair sit furthest
+left and the right cell furthest right; 33 cells are R0 and 35 MY.  Every
+cell keeps 0.65 um from its column's bound (the tap columns of the matrix)
+and 1.3 um from its neighbour, above the n-well spacing.  Rows stand at a
+pitch of 32.015 um (cell height 30.515 um and 1.5 um between rows), and all
+cells of a row share the y of their origin, so their strips line up.
+
+All vertical wiring is met4, each line at its own x, so no two lines cross.
+Measured from a column's left bound, the NS line of matrix row r lies at
+2.035 + 6.42 r um and that of a low-order cell at 4.035 + 6.42 p um (p its
+first pair), as the matrix draws them.  The D line of a cell lies 0.8 um
+right of its NS line and runs from the cell's D strip to the bottom edge.
+The other verticals use the free slots at 6.645 + 6.42 q um: VSS (q = 0) and
+DVDD (q = 1) trunks in every column, the clock spine (q = 3) in every
+column, and the IOUTP, IOUTN and VCAS trunks (q = 4, 5, 6) in the
+low-order column, which reach every row's rail.
+
+The cells' strips, joined by met3 across the gaps, form the row rails:
+IOUTP, IOUTN and VCAS over every cell that has them, DVDD and VSS over the
+whole row.  CLK has one rail per column and row, from bound to bound less
+0.65 um.  Every cell carries its own substrate and well taps.  No AVDD rail
+is drawn, because no device of the rows connects to AVDD; the outputs reach
+it only through the external loads, and the bias will bring it into the
+core.
+
+The picture below was written from `build/dac10/dac_switchrows.gds` by
+`python3 -m dacgen.views.picture build/dac10/dac_switchrows.gds
+doc/dac_switchrows.png --width 900` on 2026-12-23.
+
+![dac_switchrows layout](dac_switchrows.png)
+
+### 15.2 Clock tree
+
+CLK enters at a met2 pin on the bottom edge and drives the root inverter
+`dac_inv_16`, whose output CLKT feeds an H-tree of met3 in three levels
+(tracks at y = 2.0, 3.2 and 4.4 um), halving the distance at every level.
+Its eight leaves are the inputs of one `dac_inv_8` per column, each at the
+same offset from its column's bound, so every path from the root to a
+column inverter has the same length.  Each column inverter drives its
+column's spine, the six CLK rails and the 12 latches of the column, so CLK
+reaches every latch through two inversions and keeps its sense.  The
+inverters are the first cells of the project's gate library
+(`dacgen/gates.py`, `dacgen/layout/gates.py`): one row 4.0 um high with
+met1 rails and their own taps, fingers of 0.65/0.15 um NMOS and 1.0/0.15 um
+PMOS, inputs and outputs on met2.
+
+Every branch has one root inverter, one column inverter, 12 latch loads and
+the same wire.  In the seven columns without low-order cells four of the
+loads are `dac_clkload` cells.  Each holds the latch's clock inverter and,
+as gate capacitors with drain and source on a rail, the other devices that
+CLK and CLKB drive in the latch, all at the latch's sizes.
+`tests/test_switchrows.py` reads from the placement that every column has
+12 loads and one column inverter, that every column's clock wires are the
+same shapes moved by the column pitch, and that the H-tree is symmetric
+about the root with tracks of equal length at each level.
+
+The gate library cells are listed below, from `signoff run
+signoff/dac10.toml` on 2026-12-23.
+
+| Cell | Fingers (NMOS, PMOS) | Width (um) | Area (um2) |
+|---|---|---|---|
+| dac_inv_1 | 1, 1 | 1.00 | 4.36 |
+| dac_inv_2 | 2, 2 | 1.44 | 6.12 |
+| dac_inv_4 | 4, 4 | 2.32 | 9.64 |
+| dac_inv_8 | 8, 8 | 4.08 | 16.68 |
+| dac_inv_16 | 16, 16 | 7.60 | 30.76 |
+| dac_clkload | 3, 3 (one each) | 4.36 | 64.72 |
+
+### 15.3 Ports
+
+The ports are listed below.  Pins on the top edge stand right under the
+matrix's NS pins.
+
+| Port | Layer | Where | Net |
+|---|---|---|---|
+| NS_R_C (63), NS_U0, NS_U1, NS_U2, NS_B1, NS_B0 | met4 | top edge | cascode source of the cell of that site |
+| D_R_C (63), D_U0, D_U1, D_U2, D_B1, D_B0 | met4 | bottom edge | latch input of the cell of that site |
+| CLK | met2 | bottom edge | root inverter input |
+| IOUTP, IOUTN | met4 | bottom edge, low-order column | output trunks |
+| VCAS | met4 | bottom edge, low-order column | cascode gates |
+| DVDD, VSS | met4 | bottom edge, column 0 | supply trunks |
+
+### 15.4 Size and sign-off
+
+The figures below come from `make` and `signoff run signoff/dac10.toml` on
+2026-12-23.
+
+| Figure | Value |
+|---|---|
+| Bounding box | 410.88 um x 203.69 um |
+| Area (`dac_switchrows.area_um2`) | 83,692 um2 |
+| Architecture's estimate (section 4.6), 483 um2 cells as built | about 65,000 um2 |
+| Devices in LVS | 1,683, 142 ports |
+| Extracted wiring (`dac_switchrows.wiring_fF`) | 8,161 fF |
+
+The rows pass drc (KLayout's kit deck and Magic), lvs and pex.  They are
+29 % above the architecture's estimate for the cells as built, because the
+cells grew by 4.35 um for their row strips and output channel.
+
+### 15.5 Timing and output load
+
+The bench is `benches/rows.sp`, filled and run by `python3 -m
+dacgen.measure.rows` on the flat extracted netlist.  NS of every cell is
+held by an ideal sink of the cell's current (16, 4, 2 or 1 LSB), because the
+matrix is not part of the block.  VCAS is the sizer's value at the corner,
+which the balanced-margin rule of the cell bench sets (section 5.1).  The
+outputs are loaded as in the cell bench, and the extracted capacitors are
+scaled by the same field-oxide factor.  Every D switches together, rising
+and then falling, and the last two of four transitions are measured, as in
+the cell bench.  C_out of IOUTP is taken from an AC run at 1 MHz with every
+D high, that of IOUTN with every D low, with CLK low and both outputs held
+at AVDD - 0.5 V.  The wiring part is the scaled extracted capacitance on
+the net, and the drain part is the rest.
+
+| Figure | Definition |
+|---|---|
+| clk_path_ns | CLK pin falling through DVDD/2 to the latest GP/GN crossing of the 68 cells, larger of both directions |
+| clk_skew_ps | latest less earliest crossing, larger of both directions |
+| cout_p_ff, cout_n_ff | C_out of IOUTP and IOUTN |
+| cout_wiring_p_ff, cout_wiring_n_ff | extracted capacitance on the net |
+| cout_drains_p_ff, cout_drains_n_ff | C_out less the wiring |
+| settle_estimate_ns | clk_path_ns + 7.62 x 500 ohm x (1 pF + the larger C_out) |
+
+The results below come from `signoff extract signoff/dac10.toml
+dac_switchrows` and `python3 -m dacgen.measure.rows --netlist
+build/extracted/dac_switchrows.spice --corner CORNER --out build/rows_CORNER`
+on 2026-12-23.  The stage split comes from `python3 studies/rows_stages.py
+build/extracted/dac_switchrows.spice CORNER build/rows_stages_CORNER`, which
+runs the same deck again with the root output and the column clocks
+written out.
+
+| Figure | Target | tt | ss_cold |
+|---|---|---|---|
+| clk_path_ns | at most 1.5 | 0.936 | 1.962 |
+| root inverter and H-tree, ns | | 0.119 | 0.227 |
+| column inverter, spine and rails, ns | | 0.171 to 0.182 | 0.320 to 0.336 |
+| latch and driver, from the column clock, ns | | 0.64 | 1.40 |
+| clk_skew_ps | 20 (architecture, section 4.5) | 15.8 | 46.6 |
+| latest cell | | NS_5_3, D falling | NS_5_3, D falling |
+| cout_p_ff | | 420.9 | 479.7 |
+| cout_n_ff | | 451.5 | 516.0 |
+| cout_wiring_p_ff, cout_wiring_n_ff | | 392.5, 414.9 | 467.1, 493.7 |
+| cout_drains_p_ff, cout_drains_n_ff | | 28.4, 36.7 | 12.6, 22.3 |
+| settle_estimate_ns | at most 7 | 6.466 | 7.738 |
+
+At ss_cold the clock path misses 1.5 ns by 0.46 ns and the settling
+estimate misses 7 ns by 0.74 ns.  The latch and driver take 1.40 ns of the
+path from the column clock's edge, against 1.23 ns from the cell bench's
+ideal 0.1 ns edge, and the tree takes 0.56 ns.  C_out is 0.52 pF, above the
+0.3 pF that the architecture's settling budget assumes (section 5.2), and
+its RC part alone (5.78 ns) takes most of the 7 ns.  The eight column
+clocks arrive within 11 ps to 13 ps of each other at ss_cold and 6 ps to
+8 ps at tt; the rest of the skew lies in the cells and was not split
+further.
+
+The extracted capacitance on IOUTP at tt (392.5 fF) goes 184 fF to VSS
+(substrate and ground wiring), 68 fF to IOUTN, about 50 fF to the cells'
+tails, 31 fF to the switch gates and about 40 fF to the NS and D lines that
+cross the buses, as summed from the extracted netlist by net.  The output
+strips were moved twice while the rows were drawn; C_out at ss_cold for
+each drawing is listed below.
+
+| Drawing of the output strips | cout_p_ff | cout_n_ff | settle_estimate_ns |
+|---|---|---|---|
+| across the devices, 0.4 um from the VCAS and DVDD strips | 548.2 | 676.9 | 8.355 |
+| across the devices, 3 um from every other strip | 465.6 | 522.5 | 7.767 |
+| in a channel below the devices, 3 um apart (as built) | 479.7 | 516.0 | 7.738 |
+
+The second and third drawings differ by 1 % in the larger C_out.  The third
+was kept because its output strips cross no device of the cell.  Across
+the devices the buses took 140 fF (IOUTP) and 198 fF (IOUTN) from the
+cells' own nets, switch gates included; in the channel they take about
+80 fF and 110 fF, mostly from the tails and the switch gates.
+
+C_out was compared once with a hand sum.  For the 68 IOUTP drains at tt,
+the kit's junction, gate-edge and overlap capacitances of
+`nfet_01v8_lvt` at 1.1 V of reverse bias give 0.56 fF for an MSB switch and
+0.27 fF for a low-order one, 36.6 fF in all.  With the 392.5 fF of
+extracted wiring that is 429.1 fF, against 420.9 fF from the AC run.
+`tests/test_rows_bench.py` makes the same comparison on a three-cell case.
+
+The whole command took 59 s on one core at ss_cold (1,683 devices, both AC
+runs and the transient), measured on 2026-12-23.
+
+## 16. dac_array: matrix and switch rows
+
+### 16.1 Floorplan
+
+`dacgen/array.py` places `dac_matrix` and `dac_switchrows` in one placement
+object, from which the netlist and the GDS are written.  Both share x, and
+the rows' top edge lies 3 um below the matrix's lowest shape.  Each NS line
+leaves the matrix on its met2 lane, steps up to met4 through one via2 and
+one via3 1.5 um below the matrix, and drops straight to the rows' pin and on
+to its cell, so every NS line is one vertical run with no crossing.  The
+rows' VSS trunks rise into the matrix and land through via3 on its lowest
+met3 ground strap, so the array has one VSS net.  `tests/test_switchrows.py`
+checks from the placement that every NS pin of the matrix has one switch
+cell in its own column, that its line pieces share the pin's x, and that
+no two vertical lines of different nets touch.
+
+The longest NS line, from the site's NS row to the cell's NS strip, is
+388.1 um for an MSB cell (NS_0_7) and 414.8 um for the low-order cells in
+the lowest row (NS_U2 and NS_B0); the shortest is 173.0 um.
+
+The picture below was written from `build/dac10/dac_array.gds` by
+`python3 -m dacgen.views.picture build/dac10/dac_array.gds
+doc/dac_array.png --width 500` on 2026-12-23.
+
+![dac_array layout](dac_array.png)
+
+### 16.2 Ports
+
+| Port | Layer | Where | Net |
+|---|---|---|---|
+| D_R_C (63), D_U0, D_U1, D_U2, D_B1, D_B0 | met4 | bottom edge | latch inputs |
+| CLK | met2 | bottom edge | clock |
+| IOUTP, IOUTN | met4 | bottom edge | outputs |
+| VCAS | met4 | bottom edge | cascode gates |
+| DVDD | met4 | bottom edge | digital supply |
+| VB | met2 | top edge | source gates |
+| VSS | met1 | the matrix's guard ring | ground of both parts |
+
+### 16.3 Size and sign-off
+
+The figures below come from `make` and `signoff run signoff/dac10.toml` on
+2026-12-23.
+
+| Figure | Value |
+|---|---|
+| Bounding box | 427.83 um x 613.33 um |
+| Area (`dac_array.area_um2`) | 262,401 um2 (0.262 mm2) |
+| Devices in LVS | 4,059, 75 ports |
+| Extracted wiring (`dac_array.wiring_fF`) | 17,295 fF |
+
+`dac_array` passes drc, lvs and pex.  With the architecture's shares for the
+permutation channel and decoder (0.030 mm2) and the bias (0.003 mm2)
+(section 4.6), the whole core comes to about 0.295 mm2, against the
+specification's 0.35 mm2.

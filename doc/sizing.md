@@ -13,7 +13,9 @@ kit's top bin.  Cascode and switch start from seed sizes and are widened
 until every device keeps 50 mV of V_ds - V_dsat at every corner.  The
 unary and binary switches are fitted to their own currents, and the
 deglitch driver's input devices follow from the fall-delay equation of
-section 6.  `make` runs the specification, the extraction, the sizer and
+section 6.  Each unary and binary driver takes the MSB pull-up scaled by
+the rise load of its own switch gate and is solved for the MSB cell's fall
+delay (section 6.9).  `make` runs the specification, the extraction, the sizer and
 the cell build in that order through file dependencies.
 
 ## 2. Equations as implemented
@@ -116,7 +118,16 @@ Widths are per finger.
 | driver_delay (M3, M4) | 0.42 | 0.15 | 1 | narrowest bin, so the falling gate waits (section 6) |
 | driver_input (M5, M6) | 0.5 | 0.15 | 1 | fall-delay equation at the target delay (section 6) |
 | driver_pullup (M1, M2) | 3.0 | 0.15 | 1 | chosen with the cell bench on the extracted cell |
-| latch_n | 1.0 | 0.15 | 1 | chosen with the cell bench on the extracted cell |
+| unary_driver_pullup | 2.61 | 0.15 | 1 | MSB pull-up scaled by GN's rise load, 2.449 fF against 2.816 fF (section 6.9) |
+| unary_driver_delay | 0.42 | 0.15 | 1 | narrowest bin, so the falling gate waits |
+| unary_driver_input | 0.42 | 0.15 | 1 | narrowest bin, the slowest fall the bins allow (section 6.9) |
+| binary2_driver_pullup | 2.61 | 0.15 | 1 | MSB pull-up scaled by GN's rise load, 2.444 fF against 2.816 fF |
+| binary2_driver_delay | 0.42 | 0.15 | 1 | narrowest bin, so the falling gate waits |
+| binary2_driver_input | 0.42 | 0.15 | 1 | narrowest bin, the slowest fall the bins allow |
+| binary1_driver_pullup | 2.60 | 0.15 | 1 | MSB pull-up scaled by GN's rise load, 2.440 fF against 2.816 fF |
+| binary1_driver_delay | 0.42 | 0.15 | 1 | narrowest bin, so the falling gate waits |
+| binary1_driver_input | 0.42 | 0.15 | 1 | narrowest bin, the slowest fall the bins allow |
+| latch_n | 1.0 | 0.15 | 1 | chosen with the cell bench on the extracted cell; the same latch in every switch cell, so every cell loads CLK equally |
 | latch_p | 1.5 | 0.15 | 1 | 1.5 times the latch NMOS |
 
 ## 5. Headroom
@@ -476,6 +487,49 @@ gradually and M1 still conducts, whereas the model takes an ideal edge at the
 charge on MP and MN and the square-law description of velocity-saturated
 devices account for the rest.
 
+### 6.9 Unary and binary drivers
+
+The unary and binary cells switch together with the MSB cells at mid-scale,
+so their switch gates should cross at the same time as an MSB cell's
+(review finding 9).  Their 0.42/0.18 switches load the gates less than the
+MSB switch, and each driver is sized in two `design` runs with the tail at
+the cell's own current (4, 2 and 1 LSB):
+
+1. The first run puts the MSB pull-up (3.0/0.15) on the cell's switch and
+   reads GN's rise load C_N.
+2. The pull-up width is the MSB width times C_N over the MSB cell's C_N
+   (2.816 fF), rounded up to 0.01 um and held at 0.42 um or more.
+3. The second run, with that pull-up, solves M3/M4 and M5/M6 for the MSB
+   target of 52.8 ps at tt.
+
+The second run refuses every cell, because the narrowest M5/M6 already
+falls faster than the target.  The first run refuses it too, and C_N is
+then read from the tables that the run left.  The sizer draws M5/M6 at the
+narrowest bin, the slowest fall that the bins allow, and writes both
+refusals into `sizes.json` under `low_order_drivers`.  A longer input
+device would slow the fall, but the model's NMOS figures are measured at
+L = 0.15 um only.  The latch is the MSB cell's in every switch cell, so
+that every cell loads CLK equally.  The results from `make` on 2026-12-23
+are listed below, with the fall delay of the gate-node model.
+
+| Cell | C_N, MSB pull-up (fF) | M1, M2 (um) | M3, M4 / M5, M6 (um) | C_N (fF) | C_P (fF) | tt (ps) | ss_cold (ps) | ss_hot (ps) | ff_cold (ps) | ff_hot (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| MSB (16 LSB) | 2.816 | 3.0 | 0.42 / 0.50 | 2.816 | 2.035 | 52.82 | 91.72 | 89.53 | 33.97 | 40.32 |
+| unary (4 LSB) | 2.449 | 2.61 | 0.42 / 0.42 | 2.313 | 1.520 | 45.75 | 80.13 | 77.10 | 29.78 | 35.24 |
+| binary2 (2 LSB) | 2.444 | 2.61 | 0.42 / 0.42 | 2.308 | 1.512 | 45.55 | 79.80 | 76.74 | 29.66 | 35.09 |
+| binary1 (1 LSB) | 2.440 | 2.60 | 0.42 / 0.42 | 2.301 | 1.502 | 45.36 | 79.50 | 76.40 | 29.54 | 34.95 |
+
+In the model the low-order gates fall 7.1 ps to 7.5 ps before the MSB
+gates at tt, 4.2 ps to 5.4 ps at the ff corners and 11.6 ps to 13.1 ps at
+the ss corners.  This is a listed miss in `tests/test_sizing.py`
+(`test_low_order_falls_land_with_the_msb_fall`).  The model holds the
+devices alone.  Extraction adds 7.1 fF to GP and 7.9 fF
+to GN of each low-order switch cell, against 8.0 fF and 8.7 fF in
+`dac_switch`, which is several times the device load.  The crossing times
+of the drawn cells are therefore left to the dynamic bench that finding 9
+names.  The six runs raise the time of `make build/dac10/sizes.json JOBS=2`
+from 44.8 s to 139.5 s (151.0 s in a second run).
+
 ## 7. The sigma(I)/I invariant
 
 Four decks hold 200 single units and 200 MSB cells of 16 units between
@@ -527,6 +581,8 @@ with a hand calculation are listed below.
 | Equations (2) and (3) | architecture section 4.1: A_VT 7.72 mV um, K' 226 uA/V2, 0.557 % | L 21.1 um, split into two 10.55 um devices, 0.557 % at the total W L |
 | Equation (2) at a stack's total W L | two 4.92/10.58 um, A_VT 8.026 mV um, A_beta 0.1547 % um, by hand | 0.5563 % |
 | Driver fall delay | transistor-level transient of the driver alone at tt (section 6.8) | 52.8 ps against 66.3 ps, ratio 0.80, limit 35 % |
+| Low-order pull-up | 3.0 um x 2.449 fF / 2.816 fF = 2.609 um by hand, rounded up to 2.61 um; loads just past a 0.01 um step, under the 0.42 um bin, missing and non-positive loads | met |
+| Refused driver | narrowest M5/M6 taken only when the target lies 0.1 ps above its fall, refused 0.1 ps below it | met |
 | Bin limits | L 20.2 um stays one device, 20.21 um becomes two of 10.11 um, 40.41 um three; a missing or garbled top bin, L 0.14 um and W 0.41 um refused | met |
 | Margin routine | three unequal margins in every order; a missing or garbled value fails | met |
 | Unit margin | drain-side device taken in both orders of a stack; a stack without its drain-side device fails (`tests/test_headroom.py`) | met |
