@@ -592,23 +592,30 @@ with a hand calculation are listed below.
 ## 9. Run time
 
 The stage times below come from `.ci/run` on clean clones with an empty
-HOME on 2026-12-22, before the stack (commit b9e52dc, single 4.58/20 um
-unit) and after it, each on the 8-core development machine (`bash .ci/run`)
-and restricted to two of its cores (`taskset -c 0,1 bash .ci/run`).  No
+HOME, restricted to two cores of the 8-core development machine
+(`taskset -c 0,1 bash .ci/run`): on 2026-12-22 after the unit stack (commit
+bf21fdf) and on 2026-12-23 with the switch rows, `dac_array`, the gate
+library's inverters and the low-order switch cells (commit 79e61a0).  No
 separate 2-core machine was used.  The sign-off checks run in parallel, so
 their times overlap.
 
-| Stage | 8 cores, before | 8 cores, after | 2 cores, before | 2 cores, after |
-|---|---|---|---|---|
-| install | 6 s | 5 s | 6 s | 5 s |
-| build (extraction, sizing, cells) | 21 s | 33 s | 84 s | 79 s |
-| test, all | 93 s | 178 s | 186 s | 250 s |
-| of which pytest | 54 s | 123 s | 73 s | 99 s |
-| of which sign-off drc | 38 s | 54 s | 56 s | 51 s |
-| of which sign-off lvs | 22 s | 39 s | 77 s | 54 s |
-| of which sign-off pex | 21 s | 39 s | 75 s | 51 s |
-| of which sign-off spec (cell bench, five corners) | 18 s | 41 s | 112 s | 149 s |
-| total | 120 s | 216 s | 276 s | 334 s |
+| Stage | 2 cores, stack | 2 cores, switch rows |
+|---|---|---|
+| install | 5 s | 5 s |
+| build (extraction, sizing, cells) | 79 s | 152 s |
+| test, all | 250 s | 334 s |
+| of which pytest | 99 s | 120 s |
+| of which sign-off drc | 51 s | 127 s |
+| of which sign-off lvs | 54 s | 188 s |
+| of which sign-off pex | 51 s | 188 s |
+| of which sign-off spec (cell bench, five corners) | 149 s | 200 s |
+| total | 334 s | 491 s |
+
+The build grew by the six driver designs of the low-order cells (section
+6.9), which run one after another.  DRC, LVS and extraction grew by
+`dac_switchrows` (1,683 devices) and `dac_array` (4,059 devices).  The rows
+bench (`python3 -m dacgen.measure.rows`, 59 s a corner on one core) is not
+run by CI yet.
 
 The sigma(I)/I invariant of section 7 took 19.7 s with the single-device
 unit (one deck of 3,400 devices).  The stacked unit in one deck of 6,800
