@@ -49,7 +49,7 @@ on the pending list `signoff/pending`.
 | `dacgen/views/` | `picture.py`: a PNG of a cell's layout |
 | `dacgen/measure/` | measurement code of the benches; `sigma.py` runs the sigma(I)/I Monte Carlo; `rows.py` the switch rows' clock path and C_out, run by hand on the extracted rows |
 | `benches/` | ngspice decks of the benches |
-| `studies/` | scripts of the studies that set a size or a figure in the datasheets, run by hand: `row_pitch.py` (the rises at which rows of the matrix stack DRC-clean), `unit_sigma_1000.sh` (the 1,000-sample Monte Carlo of the unit), `rows_stages.py` (the switch rows' clock path split by stage) |
+| `studies/` | scripts of the studies that set a size or a figure in the datasheets, run by hand: `row_pitch.py` (the rises at which rows of the matrix stack DRC-clean), `unit_sigma_1000.sh` (the 1,000-sample Monte Carlo of the unit), `rows_stages.py` (the switch rows' clock path split by stage), `ns_lines.py` (the length of every NS line of `dac_array`) |
 | `signoff/` | the sign-off configuration, the locked limits and pending list; `crossings.toml` for the corner crossings, run by hand |
 | `tests/` | unit tests; `tests/cases/` own inputs; `tests/faults/` the planted faults, as patches that `signoff` applies to a copy |
 | `doc/cells.md` | the datasheet of the current cell, the sites, the matrix, its switching sequence and its layout checks, the switch rows and `dac_array` |

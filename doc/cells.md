@@ -161,7 +161,7 @@ and the guard ring (2 um), and across the near switch row to the far one
 (one switch cell, 30.5 um with its row strips).  It is shorter than the
 architecture's 400 um because the folded switch cell is 30.5 um tall
 instead of 43.8 um.  The longest MSB line of `dac_array` is 388.1 um
-(section 16), but the low-order lines run 414.8 um, because their cells sit
+(section 16.1), but the low-order lines run 414.8 um, because their cells sit
 in the lowest switch rows.
 
 The ports are listed below.
@@ -880,8 +880,9 @@ cell in its own column, that its line pieces share the pin's x, and that
 no two vertical lines of different nets touch.
 
 The longest NS line, from the site's NS row to the cell's NS strip, is
-388.1 um for an MSB cell (NS_0_7) and 414.8 um for the low-order cells in
-the lowest row (NS_U2 and NS_B0); the shortest is 173.0 um.
+388.1 um for the MSB cells of matrix row 0 and 414.8 um for the low-order
+cells in the lowest switch row (NS_U2 and NS_B0); the shortest is 173.0 um
+(`python3 studies/ns_lines.py`, 2026-12-23).
 
 The picture below was written from `build/dac10/dac_array.gds` by
 `python3 -m dacgen.views.picture build/dac10/dac_array.gds
