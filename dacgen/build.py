@@ -32,13 +32,6 @@ def matrix_placement(table, layout=None):
     return matrix.place(table, footprints), drawn
 
 
-def matrix_views(table, layout, source):
-    """The matrix placement, then its GDS and subcircuit from that placement alone."""
-    block, drawn = matrix_placement(table, layout)
-    tiler.draw(block, layout, WRITERS, drawn)
-    return netlist.placement_subckt(block, source)
-
-
 def rows_placement(table, layout=None):
     """The switch-row placement under the matrix, its masters drawn into layout."""
     layout = new_layout() if layout is None else layout
@@ -47,12 +40,6 @@ def rows_placement(table, layout=None):
     drawn = {name: WRITERS[name](master, layout) for name, master in masters.items()}
     shapes = {name: switchrows.shape(layout, master) for name, master in drawn.items()}
     return switchrows.place(table, block, shapes, masters), drawn
-
-
-def rows_views(table, layout, source):
-    block, drawn = rows_placement(table, layout)
-    tiler.draw(block, layout, WRITERS, drawn)
-    return netlist.placement_subckt(block, source)
 
 
 def array_placement(table, layout=None):
@@ -66,13 +53,14 @@ def array_placement(table, layout=None):
     return placed, {"dac_matrix": matrix_cell, "dac_switchrows": rows_cell}
 
 
-def array_views(table, layout, source):
-    block, drawn = array_placement(table, layout)
+def block_views(placement, table, layout, source):
+    """A block's placement, then its GDS and subcircuit from that placement alone."""
+    block, drawn = placement(table, layout)
     tiler.draw(block, layout, WRITERS, drawn)
     return netlist.placement_subckt(block, source)
 
 
-BLOCKS = {"dac_matrix": matrix_views, "dac_switchrows": rows_views, "dac_array": array_views}
+BLOCKS = {"dac_matrix": matrix_placement, "dac_switchrows": rows_placement, "dac_array": array_placement}
 
 
 def build(sizes_path, out, names=None):
@@ -87,7 +75,7 @@ def build(sizes_path, out, names=None):
     for name in names:
         layout = new_layout()
         if name in BLOCKS:
-            spice = BLOCKS[name](table, layout, source)
+            spice = block_views(BLOCKS[name], table, layout, source)
         else:
             description = DESCRIPTIONS[name](table)
             WRITERS[name](description, layout)

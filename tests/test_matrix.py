@@ -21,7 +21,7 @@ def made():
         pytest.fail(f"{SIZES} is missing; run make first")
     table = sizes.load(SIZES)
     layout = new_layout()
-    spice = build.matrix_views(table, layout, "test")
+    spice = build.block_views(build.matrix_placement, table, layout, "test")
     block, _ = build.matrix_placement(table)
     return table, layout, spice, block
 
