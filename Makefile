@@ -2,7 +2,9 @@
 # Makefile  build the cells of dac10 and test them
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
+BASE_PYTHON ?= python3
+VENV    ?= build/venv
+PYTHON  ?= $(VENV)/bin/python
 SPEC    ?= specs/dac10.yaml
 LIMITS  ?= signoff/dac10.limits.toml
 OUT     ?= build/dac10
@@ -10,21 +12,34 @@ JOBS    ?= $(shell nproc)
 
 CELLS   := dac_site dac_switch dac_switch_unary dac_switch_bin2 dac_switch_bin1 dac_cell dac_lowsite \
            dac_dummy dac_dummy_unit dac_matrix dac_clkload dac_inv_1 dac_inv_2 dac_inv_4 dac_inv_8 \
-           dac_inv_16 dac_switchrows dac_array
+           dac_inv_16 dac_inv_32 dac_switchrows dac_array
 VIEWS   := $(foreach cell,$(CELLS),$(OUT)/$(cell).gds $(OUT)/$(cell).spice)
 SOURCES := $(wildcard dacgen/*.py dacgen/layout/*.py)
 
-.PHONY: all test unit checks signoff clean
+# the packages that dacgen imports, in a virtual environment of its own,
+# unless PYTHON names another interpreter
+SETUP   := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/ready)
+# bench commands and fault builds of signoff start python3 from PATH
+RUN_PATH := $(if $(SETUP),$(abspath $(VENV))/bin:)$(PATH)
+
+.PHONY: all setup test unit checks signoff clean
 
 all: $(VIEWS) $(OUT)/sequence.txt
 
-$(OUT)/mismatch.json: $(SPEC) $(LIMITS) dacgen/spec.py dacgen/mismatch.py
+setup: $(SETUP)
+
+$(VENV)/ready: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+$(OUT)/mismatch.json: $(SPEC) $(LIMITS) dacgen/spec.py dacgen/mismatch.py | $(SETUP)
 	$(PYTHON) -m dacgen extract --spec $(SPEC) --corners $(LIMITS) --out $(OUT) -j $(JOBS)
 
 $(OUT)/sizes.json: $(OUT)/mismatch.json $(SPEC) $(LIMITS) dacgen/sizing.py dacgen/driver.py dacgen/headroom.py
 	$(PYTHON) -m dacgen size --spec $(SPEC) --mismatch $(OUT)/mismatch.json --corners $(LIMITS) --out $(OUT) -j $(JOBS)
 
-$(VIEWS) &: $(OUT)/sizes.json $(SOURCES)
+$(VIEWS) &: $(OUT)/sizes.json $(SOURCES) | $(SETUP)
 	$(PYTHON) -m dacgen build --sizes $(OUT)/sizes.json --out $(OUT)
 
 $(OUT)/sequence.txt: $(OUT)/sizes.json $(SPEC) $(SOURCES)
@@ -32,7 +47,7 @@ $(OUT)/sequence.txt: $(OUT)/sizes.json $(SPEC) $(SOURCES)
 
 test: unit checks signoff
 
-unit: $(OUT)/sizes.json $(OUT)/sequence.txt
+unit: $(OUT)/sizes.json $(OUT)/sequence.txt | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 checks: $(OUT)/dac_matrix.gds
@@ -40,7 +55,7 @@ checks: $(OUT)/dac_matrix.gds
 	$(PYTHON) -m dacgen.checks.vss $(OUT)/dac_matrix.gds
 
 signoff: all
-	signoff run signoff/dac10.toml
+	PATH="$(RUN_PATH)" signoff run signoff/dac10.toml
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vvcas vcas 0 @VCAS@
 
-* NS sinks, one per cell
+* every site: a sink of its current and the extracted wiring of its NS net
 @SINKS@
 
 * ------------------------------------------------------------------------------
@@ -68,7 +68,7 @@ ac lin 1 @FREQUENCY@ @FREQUENCY@
 let cout_n = imag(i(vin)) / (2 * pi * @FREQUENCY@)
 print cout_n
 
-* four transitions, the last two measured
+* one pair of transitions from the operating point
 alter vfn ac = 0
 alter rfp = 1e12
 alter rfn = 1e12

@@ -133,7 +133,7 @@ def dac_dummy_unit(sizes):
 
 SWITCH_PORTS = ["NS", "VCAS", "D", "CLK", "IOUTP", "IOUTN", "DVDD", "VSS"]
 SWITCH_ROLES = ("cascode", "switch", "driver_pullup", "driver_delay", "driver_input")
-LATCH_ROLES = ("latch_n", "latch_p")
+LATCH_ROLES = ("latch_n", "latch_p", "latch_inverter_n", "latch_inverter_p")
 
 
 def switch_cell(name, prefix, sizes):
@@ -178,15 +178,15 @@ def switch_cell(name, prefix, sizes):
     add("MCKN", NMOS, size["latch_n"], "CLKB", "CLK", "VSS", "VSS", latch)
     add("MTIN", NMOS, size["latch_n"], "A", "CLKB", "D", "VSS", latch)
     add("MTFN", NMOS, size["latch_n"], "A", "CLK", "Q", "VSS", latch)
-    add("MIAN", NMOS, size["latch_n"], "QB", "A", "VSS", "VSS", latch)
-    add("MIBN", NMOS, size["latch_n"], "Q", "QB", "VSS", "VSS", latch)
+    add("MIAN", NMOS, size["latch_inverter_n"], "QB", "A", "VSS", "VSS", latch)
+    add("MIBN", NMOS, size["latch_inverter_n"], "Q", "QB", "VSS", "VSS", latch)
 
     # latch PMOS in the same order, one n-well on DVDD
     add("MCKP", PMOS, size["latch_p"], "CLKB", "CLK", "DVDD", "DVDD", latch)
     add("MTIP", PMOS, size["latch_p"], "A", "CLK", "D", "DVDD", latch)
     add("MTFP", PMOS, size["latch_p"], "A", "CLKB", "Q", "DVDD", latch)
-    add("MIAP", PMOS, size["latch_p"], "QB", "A", "DVDD", "DVDD", latch)
-    add("MIBP", PMOS, size["latch_p"], "Q", "QB", "DVDD", "DVDD", latch)
+    add("MIAP", PMOS, size["latch_inverter_p"], "QB", "A", "DVDD", "DVDD", latch)
+    add("MIBP", PMOS, size["latch_inverter_p"], "Q", "QB", "DVDD", "DVDD", latch)
     return cell
 
 

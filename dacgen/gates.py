@@ -13,7 +13,7 @@ GATE_PORTS = ["A", "Y", "DVDD", "VSS"]
 NMOS_FINGER = Size(w=0.65, l=0.15, fingers=1)
 PMOS_FINGER = Size(w=1.0, l=0.15, fingers=1)
 
-INVERTER_DRIVES = (1, 2, 4, 8, 16)
+INVERTER_DRIVES = (1, 2, 4, 8, 16, 32)
 
 
 def inverter(drive):

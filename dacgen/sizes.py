@@ -8,7 +8,7 @@ from dataclasses import dataclass
 KITS = ("sky130A",)
 
 ROLES = ("unit", "cascode", "switch", "driver_pullup", "driver_input",
-         "driver_delay", "latch_n", "latch_p")
+         "driver_delay", "latch_n", "latch_p", "latch_inverter_n", "latch_inverter_p")
 LOW_ORDER_ROLES = tuple(f"{cell}_{part}" for cell in ("unary", "binary2", "binary1")
                         for part in ("cascode", "switch", "driver_pullup", "driver_delay", "driver_input"))
 DEVICE_ROLES = ROLES + LOW_ORDER_ROLES + ("reference_unit", "reference_cascode")

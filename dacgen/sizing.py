@@ -89,6 +89,10 @@ FIXED = {
                                     "the same latch in every switch cell, so every cell loads CLK equally"),
     "latch_p": Device(1.5, 0.15, 1, "1.5 times the latch NMOS for equal edges; the same latch in every "
                                     "switch cell"),
+    "latch_inverter_n": Device(1.0, 0.15, 4, "four fingers of the latch NMOS: the latch's inverters drive "
+                                             "the driver's pull-ups, and one finger took 0.3 ns a stage "
+                                             "at ss_cold (cell datasheet, clock path attempts)"),
+    "latch_inverter_p": Device(1.5, 0.15, 4, "four fingers of the latch PMOS, as its NMOS"),
 }
 
 

@@ -47,8 +47,8 @@ ROW_RAILS = ("VSS", "IOUTP", "VCAS", "IOUTN", "DVDD")
 LOW_MASTERS = {"U0": "dac_switch_unary", "U1": "dac_switch_unary", "U2": "dac_switch_unary",
                "B1": "dac_switch_bin2", "B0": "dac_switch_bin1"}
 LOAD = "dac_clkload"
-COLUMN_BUFFER = "dac_inv_8"
-ROOT_BUFFER = "dac_inv_16"
+COLUMN_BUFFER = "dac_inv_16"
+ROOT_BUFFER = "dac_inv_32"
 
 
 # ------------------------------------------------------------------------------

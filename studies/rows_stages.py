@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
 # rows_stages.py  clock path of the switch rows split by stage
 # ------------------------------------------------------------------------------
-"""Run as python3 studies/rows_stages.py NETLIST CORNER OUT.
+"""Run as python3 studies/rows_stages.py ROWS MATRIX CORNER OUT [SIZES].
 
-Runs the rows bench (dacgen.measure.rows) on the extracted dac_switchrows,
+Runs the rows bench (dacgen.measure.rows) on the extracted dac_switchrows
+and dac_matrix,
 then its deck again with the root output CLKT and the eight column clocks
 CLK_C0 to CLK_C7 written out, and prints each stage's delay at the two
 measured falling CLK edges: the CLK pin to CLKT rising (root inverter and
@@ -28,10 +29,12 @@ def rising_crossing(time, wave, level, after):
     return falling_crossing(time, -wave, -level, after)
 
 
-def main(netlist, corner, out):
+def main(netlist, matrix, corner, out, sizes=ROOT / "build" / "dac10" / "sizes.json"):
     out = Path(out)
-    result, site, direction = rows.run(netlist, corner, out, ROOT / "build" / "dac10" / "sizes.json",
-                                       ROOT / "signoff" / "dac10.limits.toml")
+    out.mkdir(parents=True, exist_ok=True)
+    joined = out / "rows_and_matrix.spice"
+    joined.write_text(Path(netlist).read_text() + "\n" + Path(matrix).read_text())
+    result, site, direction = rows.run(joined, corner, out, sizes, ROOT / "signoff" / "dac10.limits.toml")
     deck = (out / "rows.sp").read_text()
     probes = " ".join(["v(clk)", "v(xrows.clkt)"] + [f"v(xrows.clk_c{c})" for c in range(COLUMNS)])
     deck = deck.replace(".endc", f"wrdata stages.txt {probes}\n.endc")
@@ -55,6 +58,6 @@ def main(netlist, corner, out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: python3 studies/rows_stages.py NETLIST CORNER OUT")
+    if len(sys.argv) not in (5, 6):
+        sys.exit("usage: python3 studies/rows_stages.py ROWS MATRIX CORNER OUT [SIZES]")
     sys.exit(main(*sys.argv[1:]))

@@ -20,7 +20,7 @@ from dacgen.layout.tech import BOUNDARY, DIFF, MET1, MET2, MET3, POLY
 from dacgen.sizes import Size
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-DRIVES = {f"dac_inv_{n}": n for n in (1, 2, 4, 8, 16)}
+DRIVES = {f"dac_inv_{n}": n for n in (1, 2, 4, 8, 16, 32)}
 
 
 def drawn(name):

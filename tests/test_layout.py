@@ -99,8 +99,9 @@ def test_switch_gate_area_matches_description(table):
     top = switch.draw(cells.dac_switch(table), layout)
     # by hand: cascode 2 * 4 * 0.5 = 4; switches 2 * 2 * 0.15 = 0.6;
     # M3, M4 2 * 0.5 * 0.15 = 0.15; M5, M6 2 * 1 * 0.15 = 0.3;
-    # five latch NMOS 5 * 0.65 * 0.15 = 0.4875; seven PMOS 7 * 1 * 0.15 = 1.05
-    assert gate_area_um2(layout, top) == pytest.approx(6.5875, abs=1e-6)
+    # latch NMOS 3 * 0.65 * 0.15 + 2 * 2 * 0.65 * 0.15 = 0.6825;
+    # PMOS M1, M2 and three of the latch 5 * 1 * 0.15 = 0.75, latch inverters 2 * 2 * 1 * 0.15 = 0.6
+    assert gate_area_um2(layout, top) == pytest.approx(7.0825, abs=1e-6)
 
 
 @pytest.mark.parametrize("name, writer", [("dac_site", site.draw), ("dac_switch", switch.draw),
@@ -119,8 +120,8 @@ def test_every_port_is_labelled_on_metal(table, name, writer):
 def test_cell_holds_site_and_switch_gates(table):
     layout = new_layout()
     top = cell.draw(cells.dac_cell(table), layout)
-    # 1376 um2 of the site and 6.5875 um2 of the switch, as above
-    assert gate_area_um2(layout, top) == pytest.approx(1376.0 + 6.5875, abs=1e-6)
+    # 1376 um2 of the site and 7.0825 um2 of the switch, as above
+    assert gate_area_um2(layout, top) == pytest.approx(1376.0 + 7.0825, abs=1e-6)
 
 
 def test_cell_ns_line_is_one_straight_run_of_the_column_length(table):

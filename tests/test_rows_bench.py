@@ -15,6 +15,7 @@ HERE = os.path.dirname(__file__)
 ROOT = os.path.dirname(HERE)
 SWITCH = os.path.join(HERE, "cases", "rows_switch.spice")
 THREE = os.path.join(HERE, "cases", "rows_three.spice")
+THREE_MATRIX = os.path.join(HERE, "cases", "rows_three_matrix.spice")
 SIZES = os.path.join(ROOT, "build", "dac10", "sizes.json")
 CORNERS = os.path.join(ROOT, "signoff", "dac10.limits.toml")
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
@@ -262,7 +263,8 @@ def test_deck_is_filled_completely():
     text = open(THREE).read()
     ports, devices = read_cell(text, rows.BLOCK)
     cells = rows.find_cells(ports, devices, 3)
-    deck = rows.write_deck(ports, cells, "header.spice", "rows.spice", "waves.txt", 0.9721, 1.4)
+    deck = rows.write_deck(ports, cells, {"0_0": 1e-14, "0_1": 1e-14, "U0": 1e-14}, "header.spice",
+                           "rows.spice", "waves.txt", 0.9721, 1.4)
     assert not re.search(r"@[A-Z_]+@", deck)
     assert "xrows ns_0_0 ns_0_1 ns_u0 d d d clk ioutp ioutn vcas dvdd 0 dac_switchrows" in deck
     assert "ins_0_0 ns_0_0 0 {16*lsb}" in deck and "ins_u0 ns_u0 0 {4*lsb}" in deck
@@ -333,22 +335,27 @@ VDD = 1.4
 
 
 def clock(time):
-    """CLK of the bench: rising at 5 ns in every 20 ns, falling at 15 ns, 0.1 ns edges."""
-    return np.interp(time % 20e-9, [0, 4.95e-9, 5.05e-9, 14.95e-9, 15.05e-9, 20e-9], [0, 0, VDD, VDD, 0, 0])
+    """CLK of the bench: rising at 2.5 ns in every 10 ns, falling at 7.5 ns, 0.1 ns edges."""
+    return np.interp(time % 10e-9, [0, 2.45e-9, 2.55e-9, 7.45e-9, 7.55e-9, 10e-9], [0, 0, VDD, VDD, 0, 0])
 
 
 def gates(time, delays):
-    """GP - GN of a cell that crosses delays[0] after the CLK edge at 55 ns (D rising)
-    and delays[1] after that at 75 ns (D falling), with 0.2 ns ramps."""
+    """GP - GN of a cell that crosses delays[0] after the CLK edge at 7.5 ns (D rising)
+    and delays[1] after that at 17.5 ns (D falling), with 0.2 ns ramps."""
     wave = np.full_like(time, -VDD)
-    for edge, delay, sense in ((55e-9, delays[0], 1), (75e-9, delays[1], -1)):
+    for edge, delay, sense in ((7.5e-9, delays[0], 1), (17.5e-9, delays[1], -1)):
         ramp = np.clip((time - (edge + delay - 0.1e-9)) / 0.2e-9, 0, 1)
         after = -sense * VDD + 2 * sense * VDD * ramp
         wave = np.where(time > edge, after, wave)
     return wave
 
 
-TIME = np.linspace(0, 80e-9, 80001)
+TIME = np.linspace(0, 22e-9, 22001)
+
+
+def test_bench_edges_are_those_of_the_test_clock():
+    assert rows.PERIOD == 10e-9 and rows.FALLING_EDGES == pytest.approx((7.5e-9, 17.5e-9))
+    assert rows.STOP >= rows.FALLING_EDGES[-1] + rows.SEARCH
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -411,13 +418,13 @@ def test_gates_that_switch_while_the_latch_holds_stop():
 
 def test_gates_that_cross_back_stop():
     wave = gates(TIME, (1.2e-9, 1.3e-9))
-    wave = np.where((TIME > 57e-9) & (TIME < 60e-9), -VDD, wave)
+    wave = np.where((TIME > 9.5e-9) & (TIME < 12e-9), -VDD, wave)
     with pytest.raises(BenchError, match="NS_0_0 end at -1.4 V .* not the latched D's way"):
         rows.crossings_after(TIME, clock(TIME), {"0_0": wave}, VDD, rows.FALLING_EDGES[0], 1)
 
 
 def test_run_that_stops_early_stops():
-    time = TIME[TIME <= 78e-9]
+    time = TIME[TIME <= 20e-9]
     with pytest.raises(BenchError, match="run stops at"):
         rows.crossings_after(time, clock(time), {"0_0": gates(time, (1e-9, 1e-9))}, VDD, rows.FALLING_EDGES[1], -1)
 
@@ -480,8 +487,64 @@ def test_command_faults_print_no_figure(tmp_path, capsys, args, message):
     assert code == 1 and " = " not in out and message in err
 
 
+def with_matrix(folder, matrix=None):
+    path = folder / "rows_and_matrix.spice"
+    path.write_text(open(THREE).read() + "\n" + (open(THREE_MATRIX).read() if matrix is None else matrix))
+    return path
+
+
+def test_command_joins_rows_and_matrix(tmp_path, capsys):
+    code = rows.main(["--netlist", THREE, "--matrix", "/nonexistent.spice", "--corner", "tt",
+                      "--out", str(tmp_path)])
+    out, err = capsys.readouterr()
+    assert code == 1 and " = " not in out and "cannot read" in err
+
+
+def test_command_without_signoff_or_arguments_stops(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert rows.main([]) == 1
+    assert "$SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# NS capacitance of the sites
+# ------------------------------------------------------------------------------
+
+def three_cells():
+    return cells_of(open(THREE).read(), 3)
+
+
+def test_ns_capacitance_sums_every_capacitor_on_the_net_scaled():
+    # NS_0_0: 19.5 + 6 + 0.1 fF; NS_0_1: 18 + 0.1 fF; NS_U0: 12 fF, all times 1.19
+    caps = rows.ns_capacitance(open(THREE_MATRIX).read(), three_cells(), 1.19)
+    assert caps["0_0"] * 1e15 == pytest.approx(1.19 * 25.6)
+    assert caps["0_1"] * 1e15 == pytest.approx(1.19 * 18.1)
+    assert caps["U0"] * 1e15 == pytest.approx(1.19 * 12.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.replace("dac_matrix", "dac_other"), "no subcircuit dac_matrix"),
+    (lambda t: t.replace(" NS_U0 VB VSS", " VB VSS"), "no port NS_U0"),
+    (lambda t: t.replace("C4 NS_U0 VB 12e-15\n", ""), "no capacitance on NS_U0"),
+    (lambda t: t.replace("19.5e-15", "19.5f"), "unreadable capacitor"),
+])
+def test_missing_or_garbled_matrix_stops(change, message):
+    with pytest.raises(BenchError, match=message):
+        rows.ns_capacitance(change(open(THREE_MATRIX).read()), three_cells(), 1.0)
+
+
+def test_deck_holds_a_sink_and_a_capacitor_per_site():
+    text = open(THREE).read()
+    ports, devices = read_cell(text, rows.BLOCK)
+    cells = rows.find_cells(ports, devices, 3)
+    lines = rows.sink_lines(cells, {"0_0": 25.6e-15, "0_1": 18.1e-15, "U0": 12e-15}).split("\n")
+    assert lines == ["ins_0_0 ns_0_0 0 {16*lsb}", "cns_0_0 ns_0_0 0 2.56e-14",
+                     "ins_0_1 ns_0_1 0 {16*lsb}", "cns_0_1 ns_0_1 0 1.81e-14",
+                     "ins_u0 ns_u0 0 {4*lsb}", "cns_u0 ns_u0 0 1.2e-14"]
+
+
 def test_bench_runs_on_three_cells_at_tt(tmp_path):
-    result, site, direction = rows.run(THREE, "tt", tmp_path, SIZES, CORNERS, count=3)
+    result, site, direction = rows.run(with_matrix(tmp_path), "tt", tmp_path, SIZES, CORNERS, count=3)
     assert 0.3 < result["clk_path_ns"] < 1.5
     assert 0 < result["clk_skew_ps"] < 100
     assert result["cout_wiring_p_ff"] > 0 and result["cout_drains_p_ff"] > 0
@@ -524,6 +587,6 @@ def test_cout_of_ioutp_against_the_hand_sum_of_drains_and_wiring(tmp_path):
         if parts and parts[0].upper().startswith("C") and "IOUTP" in parts[1:3]:
             wiring += float(parts[3]) * 1e15
     hand = drains + wiring
-    result, _, _ = rows.run(THREE, "tt", tmp_path, SIZES, CORNERS, count=3)
+    result, _, _ = rows.run(with_matrix(tmp_path), "tt", tmp_path, SIZES, CORNERS, count=3)
     assert 3 * 0.3 < drains < 3 * 1.0
     assert 0.7 * hand < result["cout_p_ff"] < 1.4 * hand

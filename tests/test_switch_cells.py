@@ -21,8 +21,10 @@ LOW_ORDER = ("dac_switch_unary", "dac_switch_bin2", "dac_switch_bin1")
 PORTS = ["NS", "VCAS", "D", "CLK", "IOUTP", "IOUTN", "DVDD", "VSS"]
 ROLE = {"MC": "cascode", "MSP": "switch", "MSN": "switch", "M1": "driver_pullup", "M2": "driver_pullup",
         "M3": "driver_delay", "M4": "driver_delay", "M5": "driver_input", "M6": "driver_input"}
-LATCH = {name: "latch_n" for name in ("MCKN", "MTIN", "MTFN", "MIAN", "MIBN")}
-LATCH.update({name: "latch_p" for name in ("MCKP", "MTIP", "MTFP", "MIAP", "MIBP")})
+LATCH = {name: "latch_n" for name in ("MCKN", "MTIN", "MTFN")}
+LATCH.update({name: "latch_p" for name in ("MCKP", "MTIP", "MTFP")})
+LATCH.update({"MIAN": "latch_inverter_n", "MIBN": "latch_inverter_n",
+              "MIAP": "latch_inverter_p", "MIBP": "latch_inverter_p"})
 
 
 # ------------------------------------------------------------------------------
@@ -56,14 +58,16 @@ def test_low_order_netlist_by_hand(table):
     lines = text.splitlines()
     assert lines[1] == ".subckt dac_switch_bin1 NS VCAS D CLK IOUTP IOUTN DVDD VSS"
     devices = [line for line in lines if line.startswith("X")]
-    assert len(devices) == 19
+    # 15 devices of one finger and four latch inverters of two
+    assert len(devices) == 23
     for line in ("XMC NS VCAS TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5",
                  "XMSP IOUTP GP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.22",
                  "XM1 GP QB DVDD DVDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15",
                  "XM4 GN GP MN VSS sky130_fd_pr__nfet_01v8 w=0.47 l=0.15",
                  "XM6 MN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.48 l=0.15",
                  "XMCKN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
-                 "XMIBP Q QB DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15"):
+                 "XMIBP_0 Q QB DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+                 "XMIBP_1 Q QB DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15"):
         assert line in devices, line
 
 
@@ -107,9 +111,9 @@ def test_low_order_gate_area_by_hand(table):
     layout = new_layout()
     top = switch.draw(cells.dac_switch_bin1(table), layout)
     # cascode 0.5 x 0.5 = 0.25; switches 2 x 0.42 x 0.22 = 0.1848; M3, M4 2 x 0.47 x 0.15 = 0.141;
-    # M5, M6 2 x 0.48 x 0.15 = 0.144; M1, M2 2 x 0.7 x 0.15 = 0.21; latch 5 x 0.65 x 0.15 = 0.4875
-    # and 5 x 1.0 x 0.15 = 0.75
-    assert gate_area_um2(layout, top) == pytest.approx(2.1673, abs=1e-6)
+    # M5, M6 2 x 0.48 x 0.15 = 0.144; M1, M2 2 x 0.7 x 0.15 = 0.21; latch 3 x 0.65 x 0.15
+    # and 3 x 1.0 x 0.15, inverters of two fingers 4 x 0.65 x 0.15 and 4 x 1.0 x 0.15: 1.7325
+    assert gate_area_um2(layout, top) == pytest.approx(2.6623, abs=1e-6)
 
 
 @pytest.mark.parametrize("name", LOW_ORDER)

@@ -1,16 +1,21 @@
 # ------------------------------------------------------------------------------
 # rows.py  clock path and output capacitance of the switch rows
 # ------------------------------------------------------------------------------
-"""Run as python3 -m dacgen.measure.rows --netlist FILE --corner NAME --out DIR.
+"""Runs under signoff as a command bench on dac_switchrows and dac_matrix,
+or by hand as python3 -m dacgen.measure.rows --netlist ROWS --matrix MATRIX
+--corner NAME --out DIR.
 
 It reads the flat extracted dac_switchrows, finds the 68 switch cells by
-their nets, fills benches/rows.sp, runs ngspice in DIR and prints every
-figure as "name = value".  Any fault stops it with a message and a non-zero
-exit, and no figure is printed.
+their nets, fills benches/rows.sp, runs ngspice and prints every figure as
+"name = value".  Any fault stops it with a message and a non-zero exit, and
+no figure is printed.
 
-The matrix is not part of the block, so the NS port of every cell is held by
-an ideal sink of that cell's current (16 LSB for an MSB site, 4 for U0 to
-U2, 2 for B1 and 1 for B0).  VCAS is the sizer's value for the corner,
+The matrix is not simulated.  Every site is replaced by an ideal sink of its
+cell's current (16 LSB for an MSB site, 4 for U0 to U2, 2 for B1 and 1 for
+B0) and a capacitor of the extracted wiring on its NS net in dac_matrix
+(every capacitor with a terminal on the net, scaled like the rest of the
+wiring).  The units' drain junctions are not in that figure.  VCAS is the
+sizer's value for the corner,
 headroom.corners.<corner>.vcas_v of sizes.json.  The sizer sets it by the
 balanced-margin rule of dacgen/headroom.py, which is the rule that the cell
 bench applies on its own deck (1.071 V there at tt against the sizer's
@@ -44,6 +49,7 @@ from . import cell as cell_bench
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "rows.sp"
 BLOCK = "dac_switchrows"
+MATRIX = "dac_matrix"
 KIT = "sky130A"
 
 # ------------------------------------------------------------------------------
@@ -62,11 +68,13 @@ DECK_NETS = {"CLK": "clk", "IOUTP": "ioutp", "IOUTN": "ioutn", "VCAS": "vcas", "
 # Timing and loads
 # ------------------------------------------------------------------------------
 
-PERIOD = cell_bench.PERIOD
-FALLING_EDGES = cell_bench.FALLING_EDGES   # D rising, then D falling
+# One pair of transitions from the operating point, which is taken with CLK
+# low and D low, so the transparent latch starts in a known state.
+PERIOD = 10e-9
+FALLING_EDGES = (0.75 * PERIOD, 1.75 * PERIOD)   # D rising, then D falling
 DIRECTIONS = ("D rising", "D falling")
-SEARCH = 4e-9                               # CLK edge to the latest allowed crossing
-STOP = FALLING_EDGES[-1] + PERIOD / 4
+SEARCH = 4e-9                                    # CLK edge to the latest allowed crossing
+STOP = FALLING_EDGES[-1] + SEARCH + 0.5e-9
 STEP = 10e-12
 # A step of at most 50 ps moved the crossings of the three-cell case by less
 # than 5 ps against a 2 ps step, at a quarter of the run time.
@@ -191,6 +199,30 @@ def capacitors(text, block=BLOCK):
     return found
 
 
+def subcircuit(text, name):
+    """The text of one subcircuit, from its .subckt line to its .ends line."""
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends[^\n]*\n?", text)
+    if not match:
+        raise BenchError(f"the netlist holds no subcircuit {name}")
+    return match[0]
+
+
+def ns_capacitance(text, cells, scale):
+    """{site: farads} of every cell's NS net in the extracted matrix."""
+    ports, _ = read_cell(text, MATRIX)
+    caps = capacitors(text, MATRIX)
+    names = {p.upper(): p for p in ports}
+    found = {}
+    for c in cells:
+        net = names.get(f"NS_{c.site}")
+        if net is None:
+            raise BenchError(f"{MATRIX} has no port NS_{c.site}")
+        found[c.site] = wiring(caps, net, scale)
+        if not found[c.site] > 0:
+            raise BenchError(f"{MATRIX} holds no capacitance on NS_{c.site}")
+    return found
+
+
 def wiring(caps, net, scale):
     """The extracted capacitance on one net, scaled: every capacitor with a terminal on it."""
     net = net.lower()
@@ -257,8 +289,13 @@ def deck_nets(ports):
     return " ".join(nets)
 
 
-def sink_lines(cells):
-    return "\n".join(f"ins_{c.site.lower()} ns_{c.site.lower()} 0 {{{c.units}*lsb}}" for c in cells)
+def sink_lines(cells, ns_caps):
+    lines = []
+    for c in cells:
+        site = c.site.lower()
+        lines.append(f"ins_{site} ns_{site} 0 {{{c.units}*lsb}}")
+        lines.append(f"cns_{site} ns_{site} 0 {ns_caps[c.site]:.5g}")
+    return "\n".join(lines)
 
 
 def crossing_lines(cells):
@@ -271,12 +308,12 @@ def crossing_lines(cells):
     return "\n".join(lines)
 
 
-def write_deck(ports, cells, header_path, netlist, waves, vcas, vdd):
+def write_deck(ports, cells, ns_caps, header_path, netlist, waves, vcas, vdd):
     return cell_bench.fill(TEMPLATE.read_text(), {
         "HEADER": header_path, "NETLIST": netlist, "WAVES": waves,
         "PERIOD": f"{PERIOD:g}", "STEP": f"{STEP:g}", "STOP": f"{STOP:g}", "MAX_STEP": f"{MAX_STEP:g}",
         "FREQUENCY": f"{FREQUENCY:g}", "VCAS": f"{vcas:g}", "VDD": f"{vdd:g}",
-        "SINKS": sink_lines(cells), "PORTS": deck_nets(ports),
+        "SINKS": sink_lines(cells, ns_caps), "PORTS": deck_nets(ports),
         "CROSSINGS": crossing_lines(cells), "WAVE_NAMES": " ".join(c.wave for c in cells),
     })
 
@@ -414,27 +451,39 @@ def simulate(folder, deck):
     return log
 
 
-def run(netlist, corner_name, out, sizes_path, corners_path, count=CELLS, pdk_root=None):
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read: {error.strerror}") from None
+
+
+def run(netlist, corner_name, out, sizes_path, corners_path, count=CELLS, pdk_root=None, header_path=None):
+    """Figures of the rows at one corner; netlist holds dac_switchrows and dac_matrix.
+
+    The model header is signoff's when header_path is given, else the kit's
+    library at the corner's process.
+    """
     corner = read_corner(corners_path, corner_name)
     vcas = read_vcas(sizes_path, corner_name, corner.vdd)
     scale = wiring_scale(corner.cap, pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", ""))
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"{netlist}: cannot read: {error.strerror}") from None
+    text = read_text(netlist)
     ports, devices = read_cell(text, BLOCK)
     cells = find_cells(ports, devices, count)
     caps = capacitors(text)
+    ns_caps = ns_capacitance(text, cells, scale)
     net = {p.upper(): p for p in ports}
 
     folder = Path(out)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "rows_wiring.spice").write_text(scaled_wiring(text, scale))
-    (folder / "rows_header.spice").write_text(header(corner))
+    (folder / "rows_wiring.spice").write_text(scaled_wiring(subcircuit(text, BLOCK), scale))
+    if header_path is None:
+        header_path = folder / "rows_header.spice"
+        header_path.write_text(header(corner))
     waves = folder / "rows_waves.txt"
     waves.unlink(missing_ok=True)
     deck = folder / "rows.sp"
-    deck.write_text(write_deck(ports, cells, "rows_header.spice", "rows_wiring.spice", waves.name,
+    deck.write_text(write_deck(ports, cells, ns_caps, str(header_path), "rows_wiring.spice", waves.name,
                                vcas, corner.vdd))
 
     printed = read_printed(simulate(folder, deck))
@@ -442,21 +491,45 @@ def run(netlist, corner_name, out, sizes_path, corners_path, count=CELLS, pdk_ro
     by_site = {c.site: wave[c.wave] for c in cells}
     result, site, direction = figures(printed, time, clk, by_site, corner.vdd,
                                       wiring(caps, net["IOUTP"], scale), wiring(caps, net["IOUTN"], scale))
-    result.update({"cells": len(cells), "vcas_v": vcas, "wire_cap_scale": scale})
+    result.update({"cells": len(cells), "vcas_v": vcas, "wire_cap_scale": scale,
+                   "ns_cap_max_ff": max(ns_caps.values()) * 1e15})
     return result, site, direction
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set; without arguments the bench runs under signoff")
+    return value
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dacgen.measure.rows",
-                                     description="Clock path, skew and C_out of the extracted switch rows")
-    parser.add_argument("--netlist", required=True, help="flat extracted dac_switchrows")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--out", required=True, help="folder for the deck, its log and waves")
+                                     description="Clock path, skew, C_out and settling estimate of the "
+                                                 "extracted switch rows")
+    parser.add_argument("--netlist", help="extracted dac_switchrows (and dac_matrix, unless --matrix)")
+    parser.add_argument("--matrix", help="extracted dac_matrix, for the NS capacitance of every site")
+    parser.add_argument("--corner")
+    parser.add_argument("--out", help="folder for the deck, its log and waves")
     parser.add_argument("--sizes", default=str(ROOT / "build" / "dac10" / "sizes.json"))
     parser.add_argument("--corners", default=str(ROOT / "signoff" / "dac10.limits.toml"))
     args = parser.parse_args(argv)
     try:
-        result, site, direction = run(args.netlist, args.corner, args.out, args.sizes, args.corners)
+        if args.netlist is None:
+            folder = Path(environment("SIGNOFF_DIR"))
+            result, site, direction = run(environment("SIGNOFF_NETLIST"), environment("SIGNOFF_CORNER"),
+                                          folder, args.sizes, args.corners,
+                                          header_path=environment("SIGNOFF_HEADER"))
+        else:
+            if not (args.corner and args.out):
+                raise BenchError("--netlist needs --corner and --out")
+            netlist = args.netlist
+            if args.matrix:
+                folder = Path(args.out)
+                folder.mkdir(parents=True, exist_ok=True)
+                netlist = folder / "rows_and_matrix.spice"
+                netlist.write_text(read_text(args.netlist) + "\n" + read_text(args.matrix))
+            result, site, direction = run(netlist, args.corner, args.out, args.sizes, args.corners)
     except (BenchError, ValueError) as error:
         print(f"rows bench: {error}", file=sys.stderr)
         return 1

@@ -10,8 +10,8 @@ is `dac10_core`, a 10-bit DAC of 63 thermometer MSB cells, 3 unary cells and
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 or newer with PyYAML, NumPy and the `klayout` module | the generators and the bench's measurement code |
-| pytest | the unit tests |
+| Python 3.11 or newer with `venv` and `pip` | the generators and the benches' measurement code; `make` installs PyYAML, NumPy, `klayout` and pytest into `build/venv` |
+| GNU make | the two commands below |
 | ngspice | benches, run by `signoff` |
 | `signoff` (runs Magic, Netgen and KLayout's kit deck) | DRC, LVS, extraction and the specification rows |
 | the sky130A kit under `$PDK_ROOT` | rules, device models, extraction |
@@ -22,8 +22,15 @@ on the pending list `signoff/pending`.
 
 ## 2. Commands
 
-    make          # build/dac10: mismatch.json, sizes.json, then the GDS and SPICE of every cell, dac_matrix, dac_switchrows and dac_array, sequence.txt
+    make          # build/venv with the Python packages, then build/dac10: mismatch.json, sizes.json, the GDS and SPICE of every cell and block, sequence.txt
     make test     # unit tests, the own layout checks on dac_matrix, then signoff run signoff/dac10.toml, whole
+
+The first command creates `build/venv` from `python3` (or `BASE_PYTHON`) and
+installs the packages that `dacgen` imports, once.  `make test` runs
+`signoff` with `build/venv/bin` first on `PATH`, because the benches and the
+fault builds start `python3`.  `make PYTHON=python3` uses an interpreter that
+already has the packages and makes no environment.  `.ci/run` calls the same
+two commands.
 
 ## 3. Layout
 

@@ -239,9 +239,10 @@ from the DC state, in which the driver's inner nodes MP and MN hold no charge.
 ### 5.3 Results at the five corners
 
 The table below is from `signoff run signoff/dac10.toml` on 2026-12-23 with
-the sizer's sizes (unit of two 4.92/10.58 um in series) and the switch cell
-with its row strips, `build/signoff/dac10/spec/values.csv` and each corner's
-`command.log`.  Every row of the bench is met at every corner.
+the sizer's sizes (unit of two 4.92/10.58 um in series), the switch cell
+with its row strips and the latch inverters of four fingers (section 15.5),
+`build/signoff/dac10/spec/values.csv` and each corner's `command.log`.
+Every row of the bench is met at every corner.
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -251,13 +252,19 @@ with its row strips, `build/signoff/dac10/spec/values.csv` and each corner's
 | margin_cascode_mv | | 247.5 | 139.9 | 97.1 | 388.7 | 351.4 |
 | margin_switch_mv | | 209.6 | 298.4 | 172.6 | 222.0 | 99.8 |
 | rout_mohm | at least 100 | 1437 | 869 | 440 | 1350 | 1355 |
-| tail_dip_mv | at most 50 | 28.7 | 20.9 | 19.2 | 39.0 | 35.6 |
-| tail_rise_mv | reported | 175.1 | 160.7 | 151.7 | 192.2 | 174.0 |
-| q_tail_fc | reported | 2.59 | 2.99 | 2.83 | 2.44 | 2.45 |
-| ns_move_mv | at most 2 | 1.37 | 1.01 | 0.66 | 1.62 | 1.39 |
-| clk_to_cross_ns | at most 1.5 | 0.567 | 1.231 | 0.943 | 0.356 | 0.348 |
+| tail_dip_mv | at most 50 | 27.3 | 20.9 | 19.1 | 27.0 | 29.3 |
+| tail_rise_mv | reported | 200.8 | 215.4 | 163.3 | 223.7 | 190.3 |
+| q_tail_fc | reported | 2.47 | 3.04 | 2.87 | 1.94 | 2.00 |
+| ns_move_mv | at most 2 | 1.47 | 1.10 | 0.63 | 1.81 | 1.49 |
+| clk_to_cross_ns | at most 1.5 | 0.435 | 0.909 | 0.715 | 0.279 | 0.276 |
 | vcas_v | | 1.071 | 0.972 | 0.943 | 1.198 | 1.173 |
 | tail_v | | 0.766 | 0.498 | 0.549 | 0.991 | 1.049 |
+
+With the latch inverters of one finger (run of the same day, before the
+clock-path attempts of section 15.5) the crossing came at 1.231 ns at
+ss_cold and 0.567 ns at tt, the tail dip was 39.0 mV at ff_cold and the NS
+movement 1.62 mV there.  The faster latch raised the NS movement at ff_cold
+to 1.81 mV, which leaves 0.19 mV to its row.
 
 The row strips changed the bench's transient figures only a little.
 Against the cell without strips (run of 2026-12-22), the tail dip fell by
@@ -780,18 +787,26 @@ cells grew by 4.35 um for their row strips and output channel.
 
 ### 15.5 Timing and output load
 
-The bench is `benches/rows.sp`, filled and run by `python3 -m
-dacgen.measure.rows` on the flat extracted netlist.  NS of every cell is
-held by an ideal sink of the cell's current (16, 4, 2 or 1 LSB), because the
-matrix is not part of the block.  VCAS is the sizer's value at the corner,
-which the balanced-margin rule of the cell bench sets (section 5.1).  The
-outputs are loaded as in the cell bench, and the extracted capacitors are
-scaled by the same field-oxide factor.  Every D switches together, rising
-and then falling, and the last two of four transitions are measured, as in
-the cell bench.  C_out of IOUTP is taken from an AC run at 1 MHz with every
-D high, that of IOUTN with every D low, with CLK low and both outputs held
-at AVDD - 0.5 V.  The wiring part is the scaled extracted capacitance on
-the net, and the drain part is the rest.
+The rows carry two rows of their own in `signoff/dac10.toml`:
+`rows_clk_path` (at most 1.5 ns) and `rows_settle_estimate` (at most 7 ns).
+Both come from the command bench `rows`, `python3 -m dacgen.measure.rows`,
+which signoff runs once per corner on the extracted `dac_switchrows` and
+`dac_matrix`.  It fills `benches/rows.sp` and runs one ngspice session: two
+AC runs for C_out and one transient.  The matrix is not simulated.  Every
+site is replaced by an ideal sink of its cell's current (16, 4, 2 or 1 LSB)
+and a capacitor of the extracted wiring on its NS net in `dac_matrix` (42.7
+fF to 62.7 fF for the largest, by corner), so the units' drain junctions are
+left out.  VCAS is the sizer's value at the corner, which the balanced-margin
+rule of the cell bench sets (section 5.1).  The outputs are loaded as in the
+cell bench, and the extracted capacitors are scaled by the same field-oxide
+factor.  The transient starts from the operating point with CLK and every D
+low, so the transparent latches start in a known state, and runs one pair
+of transitions: every D rises and is latched at the falling CLK edge at
+7.5 ns, then falls and is latched at 17.5 ns (10 ns period).  C_out of
+IOUTP is taken from an AC run at 1 MHz with every D high, that of IOUTN
+with every D low, with CLK low and both outputs held at AVDD - 0.5 V.  The
+wiring part is the scaled extracted capacitance on the net, and the drain
+part is the rest.
 
 | Figure | Definition |
 |---|---|
@@ -801,45 +816,67 @@ the net, and the drain part is the rest.
 | cout_wiring_p_ff, cout_wiring_n_ff | extracted capacitance on the net |
 | cout_drains_p_ff, cout_drains_n_ff | C_out less the wiring |
 | settle_estimate_ns | clk_path_ns + 7.62 x 500 ohm x (1 pF + the larger C_out) |
+| ns_cap_max_ff | largest NS capacitance given to a site |
 
-The results below come from `signoff extract signoff/dac10.toml
-dac_switchrows` and `python3 -m dacgen.measure.rows --netlist
-build/extracted/dac_switchrows.spice --corner CORNER --out build/rows_CORNER`
-on 2026-12-23.  The stage split comes from `python3 studies/rows_stages.py
-build/extracted/dac_switchrows.spice CORNER build/rows_stages_CORNER`, which
-runs the same deck again with the root output and the column clocks
-written out.
+The results below come from `signoff run signoff/dac10.toml` on 2026-12-23
+(each corner's `build/signoff/dac10/spec/rows/CORNER/command.log`).  The
+clock path is met at every corner.  The settling estimate misses 7 ns at
+ss_cold and ss_hot and stands on the pending list with these figures.
 
-| Figure | Target | tt | ss_cold |
-|---|---|---|---|
-| clk_path_ns | at most 1.5 | 0.936 | 1.962 |
-| root inverter and H-tree, ns | | 0.119 | 0.227 |
-| column inverter, spine and rails, ns | | 0.171 to 0.182 | 0.320 to 0.336 |
-| latch and driver, from the column clock, ns | | 0.64 | 1.40 |
-| clk_skew_ps | 20 (architecture, section 4.5) | 15.8 | 46.6 |
-| latest cell | | NS_5_3, D falling | NS_5_3, D falling |
-| cout_p_ff | | 420.9 | 479.7 |
-| cout_n_ff | | 451.5 | 516.0 |
-| cout_wiring_p_ff, cout_wiring_n_ff | | 392.5, 414.9 | 467.1, 493.7 |
-| cout_drains_p_ff, cout_drains_n_ff | | 28.4, 36.7 | 12.6, 22.3 |
-| settle_estimate_ns | at most 7 | 6.466 | 7.738 |
+| Figure | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| clk_path_ns | at most 1.5 | 0.700 | 1.434 | 1.147 | 0.449 | 0.446 |
+| clk_skew_ps | 20 (architecture, section 4.5) | 14.1 | 26.7 | 24.4 | 6.7 | 5.6 |
+| latest cell | | NS_5_3, D falling | NS_U0, D falling | NS_U0, D falling | NS_5_3, D falling | NS_5_3, D falling |
+| cout_p_ff | | 424.6 | 484.0 | 511.1 | 353.3 | 385.8 |
+| cout_n_ff | | 455.5 | 520.7 | 547.9 | 378.3 | 411.1 |
+| cout_wiring_p_ff, cout_wiring_n_ff | | 395.1, 417.2 | 470.1, 496.5 | 470.1, 496.5 | 320.0, 338.0 | 320.0, 338.0 |
+| settle_estimate_ns | at most 7 | 6.245 | 7.228 | 7.044 | 5.700 | 5.823 |
 
-At ss_cold the clock path misses 1.5 ns by 0.46 ns and the settling
-estimate misses 7 ns by 0.74 ns.  The latch and driver take 1.40 ns of the
-path from the column clock's edge, against 1.23 ns from the cell bench's
-ideal 0.1 ns edge, and the tree takes 0.56 ns.  C_out is 0.52 pF, above the
-0.3 pF that the architecture's settling budget assumes (section 5.2), and
-its RC part alone (5.78 ns) takes most of the 7 ns.  The eight column
-clocks arrive within 11 ps to 13 ps of each other at ss_cold and 6 ps to
-8 ps at tt; the rest of the skew lies in the cells and was not split
-further.
+The clock path was mended in four steps, each built, extracted and run
+with the bench at every corner (`make`, `signoff extract
+signoff/dac10.toml dac_switchrows` and `python3 -m dacgen.measure.rows
+--netlist build/extracted/dac_switchrows.spice --matrix MATRIX --corner
+CORNER --out DIR`, with MATRIX the extracted `dac_matrix` of the sign-off
+run).  The table gives clk_path_ns and settle_estimate_ns at the two slow
+corners.
 
-The extracted capacitance on IOUTP at tt (392.5 fF) goes 184 fF to VSS
-(substrate and ground wiring), 68 fF to IOUTN, about 50 fF to the cells'
-tails, 31 fF to the switch gates and about 40 fF to the NS and D lines that
-cross the buses, as summed from the extracted netlist by net.  The output
-strips were moved twice while the rows were drawn; C_out at ss_cold for
-each drawing is listed below.
+| Step | Change | ss_cold path | ss_cold settle | ss_hot path | ss_hot settle |
+|---|---|---|---|---|---|
+| 0 | as drawn in part 3: root `dac_inv_16`, column `dac_inv_8`, latch inverters of one finger | 1.962 | 7.747 | 1.554 | 7.443 |
+| 1 | latch inverters of two fingers | 1.715 | 7.503 | 1.381 | 7.273 |
+| 2 | column inverters `dac_inv_16` | 1.764 | 7.553 | 1.361 | 7.252 |
+| 3 | root inverter `dac_inv_32` (with step 2) | 1.502 | 7.291 | 1.188 | 7.080 |
+| 4 | latch inverters of four fingers (kept, with steps 2 and 3) | 1.434 | 7.228 | 1.147 | 7.044 |
+
+The latch was the first cause.  A run of the extracted cell at ss_cold with
+each latch node written out (latch inverters of one finger) put 0.29 ns
+into the inverter from A to QB and 0.32 ns into the one from QB to Q,
+because each drives a 3 um pull-up of the driver.  Doubling the two
+inverters in that netlist brought the cell's crossing from 1.231 ns to
+0.962 ns, and doubling the clock inverter instead gave 1.143 ns, so the
+inverters were widened and the clock inverter, which loads the tree, was
+not.  Step 2 made the path longer, because the root then drove twice the
+input capacitance: the root stage rose from 0.227 ns to 0.337 ns while the
+column stage stayed at 0.32 ns (`python3 studies/rows_stages.py ROWS
+MATRIX ss_cold OUT`).  The column clock net carries 135 fF to 151 fF of
+wiring and 60 um of latch gates, and the H-tree 74 fF.  A root of 32
+fingers (step 3) sharpened the H-tree's edge.  A tapered root of three
+inverters (4, 16 and 64 fingers) was tried in the netlist and gave
+1.698 ns, because each added stage costs about 0.15 ns at ss_cold.  The
+root of 32 fingers loads the CLK pin with 32 fingers of each device.
+
+The settling estimate is set by the output pole.  At ss_cold 7.62 x 500 ohm
+x (1 pF + 521 fF) takes 5.79 ns, so the path would have to be 1.21 ns to
+meet 7 ns.  C_out is 82 % to 95 % wiring of the six row buses (2.5 mm of
+met3 per output), whose capacitance is mostly fringe to the substrate and
+does not fall much with the strip's width.  The extracted capacitance on
+IOUTP at tt (395.1 fF) goes 184 fF to VSS (substrate and ground wiring),
+68 fF to IOUTN, about 50 fF to the cells' tails, 31 fF to the switch gates
+and about 42 fF to the NS and D lines that cross the buses, as summed from
+the extracted netlist by net.  The output strips were moved twice while the
+rows were drawn (latch inverters of one finger, four transitions in the
+bench of that time); C_out at ss_cold for each drawing is listed below.
 
 | Drawing of the output strips | cout_p_ff | cout_n_ff | settle_estimate_ns |
 |---|---|---|---|
@@ -860,8 +897,11 @@ the kit's junction, gate-edge and overlap capacitances of
 extracted wiring that is 429.1 fF, against 420.9 fF from the AC run.
 `tests/test_rows_bench.py` makes the same comparison on a three-cell case.
 
-The whole command took 59 s on one core at ss_cold (1,683 devices, both AC
-runs and the transient), measured on 2026-12-23.
+The whole command took 36 s on one core at ss_cold (both AC runs and the
+transient of 22 ns), measured on 2026-12-23 by running it by hand with
+`time`; the bench of four transitions over 90 ns that it replaced took
+59 s.  In the terms of the architecture's section 5.5 the bench costs five
+runs and about 3 CPU-minutes.
 
 ## 16. dac_array: matrix and switch rows
 
