@@ -205,11 +205,14 @@ with the fix made in this project and the test or run that covers each.
      - high
      - The switch rows report the clock path and C_out as soon as they are
        drawn, and the rows' bench holds the path and a settling estimate.
-     - ``benches/rows.sp`` with ``python3 -m dacgen.measure.rows`` on the
-       extracted ``dac_switchrows``: clock path 0.936 ns (tt) and 1.962 ns
-       (ss_cold), C_out up to 0.52 pF, settling estimate 6.466 ns and
-       7.738 ns (``doc/cells.md``, section 15.5).  Both miss at ss_cold and
-       become rows in the next step.
+     - The rows ``rows_clk_path`` (at most 1.5 ns) and
+       ``rows_settle_estimate`` (at most 7 ns) on ``dac_switchrows``, from
+       the command bench ``rows`` at every corner.  After four recorded
+       steps (latch inverters, column and root inverters) the path is
+       1.434 ns at ss_cold and met everywhere.  The settling estimate is
+       7.228 ns at ss_cold and 7.044 ns at ss_hot and stands on the pending
+       list, because the output pole of 521 fF of row buses takes 5.79 ns
+       (``doc/cells.md``, section 15.5).
    * - 13
      - Every headroom rule counted the stack's triode device: the bench took
        every VB device as a unit on one drain node, and the VCAS rule
@@ -254,3 +257,69 @@ with the fix made in this project and the test or run that covers each.
        and not for the bare inner diffusion; ``tests/test_checks.py`` passes
        a stacked device with its outer source on VSS and fails it without
        the source contact.
+
+4. Findings of the review of the decoder, bias-and-core and static-bench plans
+-------------------------------------------------------------------------------
+
+The table below holds findings 16 to 20 of "Design Review of the
+Architecture, Revision A", part "Review of the decoder, bias-and-core and
+static-bench plans".  Finding 17 is covered by the switch rows' timing
+bench.  The others belong to parts that are not built yet and are marked
+with the part that will carry the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 16
+     - A PMOS copy of IREF and 16 units on VB both set the VCAS replica's
+       current, so VCAS swings from 0.68 V to 1.17 V for a copy error of
+       0 to 5 %.
+     - high
+     - Not yet built.  Every bias branch will have one element that sets
+       its current, and the bias will be run with the copy at -2 %, 0 and
+       +2 % and over 40 mismatch samples.
+     - Not yet built: the reference and cascode bias with ``dac10_core``.
+   * - 17
+     - A transient per timing row and corner would push CI on two cores
+       past its time.
+     - high
+     - The clock path and the settling estimate come from one transient
+       per corner on one deck, with one pair of transitions.  Every site
+       of the matrix is a 16 LSB sink (4, 2 or 1 LSB for the low-order
+       sites) with the extracted wiring capacitance of its NS net, so the
+       matrix's 2,376 devices stay out of the deck.  The bench costs five
+       runs of about 36 s each at one core.
+     - The command bench ``rows`` in ``signoff/dac10.toml``
+       (``dacgen/measure/rows.py``, ``benches/rows.sp``);
+       ``tests/test_rows_bench.py`` (NS capacitance summed from a matrix
+       case, a sink and a capacitor per site, missing or garbled matrix
+       fails).  CI stage times in ``doc/sizing.md`` section 9.
+   * - 18
+     - A decode check that exits with an error turns a planted fault's run
+       into a crash, which is not a catch.
+     - medium
+     - The decoder's own check prints ``errors`` as a figure under the row
+       ``decoder_errors`` and exits non-zero only when ngspice fails or its
+       output cannot be read.  The core's static bench will do the same
+       with ``decode_errors``.
+     - ``tests/test_decoder_bench.py`` (a wrong output counts 1 and never
+       fails the run); the static bench is not yet built.
+   * - 19
+     - No gated figure sees the cells' output impedance.
+     - medium
+     - Not yet built.  ``model_error_lsb`` will be an own row at every
+       corner and sample, at most 0.2 LSB.
+     - Not yet built: the static bench on ``dac10_core``.
+   * - 20
+     - A half-width site drawn in the placement step breaks the matrix's
+       wiring, so the fault's stated cause would be false.
+     - medium
+     - Not yet built.  The fault ``msb_half_width`` will narrow only the
+       diffusion of the 16 units and keep pitch, taps and buses.
+     - Not yet built: the fault with the static bench.

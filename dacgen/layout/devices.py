@@ -159,7 +159,7 @@ def contact_strip(canvas, region):
     Returns the met1 strip in the canvas's own coordinates, so callers can
     extend it towards their wiring.
     """
-    cuts = _cut_row(region)
+    cuts = cut_row(region)
     for cut in cuts:
         canvas.box(LICON, cut)
         canvas.box(MCON, cut)
@@ -177,7 +177,7 @@ def contact_strip(canvas, region):
     return strip
 
 
-def _cut_row(region):
+def cut_row(region):
     """Square licon positions along a region one cut high, centred on the grid."""
     pitch = RULES.licon + CUT_SPACE
     count = int((region.width - RULES.licon) / pitch + 1e-9) + 1
@@ -203,6 +203,15 @@ def tap(canvas, kind, box):
         raise LayoutError(f"tap kind must be p or n, not {kind!r}")
     canvas.box(TAP, box)
     canvas.box(PSDM if kind == "p" else NSDM, box.grown(RULES.implant_diff_enc))
+    li, cuts = tap_contacts(box)
+    for cut in cuts:
+        canvas.box(LICON, cut)
+    canvas.box(LI1, li)
+    return li, cuts
+
+
+def tap_contacts(box):
+    """The li1 strip and the licons of a tap of diffusion box, as tap() draws them."""
     enc = RULES.tap_licon_enc
     pitch = RULES.licon + CUT_SPACE
     along_x = box.width >= box.height
@@ -220,12 +229,10 @@ def tap(canvas, kind, box):
             cut = Box(box.x1 + a, box.y1 + offset, box.x1 + a + RULES.licon, box.y1 + offset + RULES.licon)
         else:
             cut = Box(box.x1 + offset, box.y1 + a, box.x1 + offset + RULES.licon, box.y1 + a + RULES.licon)
-        canvas.box(LICON, cut)
         cuts.append(cut)
     ext = RULES.li_licon_enc_end
     if along_x:
         li = Box(cuts[0].x1 - ext, cuts[0].y1, cuts[-1].x2 + ext, cuts[0].y2)
     else:
         li = Box(cuts[0].x1, cuts[0].y1 - ext, cuts[0].x2, cuts[-1].y2 + ext)
-    canvas.box(LI1, li)
     return li, cuts

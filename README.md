@@ -44,7 +44,7 @@ two commands.
 | `dacgen/driver.py` | the deglitch driver's fall-delay equation and its sizes |
 | `dacgen/sizes.py` | reads the sizer's `sizes.json` for the cell generators |
 | `dacgen/cells.py` | the cell descriptions: devices, nets, ports |
-| `dacgen/gates.py` | the gate library's descriptions (inverters so far) |
+| `dacgen/gates.py` | the gate library's descriptions (inverters, NAND2, NAND3, NOR2, NOR3, AOI21, OAI21) and their logic |
 | `dacgen/placement.py` | the placement object of a block: instances, nets, pins, wires, rings |
 | `dacgen/matrix.py` | the placement of the 8 x 8 MSB matrix with its dummy ring, guard ring and ground mesh |
 | `dacgen/switchrows.py` | the placement of the 68 switch cells in six rows under the matrix, with the clock tree and the clock-load cell |
@@ -54,12 +54,12 @@ two commands.
 | `dacgen/netlist.py` | the SPICE writer, for cells and for placements |
 | `dacgen/layout/` | layers and rules, devices and taps, one writer per cell, the tiler of placements |
 | `dacgen/views/` | `picture.py`: a PNG of a cell's layout |
-| `dacgen/measure/` | measurement code of the benches; `sigma.py` runs the sigma(I)/I Monte Carlo; `rows.py` the switch rows' clock path and C_out, run by hand on the extracted rows |
+| `dacgen/measure/` | measurement code of the benches; `sigma.py` runs the sigma(I)/I Monte Carlo; `rows.py` the switch rows' clock path, C_out and settling estimate, run by `signoff` on the extracted rows and matrix; `gates.py` a gate's delay into a fan-out of four, run by hand on the extracted gate |
 | `benches/` | ngspice decks of the benches |
-| `studies/` | scripts of the studies that set a size or a figure in the datasheets, run by hand: `row_pitch.py` (the rises at which rows of the matrix stack DRC-clean), `unit_sigma_1000.sh` (the 1,000-sample Monte Carlo of the unit), `rows_stages.py` (the switch rows' clock path split by stage), `ns_lines.py` (the length of every NS line of `dac_array`) |
+| `studies/` | scripts of the studies that set a size or a figure in the datasheets, run by hand: `row_pitch.py` (the rises at which rows of the matrix stack DRC-clean), `unit_sigma_1000.sh` (the 1,000-sample Monte Carlo of the unit), `rows_stages.py` (the switch rows' clock path split by stage), `ns_lines.py` (the length of every NS line of `dac_array`), `gates_fo4_hand.py` (the FO4 delay of `dac_inv_1` by hand against the gate bench) |
 | `signoff/` | the sign-off configuration, the locked limits and pending list; `crossings.toml` for the corner crossings, run by hand |
 | `tests/` | unit tests; `tests/cases/` own inputs; `tests/faults/` the planted faults, as patches that `signoff` applies to a copy |
-| `doc/cells.md` | the datasheet of the current cell, the sites, the matrix, its switching sequence and its layout checks, the switch rows and `dac_array` |
+| `doc/cells.md` | the datasheet of the current cell, the sites, the matrix, its switching sequence and its layout checks, the switch rows, `dac_array`, the gate library and `dac_decoder` |
 | `doc/mismatch.md` | the unit device's matching and square-law figures |
 | `doc/sizing.md` | the sizer's equations, sizes, headroom and the sigma(I)/I check |
 | `doc/design_review.rst` | the review findings and what covers each |

@@ -4,8 +4,9 @@
 
 The MSB current cell `dac_cell`, its two leaf cells `dac_site` and
 `dac_switch`, the switch cells of the unary and binary cells, the matrix,
-the switch rows with their clock tree and `dac_array`, as written by `make`
-(`python -m dacgen build`) from the sizer's `build/dac10/sizes.json`.  The sizing datasheet gives the rule that
+the switch rows with their clock tree, `dac_array` and the gate library, as
+written by `make` (`python -m dacgen build`) from the sizer's
+`build/dac10/sizes.json`.  The sizing datasheet gives the rule that
 set each size.  The driver pull-up and latch sizes were chosen with the cell
 bench of section 5 on the extracted `dac_cell`, and the sizer carries them.
 
@@ -127,10 +128,10 @@ listed below.
 
 | Cell | MC | MSP, MSN | M1, M2 | M3, M4 | M5, M6 | Bounding box (um) | Area (um2) |
 |---|---|---|---|---|---|---|---|
-| dac_switch | 4.0/0.5 x 2 | 0.9/0.15 | 3.0/0.15 | 0.42/0.15 | 0.5/0.15 | 18.47 x 30.52 | 563.6 |
-| dac_switch_unary | 2.0/0.5 | 0.42/0.18 | 2.61/0.15 | 0.42/0.15 | 0.42/0.15 | 17.08 x 30.52 | 521.2 |
-| dac_switch_bin2 | 1.0/0.5 | 0.42/0.18 | 2.61/0.15 | 0.42/0.15 | 0.42/0.15 | 17.08 x 30.52 | 521.2 |
-| dac_switch_bin1 | 0.5/0.5 | 0.42/0.18 | 2.60/0.15 | 0.42/0.15 | 0.42/0.15 | 17.07 x 30.52 | 520.9 |
+| dac_switch | 4.0/0.5 x 2 | 0.9/0.15 | 3.0/0.15 | 0.42/0.15 | 0.5/0.15 | 18.47 x 35.80 | 661.1 |
+| dac_switch_unary | 2.0/0.5 | 0.42/0.18 | 2.61/0.15 | 0.42/0.15 | 0.42/0.15 | 17.08 x 35.80 | 611.4 |
+| dac_switch_bin2 | 1.0/0.5 | 0.42/0.18 | 2.61/0.15 | 0.42/0.15 | 0.42/0.15 | 17.08 x 35.80 | 611.4 |
+| dac_switch_bin1 | 0.5/0.5 | 0.42/0.18 | 2.60/0.15 | 0.42/0.15 | 0.42/0.15 | 17.07 x 35.80 | 611.0 |
 
 Every low-order cell fits the place of `dac_switch`.  The three cells pass
 `drc`, `lvs` (19 devices and 8 ports each) and `pex` in a `signoff run` of
@@ -153,16 +154,16 @@ never crosses the driver or the latch.  A VSS line runs beside the NS line at
 the minimum met2 spacing, as the quiet neighbouring lines of a column channel
 would, and joins the grounds of both cells on metal.
 
-The line is drawn 390.8 um long, from the top of the switch's NS column to
+The line is drawn 396.1 um long, from the top of the switch's NS column to
 the site's NS row.  That is the longest NS run of the 8 x 8 matrix as
 `dacgen/layout/cell.py` computes it: from the middle of the top site of a
 column through seven more sites (44.71 um each), the dummy row (22.95 um)
 and the guard ring (2 um), and across the near switch row to the far one
-(one switch cell, 30.5 um with its row strips).  It is shorter than the
-architecture's 400 um because the folded switch cell is 30.5 um tall
-instead of 43.8 um.  The longest MSB line of `dac_array` is 388.1 um
-(section 16.1), but the low-order lines run 414.8 um, because their cells sit
-in the lowest switch rows.
+(one switch cell, 35.8 um with its row strips and the latch inverters of
+four fingers).  It is shorter than the architecture's 400 um because the
+folded switch cell is 35.8 um tall instead of 43.8 um.  The longest MSB line
+of `dac_array` is 393.4 um (section 16.1), but the low-order lines run
+446.5 um, because their cells sit in the lowest switch rows.
 
 The ports are listed below.
 
@@ -352,8 +353,8 @@ klayout.db after `make`, both on 2026-12-23.
 | Cell | Bounding box (um) | Area (um2) |
 |---|---|---|
 | dac_site | 52.02 x 44.71 | 2325.8 |
-| dac_switch | 18.47 x 30.52 | 563.6 |
-| dac_cell | 60.65 x 437.30 | 26522 |
+| dac_switch | 18.47 x 35.80 | 661.1 |
+| dac_cell | 60.65 x 447.86 | 27162 |
 
 In that run the three cells pass `drc` (KLayout's kit deck and Magic's full
 rules), `lvs` (Magic and Netgen, device kinds and sizes) and `pex`.  Antenna
@@ -646,17 +647,22 @@ sign-off command therefore catches this fault too.
 - The switching sequence is chosen, but nothing reads it back from a layout
   yet: the placement-sequence check waits for the decoder and the
   permutation channel.
-- The switch rows miss the clock path (1.962 ns at ss_cold against 1.5 ns)
-  and the settling estimate (7.738 ns against 7 ns); C_out is 0.52 pF
-  against the 0.3 pF of the settling budget (section 15.5).  Neither is a
-  row yet.
-- The clock skew is 46.6 ps at ss_cold against the 20 ps target.
+- The switch rows miss their settling estimate (7.228 ns at ss_cold and
+  7.044 ns at ss_hot against 7 ns), which stands on the pending list.  C_out
+  is 0.52 pF to 0.55 pF against the 0.3 pF of the settling budget (section
+  15.5).
+- The clock skew is 26.7 ps at ss_cold against the 20 ps target.
 - The low-order drivers fall 7 ps to 13 ps early by the driver model,
   because the kit's narrowest input devices are faster than the target
   (section 3).
-- The low-order NS lines are 414.8 um long, 24 um longer than the line of
+- The low-order NS lines are 446.5 um long, 50 um longer than the line of
   `dac_cell`, so the cell bench does not cover their NS capacitance.
+- The root inverter of the clock tree (32 fingers) loads the CLK pin with
+  about 53 um of gate; the rows bench drives it with an ideal 0.1 ns edge.
 - No AVDD rail is drawn in the switch rows (section 15.1).
+- The gate library (section 17) holds no latch, which the architecture
+  lists among its cells (architecture, section 4.5).
+- The gates' FO4 delays were measured at tt and ss_cold only (section 17.3).
 
 ## 15. dac_switchrows: switch rows
 
@@ -690,7 +696,7 @@ to right (MY), whichever lets the left cell of a place pair sit furthest
 left and the right cell furthest right; 33 cells are R0 and 35 MY.  Every
 cell keeps 0.65 um from its column's bound (the tap columns of the matrix)
 and 1.3 um from its neighbour, above the n-well spacing.  Rows stand at a
-pitch of 32.015 um (cell height 30.515 um and 1.5 um between rows), and all
+pitch of 37.295 um (cell height 35.795 um and 1.5 um between rows), and all
 cells of a row share the y of their origin, so their strips line up.
 
 All vertical wiring is met4, each line at its own x, so no two lines cross.
@@ -720,17 +726,16 @@ doc/dac_switchrows.png --width 900` on 2026-12-23.
 ### 15.2 Clock tree
 
 CLK enters at a met2 pin on the bottom edge and drives the root inverter
-`dac_inv_16`, whose output CLKT feeds an H-tree of met3 in three levels
+`dac_inv_32`, whose output CLKT feeds an H-tree of met3 in three levels
 (tracks at y = 2.0, 3.2 and 4.4 um), halving the distance at every level.
-Its eight leaves are the inputs of one `dac_inv_8` per column, each at the
+Its eight leaves are the inputs of one `dac_inv_16` per column, each at the
 same offset from its column's bound, so every path from the root to a
 column inverter has the same length.  Each column inverter drives its
 column's spine, the six CLK rails and the 12 latches of the column, so CLK
 reaches every latch through two inversions and keeps its sense.  The
-inverters are the first cells of the project's gate library
-(`dacgen/gates.py`, `dacgen/layout/gates.py`): one row 4.0 um high with
-met1 rails and their own taps, fingers of 0.65/0.15 um NMOS and 1.0/0.15 um
-PMOS, inputs and outputs on met2.
+inverters are cells of the project's gate library (section 17): one row
+4.0 um high with met1 rails and their own taps, fingers of 0.65/0.15 um NMOS
+and 1.0/0.15 um PMOS, inputs and outputs on met2.
 
 Every branch has one root inverter, one column inverter, 12 latch loads and
 the same wire.  In the seven columns without low-order cells four of the
@@ -752,6 +757,7 @@ signoff/dac10.toml` on 2026-12-23.
 | dac_inv_4 | 4, 4 | 2.32 | 9.64 |
 | dac_inv_8 | 8, 8 | 4.08 | 16.68 |
 | dac_inv_16 | 16, 16 | 7.60 | 30.76 |
+| dac_inv_32 | 32, 32 | 14.64 | 58.92 |
 | dac_clkload | 3, 3 (one each) | 4.36 | 64.72 |
 
 ### 15.3 Ports
@@ -775,15 +781,16 @@ The figures below come from `make` and `signoff run signoff/dac10.toml` on
 
 | Figure | Value |
 |---|---|
-| Bounding box | 410.88 um x 203.69 um |
-| Area (`dac_switchrows.area_um2`) | 83,692 um2 |
+| Bounding box | 410.88 um x 235.37 um |
+| Area (`dac_switchrows.area_um2`) | 96,709 um2 |
 | Architecture's estimate (section 4.6), 483 um2 cells as built | about 65,000 um2 |
-| Devices in LVS | 1,683, 142 ports |
-| Extracted wiring (`dac_switchrows.wiring_fF`) | 8,161 fF |
+| Devices in LVS | 2,659, 142 ports |
+| Extracted wiring (`dac_switchrows.wiring_fF`) | 9,318 fF |
 
 The rows pass drc (KLayout's kit deck and Magic), lvs and pex.  They are
-29 % above the architecture's estimate for the cells as built, because the
-cells grew by 4.35 um for their row strips and output channel.
+49 % above the architecture's estimate for the cells as built, because the
+cells grew by 4.35 um for their row strips and output channel and by
+5.28 um for the latch inverters of four fingers (section 15.5).
 
 ### 15.5 Timing and output load
 
@@ -866,6 +873,13 @@ inverters (4, 16 and 64 fingers) was tried in the netlist and gave
 1.698 ns, because each added stage costs about 0.15 ns at ss_cold.  The
 root of 32 fingers loads the CLK pin with 32 fingers of each device.
 
+With the four steps in place, the tree takes 0.431 ns at ss_cold (root and
+H-tree 0.199 ns, column inverter, spine and rails 0.222 ns to 0.233 ns) and
+0.229 ns at tt, and the latch and driver the remaining 1.003 ns and
+0.471 ns (`python3 studies/rows_stages.py ROWS MATRIX CORNER OUT` on the
+extracted rows of step 4).  From the cell bench's ideal edge the same latch
+and driver take 0.909 ns at ss_cold (section 5.3).
+
 The settling estimate is set by the output pole.  At ss_cold 7.62 x 500 ohm
 x (1 pF + 521 fF) takes 5.79 ns, so the path would have to be 1.21 ns to
 meet 7 ns.  C_out is 82 % to 95 % wiring of the six row buses (2.5 mm of
@@ -920,9 +934,10 @@ cell in its own column, that its line pieces share the pin's x, and that
 no two vertical lines of different nets touch.
 
 The longest NS line, from the site's NS row to the cell's NS strip, is
-388.1 um for the MSB cells of matrix row 0 and 414.8 um for the low-order
-cells in the lowest switch row (NS_U2 and NS_B0); the shortest is 173.0 um
-(`python3 studies/ns_lines.py`, 2026-12-23).
+393.4 um for the MSB cells of matrix row 0 and 446.5 um for the low-order
+cells in the lowest switch row (NS_U2 and NS_B0); the shortest is 194.1 um
+(`python3 studies/ns_lines.py`, 2026-12-23, with the switch cell of
+35.8 um).
 
 The picture below was written from `build/dac10/dac_array.gds` by
 `python3 -m dacgen.views.picture build/dac10/dac_array.gds
@@ -949,12 +964,180 @@ The figures below come from `make` and `signoff run signoff/dac10.toml` on
 
 | Figure | Value |
 |---|---|
-| Bounding box | 427.83 um x 613.33 um |
-| Area (`dac_array.area_um2`) | 262,401 um2 (0.262 mm2) |
-| Devices in LVS | 4,059, 75 ports |
-| Extracted wiring (`dac_array.wiring_fF`) | 17,295 fF |
+| Bounding box | 427.83 um x 645.01 um |
+| Area (`dac_array.area_um2`) | 275,955 um2 (0.276 mm2) |
+| Devices in LVS | 5,035, 75 ports |
+| Extracted wiring (`dac_array.wiring_fF`) | 18,454 fF |
 
 `dac_array` passes drc, lvs and pex.  With the architecture's shares for the
 permutation channel and decoder (0.030 mm2) and the bias (0.003 mm2)
-(section 4.6), the whole core comes to about 0.295 mm2, against the
+(section 4.6), the whole core comes to about 0.309 mm2, against the
 specification's 0.35 mm2.
+
+## 17. Gate library
+
+### 17.1 Row and layout
+
+Every gate of the library (`dacgen/gates.py`, drawn by
+`dacgen/layout/gates.py`) stands on one row 4.0 um high.  Bottom to top the
+row holds a p+ tap under the VSS rail, the NMOS diffusion, the gate contact
+row, the PMOS diffusion in the n-well and an n+ tap under the DVDD rail.
+Both rails are met1, 0.5 um wide, over the full width.  Every device has
+fingers of 0.65/0.15 um (NMOS) or 1.0/0.15 um (PMOS), against the row's
+limits of 0.675 um and 1.01 um, and a gate of drive N has N fingers on every
+device.  The fingers run along y through both diffusions, so a stronger gate
+is wider, not taller.  Devices in series share their diffusion, and an inner
+node that lies between two fingers only stays bare.
+
+Taps, rails, implants, the contact row's NPC and the n-well run over the
+full width, and everything else keeps half its spacing from the sides, so
+any gate abuts any other either way round.  The n-well alone passes each
+side by 0.045 um, which makes the bounding box 0.09 um wider than the
+boundary.
+
+The inverters carry every contact column up to met1, as drawn for the switch
+rows.  The logic gates keep their contact columns on li1.  The writer
+chooses their finger order from the devices, as an order in which the NMOS
+and the PMOS each run as one diffusion.  Rail columns reach the taps' li1,
+and every other net is joined on met1 tracks at fixed heights, with met1
+risers where a net changes sides.  A slot that holds one net on both sides
+may join the two with li1 across the contact row.  The tracks are listed
+below.
+
+| Track | Centre y (um) | Reaches |
+|---|---|---|
+| n1, n2 | 0.99, 1.39 | NMOS columns, through mcons |
+| contact row | 1.81 | the inputs' poly contacts and vias |
+| p1, p2, p3 | 2.21, 2.61, 3.01 | PMOS columns, through mcons; the output's via on p3 |
+
+The router tries the eight cheapest finger orders, each with its contacted
+slots widened in 0.02 um steps, and keeps the first layout in which every
+shape keeps its spacing.  A step that runs out of choices jumps back to the
+latest step that it clashed with (conflict-directed backjumping).  The
+drive-1 logic gates are widened until their pins fit (section 17.2), and the
+drive-2 gates need no widening.  Routing all twelve logic gates takes about
+1.5 s.
+
+### 17.2 Pins
+
+Inputs and outputs are met2 pins on a via1.  The pins are listed below.
+
+| Port | Layer | Size | Where |
+|---|---|---|---|
+| A, B, C, A1, A2 | met2 | 0.4 x 0.8 um | centred on the contact row, y = 1.41 to 2.21 um |
+| Y of an inverter | met2 | 0.4 x 0.8 um | y = 2.55 to 3.35 um |
+| Y of a logic gate | met2 | 0.4 x 0.8 um | y = 2.85 to 3.65 um, over its via on track p3 |
+| DVDD, VSS | met1 | 0.5 um rail | top and bottom edge, full width |
+
+Every pin keeps other met2 and met3 of the cell 0.3 um away.  The column
+below an input pin down to the bottom edge, and the column above the output
+pin up to the top edge, each widened by the met2 spacing (0.14 um) on both
+sides, hold no other met2 or met3 of the cell.  No input column overlaps
+another input column or the output column in x.  A parent can therefore run
+met2 straight down from every input and straight up from the output.  The
+writer checks this on every cell it draws (`pin_faults` and
+`column_faults`), and `tests/test_gates.py` measures it again on the shapes
+of every gate of `gates.GATES`.
+
+Because the input pins of a logic gate stand 0.3 um apart, a gate of k
+inputs is at least (k + 1) x 0.4 + (k - 1) x 0.3 + 0.14 um wide.  This,
+more than its devices, sets the width of every drive-1 logic gate.
+
+### 17.3 Cells
+
+The cells are listed below with their size and their delay into a fan-out
+of four (section 17.4).  The fingers are given by their input, left to
+right.
+
+| Cell | Y | Fingers | Width (um) | Area (um2) | Devices | Wiring (fF) | FO4 tt, rise / fall (ps) | FO4 ss_cold, rise / fall (ps) |
+|---|---|---|---|---|---|---|---|---|
+| dac_inv_1 | !A | A | 1.00 | 4.36 | 2 | 1.70 | 124.9 / 121.5 | 245.1 / 239.1 |
+| dac_inv_2 | !A | A A | 1.44 | 6.12 | 4 | 2.28 | 110.1 / 107.3 | 209.3 / 206.0 |
+| dac_inv_4 | !A | A x 4 | 2.32 | 9.64 | 8 | 3.57 | 105.4 / 102.9 | 198.3 / 195.6 |
+| dac_inv_8 | !A | A x 8 | 4.08 | 16.68 | 16 | 6.16 | 103.0 / 100.7 | 192.6 / 190.1 |
+| dac_inv_16 | !A | A x 16 | 7.60 | 30.76 | 32 | 11.34 | 101.8 / 99.5 | 189.8 / 187.3 |
+| dac_nand2_1 | !(A B) | A B | 1.68 | 7.08 | 4 | 2.18 | 157.0 / 155.6 | 308.1 / 287.4 |
+| dac_nand2_2 | !(A B) | A A B B | 2.32 | 9.64 | 8 | 3.25 | 142.2 / 135.1 | 272.3 / 240.7 |
+| dac_nand3_1 | !(A B C) | A B C | 2.44 | 10.12 | 6 | 2.84 | 198.6 / 197.3 | 395.8 / 350.0 |
+| dac_nand3_2 | !(A B C) | A A B C C B | 3.20 | 13.16 | 12 | 5.19 | 195.5 / 194.7 | 391.6 / 344.8 |
+| dac_nor2_1 | !(A + B) | A B | 1.74 | 7.32 | 4 | 2.18 | 230.8 / 181.9 | 503.5 / 418.3 |
+| dac_nor2_2 | !(A + B) | A A B B | 2.32 | 9.64 | 8 | 3.24 | 210.1 / 157.1 | 445.6 / 332.0 |
+| dac_nor3_1 | !(A + B + C) | A B C | 2.44 | 10.12 | 6 | 2.82 | 377.9 / 229.5 | 859.1 / 533.5 |
+| dac_nor3_2 | !(A + B + C) | A A B C C B | 3.20 | 13.16 | 12 | 5.23 | 363.3 / 233.9 | 831.4 / 546.0 |
+| dac_aoi21_1 | !(A1 A2 + B) | A1 A2 B | 2.52 | 10.44 | 6 | 3.30 | 309.7 / 234.4 | 677.0 / 466.2 |
+| dac_aoi21_2 | !(A1 A2 + B) | A2 A1 A1 A2 B B | 3.20 | 13.16 | 12 | 5.11 | 286.0 / 212.1 | 615.7 / 427.8 |
+| dac_oai21_1 | !((A1 + A2) B) | A2 A1 B | 2.36 | 9.80 | 6 | 3.14 | 284.3 / 210.6 | 616.9 / 441.2 |
+| dac_oai21_2 | !((A1 + A2) B) | A1 A2 A2 A1 B B | 3.20 | 13.16 | 12 | 5.44 | 280.3 / 220.5 | 605.9 / 470.4 |
+
+The figures were made by the commands below on 2026-12-23.
+
+| Figure | Command |
+|---|---|
+| Width | the boundary of `build/dac10/CELL.gds` after `make`, read with klayout.db |
+| Area, devices, wiring | `CELL.area_um2`, the lvs item and `CELL.wiring_fF` of `signoff run signoff/tmp_gates.toml --only drc,lvs,pex`, a configuration that included `signoff/dac10.limits.toml` and listed the 17 gates, deleted afterwards |
+| FO4 delays | `signoff extract signoff/dac10.toml CELL`, then `python3 -m dacgen.measure.gates --cell CELL --corner CORNER --out build/gates_CORNER/CELL` |
+
+Every logic gate has the inverter's finger widths, so an edge that passes a
+series stack is slower than the inverter's.  `dac_nor3_1` rises in 378 ps
+at tt and 859 ps at ss_cold, through three PMOS in series, against 230 ps
+and 534 ps for its fall.
+
+### 17.4 Delay bench
+
+The bench is `benches/gates.sp`, filled and run by `python3 -m
+dacgen.measure.gates` on the flat extracted netlist of one gate.  Every
+input, with every vector of the other inputs under which the output follows
+that input, has a chain of its own in the deck.  In each chain a pulse with
+0.1 ns edges feeds a driver gate of the same kind, which is loaded by the
+gate under test and three copies of it, and the gate under test is loaded
+by four copies.  Every gate of a chain switches the same input while its
+other inputs hold the vector, so the gate under test sees the edge of a gate
+with a fan-out of four.  A delay runs from the gate's input crossing DVDD/2
+to its output crossing DVDD/2, and the figure of each edge is the largest
+over the chains.  NAND and NOR gates have one chain per input, and AOI21 and
+OAI21 have five chains.  The extracted capacitors are scaled by the kit's
+field-oxide factor of the corner (1.19 at ss_cold), as in the cell bench.
+The transient runs 5 ns with steps of at most 2 ps.  One gate at one corner
+takes 5 s to 11 s on one core, and the 17 gates at both corners took
+5 min 13 s.
+
+### 17.5 Comparison with a hand calculation
+
+The FO4 delay of `dac_inv_1` was compared once with a hand estimate, made by
+`python3 studies/gates_fo4_hand.py CORNER build/fo4_hand_CORNER`.  Each
+edge is estimated as 0.69 R_on C_load plus the input-ramp term of Sakurai
+and Newton (Alpha-power law MOSFET model and its applications to CMOS
+inverter delay, IEEE JSSC 25(2), 1990).  R_on is the mean of V/I of the
+switching device at V_ds = V_DD and V_DD/2 with V_gs = V_DD, from the kit's
+currents at the corner, and alpha comes from the currents at V_gs = V_DD
+and 0.75 V_DD.  C_load is four inputs and the gate's own output.  It holds
+the kit's gate capacitance averaged over both input levels, the drain
+junctions and the extracted wiring, with every input-to-output coupling
+counted twice.  The input ramp is the driver's own edge, taken as
+2.2 R_on C_load over 80 % of the swing.  The results are listed below.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| R_on of the NMOS, PMOS (kohm) | 5.52, 9.78 | 7.72, 20.25 |
+| alpha of the NMOS, PMOS | 1.17, 1.56 | 1.25, 1.50 |
+| C_in, C_out, C_load (fF) | 2.22, 2.19, 11.08 | 2.33, 2.41, 11.72 |
+| Rise, hand / bench (ps) | 119.3 / 124.9 | 250.6 / 245.1 |
+| Fall, hand / bench (ps) | 119.6 / 121.5 | 271.8 / 239.1 |
+
+The bench lies within 12 % of the estimate on both edges at both corners,
+well inside the factor of two that the comparison must catch.  The term
+0.69 R_on C_load alone (42 ps to 164 ps) is about half the FO4 delay,
+because the input of a gate in a fan-out-of-four chain ramps as slowly as
+its output.  `tests/test_fo4_hand.py` checks the study's arithmetic and its
+readers.
+
+### 17.6 Sign-off
+
+In that run the 17 gates pass drc (KLayout's kit deck and Magic's full
+rules), lvs and pex, and the twelve logic gates are now listed in
+`signoff/dac10.toml`.  `tests/test_gates.py` draws fifteen gates side by
+side, seven of them mirrored, so that every junction is a different pair,
+and the kit's KLayout deck finds no violation in that row.  The same tests
+evaluate every gate's netlist at switch level: at every input combination
+the output has a path to exactly one rail, with the value of `gates.LOGIC`.
+Antenna and density rules were not run on the gates.

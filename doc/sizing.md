@@ -129,6 +129,8 @@ Widths are per finger.
 | binary1_driver_input | 0.42 | 0.15 | 1 | narrowest bin, the slowest fall the bins allow |
 | latch_n | 1.0 | 0.15 | 1 | chosen with the cell bench on the extracted cell; the same latch in every switch cell, so every cell loads CLK equally |
 | latch_p | 1.5 | 0.15 | 1 | 1.5 times the latch NMOS |
+| latch_inverter_n | 1.0 | 0.15 | 4 | the latch's two inverters, which drive the driver's pull-ups; four fingers from the switch rows' clock-path steps (current-cell datasheet, section 15.5) |
+| latch_inverter_p | 1.5 | 0.15 | 4 | as latch_inverter_n |
 
 ## 5. Headroom
 
