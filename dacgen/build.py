@@ -4,7 +4,7 @@
 
 import os
 
-from . import array, cells, gates, matrix, netlist, sizes, switchrows
+from . import array, cells, decoder, decoder_layout, gates, matrix, netlist, sizes, switchrows
 from .layout import cell, dummy, gates as gate_layout, site, switch, tiler
 from .layout.canvas import Box, new_layout
 
@@ -53,6 +53,18 @@ def array_placement(table, layout=None):
     return placed, {"dac_matrix": matrix_cell, "dac_switchrows": rows_cell}
 
 
+def decoder_placement(table, layout=None):
+    """dac_decoder in the x of the switch rows, its outputs in the order of their D pins."""
+    layout = new_layout() if layout is None else layout
+    description = decoder.dac_decoder(table)
+    drawn = {master.name: WRITERS[master.name](master, layout) for master in decoder.masters(description)}
+    shapes = {name: decoder_layout.gate_shape(layout, master) for name, master in drawn.items()}
+    block, _ = matrix_placement(table)
+    rows, _ = rows_placement(table)
+    positions = decoder_layout.output_positions(rows, decoder_layout.read_destinations(block))
+    return decoder_layout.place(description, shapes, positions), drawn
+
+
 def block_views(placement, table, layout, source):
     """A block's placement, then its GDS and subcircuit from that placement alone."""
     block, drawn = placement(table, layout)
@@ -60,7 +72,8 @@ def block_views(placement, table, layout, source):
     return netlist.placement_subckt(block, source)
 
 
-BLOCKS = {"dac_matrix": matrix_placement, "dac_switchrows": rows_placement, "dac_array": array_placement}
+BLOCKS = {"dac_matrix": matrix_placement, "dac_switchrows": rows_placement, "dac_array": array_placement,
+          "dac_decoder": decoder_placement}
 
 
 def build(sizes_path, out, names=None):

@@ -4,8 +4,9 @@
 
 The MSB current cell `dac_cell`, its two leaf cells `dac_site` and
 `dac_switch`, the switch cells of the unary and binary cells, the matrix,
-the switch rows with their clock tree, `dac_array` and the gate library, as
-written by `make` (`python -m dacgen build`) from the sizer's
+the switch rows with their clock tree, `dac_array`, the gate library and the
+thermometer decoder `dac_decoder`, as written by `make` (`python -m dacgen
+build`) from the sizer's
 `build/dac10/sizes.json`.  The sizing datasheet gives the rule that
 set each size.  The driver pull-up and latch sizes were chosen with the cell
 bench of section 5 on the extracted `dac_cell`, and the sizer carries them.
@@ -663,6 +664,15 @@ sign-off command therefore catches this fault too.
 - The gate library (section 17) holds no latch, which the architecture
   lists among its cells (architecture, section 4.5).
 - The gates' FO4 delays were measured at tt and ss_cold only (section 17.3).
+- The decoder bench loads every output with 20 fF in place of the
+  permutation channel and a latch input, which the next step draws.
+- The decoder's 68 outputs pass four gates each but do not match in delay:
+  the longest delay (T31 through C7's NOR3 and the channel tracks, 2.789 ns
+  at ss_cold) is 4.9 times the shortest (B1, 0.572 ns) (section 18.7).
+- The decoder's shortest delay lies above the clock tree's insertion delay
+  at tt (0.321 ns against 0.229 ns) and ss_cold (0.572 ns against 0.431 ns),
+  from two different benches; the hold margin at every corner is measured
+  with the channel in the next step.
 
 ## 15. dac_switchrows: switch rows
 
@@ -879,6 +889,20 @@ H-tree 0.199 ns, column inverter, spine and rails 0.222 ns to 0.233 ns) and
 0.471 ns (`python3 studies/rows_stages.py ROWS MATRIX CORNER OUT` on the
 extracted rows of step 4).  From the cell bench's ideal edge the same latch
 and driver take 0.909 ns at ss_cold (section 5.3).
+
+The clock path at ss_cold was compared once with a hand sum of stage
+delays.  An inverter of the gate library takes about 190 ps into a fan-out
+of four at ss_cold (section 17.3), so with a parasitic delay of one fan-out
+unit the stage delay is 38 ps x (1 + h) for an electrical fan-out h.  One
+finger pair (0.65/0.15 um and 1.0/0.15 um) presents about 2.9 fF (8.4 fF/um2
+of oxide on 0.25 um2 and 0.25 fF/um of overlap on each side).  The root of
+32 fingers (93 fF) drives 74 fF of H-tree and eight column inverters of 16
+fingers (371 fF), so h = 4.8 and the stage takes 220 ps.  Each column
+inverter (46 fF) drives about 143 fF of spine and rails and 60 um of latch
+gates (about 106 fF), so h = 5.4 and the stage takes 243 ps.  With the
+latch and driver at 0.909 ns from the cell bench the sum is 1.372 ns,
+against 1.434 ns from the rows bench, and the two tree stages (0.463 ns)
+against 0.431 ns from the stage split.
 
 The settling estimate is set by the output pole.  At ss_cold 7.62 x 500 ohm
 x (1 pF + 521 fF) takes 5.79 ns, so the path would have to be 1.21 ns to
@@ -1141,3 +1165,242 @@ and the kit's KLayout deck finds no violation in that row.  The same tests
 evaluate every gate's netlist at switch level: at every input combination
 the output has a path to exactly one rail, with the value of `gates.LOGIC`.
 Antenna and density rules were not run on the gates.
+
+## 18. dac_decoder: thermometer decoder
+
+### 18.1 Logic
+
+`dac_decoder` is described in `dacgen/decoder.py` as one instance per gate of
+the gate library.  It turns D[9:4] into the 63 thermometer lines T1 to T63
+by row and column decoding, turns D[3:2] into the unary lines U1 to U3, and
+passes D[1:0] to B1 and B0 (architecture, section 4.5).  T_k is high for
+every code whose D[9:4] is at least k, and U_a when D[3:2] is at least a.
+Every output passes exactly four gates, so the 68 outputs see the same
+number of stages.
+
+The stages are listed below.
+
+| Stage | Nets | Gates |
+|---|---|---|
+| 1. Input inverters | D9_B to D0_B | 10 dac_inv_2 |
+| 2. Lines | R1 to R7 from D[9:7], C1 to C7 from D[6:4], V1 to V3 from D[3:2], E1 and E0 | 19 gates of drive 2 |
+| 3. AND-OR | NT1 to NT63, NU1 to NU3, NB1, NB0 | 68 dac_aoi21_1 |
+| 4. Output inverters | T1 to T63, U1 to U3, B1, B0 | 68 dac_inv_2 |
+
+The second stage works on the complemented inputs.  The row lines are given
+below, with (b2, b1, b0) = (D9, D8, D7).  The column lines C1 to C7 are
+built the same way from (D6, D5, D4).  The line gates have drive 2, because
+every R line takes 16 gate inputs (R1 takes 15) and every C line 8.
+
+| Line | High when D[9:7] is at least | Gate | Inputs |
+|---|---|---|---|
+| R1 | 1 | NAND3 | b2_B, b1_B, b0_B |
+| R2 | 2 | NAND2 | b2_B, b1_B |
+| R3 | 3 | OAI21 | A1 = b1_B, A2 = b0_B, B = b2_B |
+| R4 | 4 | INV | b2_B |
+| R5 | 5 | AOI21 | A1 = b1_B, A2 = b0_B, B = b2_B |
+| R6 | 6 | NOR2 | b2_B, b1_B |
+| R7 | 7 | NOR3 | b2_B, b1_B, b0_B |
+
+The unary lines are V1 = NAND2(D3_B, D2_B), V2 = INV(D3_B) and V3 =
+NOR2(D3_B, D2_B), and the binary lines are E1 = INV(D1_B) and E0 =
+INV(D0_B).  For k = 8i + j, the AND-OR gate of T_k is NT_k = AOI21(A1 = R_i,
+A2 = C_j, B = R_(i+1)), so T_k = R_(i+1) + R_i C_j.  R_0 and C_0 are tied to
+DVDD and R_8 to VSS.  The unary and binary lines pass an AOI21 with A2 on
+DVDD and B on VSS (NU_a from V_a, NB1 from E1, NB0 from E0).  The instances
+are named after their stage and output net (XIN_D9, XROW_R3, XCOL_C5,
+XUNARY_V2, XBIN_E1, XAOI_T17, XOUT_T17).  The decoder holds 165 gates and
+884 transistors.
+
+`tests/test_decoder.py` reads the logic back from the netlist.  It flattens
+the decoder and its gate subcircuits into transistors and settles every net
+by conduction to DVDD or VSS through the transistors that are on, until
+nothing changes.  A port or gate net that reaches both rails or neither is
+an error.  All 1,024 codes give the truth table of `decoder.expected`, and
+copies with one AOI21 input moved, a unary input moved, two outputs shorted
+or one output left open are caught.  The same file counts the gates from
+the D pins to every output on every path and requires exactly four.
+
+### 18.2 Floorplan
+
+The thermometer decoder is laid out by `dacgen/decoder_layout.py` as one
+placement object, from which `dacgen/netlist.py` writes the subcircuit and
+`dacgen/layout/tiler.py` the GDS.  It holds exactly the 165 gate instances
+of `dacgen/decoder.py`, each a cell of the gate library, and shares the x
+coordinates of `dac_switchrows`.  Three gate rows of the library's 4.0 um
+row height stand one above the other, every row drawn as is (R0) with its
+VSS rail at the bottom and its DVDD rail at the top.  Two channels of
+horizontal met3 tracks lie between the rows.  The stack is listed below,
+bottom to top.
+
+| Band | y (um) | Contents |
+|---|---|---|
+| Input row | 0 to 4.0 | the 10 input inverters (`dac_inv_2`), D9 to D0 left to right |
+| Lower channel | 4.0 to 11.5 | 10 tracks, D0_B at y = 4.6 up to D9_B at y = 10.9 |
+| Line row | 11.5 to 15.5 | the 19 line gates (drive 2), R1 to R7, C1 to C7, V1 to V3, E1, E0 left to right |
+| Upper channel | 15.5 to 30.7 | 21 tracks, VSS at y = 16.1, DVDD, then E0 up to R1 at y = 30.1 |
+| Output row | 30.7 to 34.7 | 68 slices, each a `dac_aoi21_1` with its output inverter `dac_inv_2` abutting on the right |
+
+Every wire leaves a gate as the library's pin contract allows.  An input
+runs straight down on met2 from its pin and an output straight up, each
+0.4 um wide, to a via2 on its net's track.  Each channel net is one met3 track,
+0.4 um wide at a pitch of 0.7 um, which runs from its leftmost to its
+rightmost via.  The AOI21 inputs that the logic ties to a supply (R_0 and
+C_0 and the A2 inputs of the unary and binary slices on DVDD, R_8 and their
+B inputs on VSS) land on the two supply tracks like any other input.  Inside
+a slice, the AOI21 output reaches the inverter input through a via2 on each
+pin and an L of met3 over the slice.  The inputs D9 to D0 drop from the
+input inverters to the bottom edge.
+
+The line gates are placed left to right as a group centred under the
+outputs.  Each is moved right until its output column keeps the met2
+spacing from every AOI21 input column, because both cross the upper
+channel.  The input inverters stand under the line gates that read them,
+with the same rule against the line gates' input columns.  Neighbouring
+gates of a row either abut or keep 1.36 um between their boundaries, which
+is the n-well spacing plus both wells' overhang.
+
+Nine pairs of met2 supply straps, 0.5 um wide, run from the bottom edge to
+the top edge in the gap after every eighth slice (after slices 1, 9, and so
+on up to 65).  The VSS strap of a pair stands at x = 10.505 + 48 n um and
+its DVDD strap 1.0 um to the right (n = 0 to 8).  Each strap lands through
+one via1 on the rail of its own net in every row and through one via2 on
+its supply track, and the rails run over the full width of the straps in
+every row.  No line gate or input inverter stands under a strap.
+
+The placement checks itself when it is made and stops with a
+`PlacementError` on any fault.  The checks are listed below.
+
+| Check | Fault |
+|---|---|
+| `spacing_faults` | a wire or pin of the block that touches or comes within the layer's spacing of a shape of another net (met1, met2, met3, via1, via2), the gates' own shapes included |
+| `connection_faults` | a gate pin or block pin that its net's wires do not join to the rest of the net, a port of a gate without a pin, or a wire net that reaches no pin |
+| `via_faults` | a via cut without its own net's metal below and above at the rule's enclosure, or two cuts in one place |
+| `row_faults` | two gates of a row that overlap, or that neither abut nor keep 1.36 um |
+
+The picture below was written from `build/dac10/dac_decoder.gds` by
+`python3 -m dacgen.views.picture build/dac10/dac_decoder.gds
+doc/dac_decoder.png --width 900` on 2026-12-23.
+
+![dac_decoder layout](dac_decoder.png)
+
+### 18.3 Output order and pitch
+
+The 68 output pins stand on the top edge at a pitch of 6.0 um, from x =
+3.49 um to x = 405.49 um, centred on the span of the D pins of
+`dac_switchrows` (2.26 um to 406.72 um).  Their order, left to right, is
+the order of the D pins that they drive.
+
+| Output | Drives |
+|---|---|
+| T_k | D_r_c, the D pin of the switch cell of the MSB site on line k of `dacgen/sequence.txt` (NS_r_c) |
+| U1, U2, U3 | D_U0, D_U1, D_U2 |
+| B1, B0 | D_B1, D_B0 |
+
+`decoder_layout.output_order` sorts the outputs by the x of those D pins in
+the switch rows' placement (`build.rows_placement`), and
+`decoder_layout.output_positions` puts them at the pitch.  The channel from
+the decoder to the switch rows can therefore carry every line on its own
+track without a crossing.  The order with the committed sequence begins
+T18, T3, T33, T9 and ends T38, T11, T48.
+
+`tests/test_decoder_layout.py` reads the order again from the sequence file
+and the rows' pins without the placement code, and checks that a sequence
+with the sites of T1 and T2 exchanged (`tests/cases/sequence_swapped.txt`)
+exchanges exactly those two outputs.
+
+### 18.4 Ports
+
+The ports are listed below.  Every pin is a met2 box 0.5 um long at its
+edge.
+
+| Port | Layer | Edge | Net |
+|---|---|---|---|
+| D9 to D0 | met2 | bottom, x = 172.96 um to 245.44 um | inputs of the input inverters |
+| T1 to T63, U1 to U3, B1, B0 | met2 | top, x = 3.49 + 6.0 k um | outputs of the output inverters |
+| VSS | met2 | bottom, x = 10.505 um | first VSS strap |
+| DVDD | met2 | bottom, x = 11.505 um | first DVDD strap |
+
+### 18.5 Size and sign-off
+
+The figures below come from `make` and `signoff run signoff/dac10.toml
+--only drc,lvs,pex` on 2026-12-23.
+
+| Figure | Value |
+|---|---|
+| Bounding box | 406.05 um x 34.70 um |
+| Area (`dac_decoder.area_um2`) | 14,090 um2 |
+| Architecture's share for the permutation channel and decoder (section 4.6) | 30,000 um2 |
+| Devices in LVS | 884, 80 ports |
+| Extracted wiring (`dac_decoder.wiring_fF`) | 1,528 fF |
+
+`dac_decoder` passes drc (KLayout's kit deck and Magic), lvs and pex.  The
+decoder uses the full width of the switch rows for its output row only. The
+line and input rows fill about 90 um of it.
+
+### 18.6 Decoder bench
+
+The bench is the `command` bench `decoder` on `dac_decoder`.  `python3 -m
+dacgen.measure.decoder` fills `benches/decoder.sp` and runs it in one
+ngspice session per corner.  Every output is loaded by 20 fF to VSS, which
+stands in for the channel to the switch rows and one latch input until the
+extracted channel replaces it.  The D pins are driven by voltage sources.
+
+The session runs an operating point at 64 codes, stepping the sources by
+`alter` between them.  Code number i has D[9:4] = i and D[3:0] = i mod 16,
+so every value of D[9:4], D[3:2] and D[1:0] occurs.  An output counts as an
+error at a code when it lies more than 10 % of DVDD from the rail that
+`decoder.expected` gives.
+
+The same session then runs one transient through the codes 0, 1023, 0, 511,
+512, 624, 512 and 511, 4 ns each, with 50 ps edges on the D pins.  The
+sequence makes every output rise and fall.  It takes the AOI21 of every T
+line through its B input (0 to 1023 for rows 0 to 6), through A1 and A2
+together (row 7), through A1 alone (511 and 512, T32) and through A2 alone
+(512 and 624, T33 to T39).  A delay runs from the D pins' 50 % crossing to
+the output's 50 % crossing.  Each output must stand on its old side at the
+D edge and end on its new side before the next edge.
+
+The figures are listed below.
+
+| Figure | Definition |
+|---|---|
+| errors | outputs more than 10 % of DVDD from their rail, over the 64 operating points (row `decoder_errors`, at most 0) |
+| delay_min_ns | shortest delay to the first crossing of any output that crosses |
+| delay_max_ns | longest delay to the last crossing of any output that crosses |
+| glitches | crossings by outputs whose value holds through a transition |
+
+A glitch counts in both delays, because a transparent latch would take it
+as a change.  A wrong output is a figure and never a failed run, so that a
+fault in the decoder is judged by its row.  The command exits non-zero only
+when ngspice fails or its output cannot be read.  When the operating points
+count errors and the transient then misses a crossing, the delays are left
+out and the count stands.  A missed crossing with no error counted fails
+the run.
+
+### 18.7 Results
+
+The results at the five corners are listed below, each from `signoff sim
+signoff/dac10.toml decoder --corner C` on 2026-12-23 with the corner named
+in the first column.
+
+| Corner | errors | delay_min_ns | delay_max_ns | glitches |
+|---|---|---|---|---|
+| tt | 0 | 0.321 | 1.248 | 3 |
+| ss_cold | 0 | 0.572 | 2.789 | 2 |
+| ss_hot | 0 | 0.498 | 1.916 | 2 |
+| ff_cold | 0 | 0.225 | 0.842 | 3 |
+| ff_hot | 0 | 0.234 | 0.835 | 4 |
+
+At every corner the longest delay falls on T31 at the step from 0 to 511,
+which rises only when both R3 and C7 have risen, and the shortest on B1.
+On the schematic alone the longest delay at tt is 0.884 ns with no glitch
+(`signoff sim signoff/dac10.toml decoder --corner tt --schematic`), so the
+extracted wiring adds 0.36 ns to it.  A glitch counts in both delays, so
+every glitch has ended by the longest delay of its corner.
+
+The deck with the operating points alone took 24 s at tt on the schematic and with the
+transient alone 16 s, each with about 8 s of netlist loading and expansion.
+Earlier runs of the same command took 41.6 s, 33.4 s and 39.7 s, and the
+three `signoff sim` runs 33 s to 42 s, so the run time varies by about 10 s
+with the load of the machine.
