@@ -319,7 +319,7 @@ def test_failing_ngspice_stops(tmp_path):
     deck = tmp_path / "bad.sp"
     deck.write_text(case("decoder_bad.sp"))
     with pytest.raises(BenchError, match="ngspice failed"):
-        bench.simulate(tmp_path, deck)
+        bench.simulate(tmp_path, deck, "decoder.log")
 
 
 def test_missing_netlist_stops(tmp_path):

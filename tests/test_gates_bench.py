@@ -184,7 +184,7 @@ def fake_ngspice(tmp_path, monkeypatch, text, code=0):
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BenchError, match="cannot start ngspice"):
-        bench.simulate(tmp_path, tmp_path / "gates.sp")
+        bench.simulate(tmp_path, tmp_path / "gates.sp", "gates.log")
 
 
 @pytest.mark.parametrize("text, code", [("Error: unknown subckt", 0), ("fine", 1),
@@ -192,7 +192,7 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 def test_ngspice_failure_fails(tmp_path, monkeypatch, text, code):
     fake_ngspice(tmp_path, monkeypatch, text, code)
     with pytest.raises(BenchError, match="ngspice failed"):
-        bench.simulate(tmp_path, tmp_path / "gates.sp")
+        bench.simulate(tmp_path, tmp_path / "gates.sp", "gates.log")
 
 
 # ------------------------------------------------------------------------------

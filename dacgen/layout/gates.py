@@ -946,16 +946,22 @@ def _route_inverter(canvas, layout_plan, slot_x, strips):
     return pins
 
 
-def pin_faults(layout, cell, pins, clearance=PIN_CLEARANCE):
-    """What breaks the pins' promise: size, or other met2 or met3 within clearance."""
-    faults = []
-    dbu = layout.dbu
+def _pin_metal(layout, cell):
+    """The merged met2 and met3 of a cell, which its pins must keep clear of."""
     metal = kdb.Region()
     for layer in (MET2, MET3):
         index = layout.find_layer(*layer)
         if index is not None:
             metal.insert(kdb.Region(cell.begin_shapes_rec(index)))
     metal.merge()
+    return metal
+
+
+def pin_faults(layout, cell, pins, clearance=PIN_CLEARANCE):
+    """What breaks the pins' promise: size, or other met2 or met3 within clearance."""
+    faults = []
+    dbu = layout.dbu
+    metal = _pin_metal(layout, cell)
     for name, box in pins.items():
         if min(box.width, box.height) < PIN_WIDTH - 1e-9 or max(box.width, box.height) < PIN_HEIGHT - 1e-9:
             faults.append(f"pin {name} is {box.width} x {box.height} um")
@@ -981,12 +987,7 @@ def column_faults(layout, cell, inputs, outputs, spacing=RULES.m2_space, height=
     """
     faults = []
     dbu = layout.dbu
-    metal = kdb.Region()
-    for layer in (MET2, MET3):
-        index = layout.find_layer(*layer)
-        if index is not None:
-            metal.insert(kdb.Region(cell.begin_shapes_rec(index)))
-    metal.merge()
+    metal = _pin_metal(layout, cell)
 
     def region(box):
         return kdb.Region(kdb.Box(round(box.x1 / dbu), round(box.y1 / dbu),

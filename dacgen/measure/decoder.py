@@ -13,7 +13,6 @@ A glitch (an output that crosses DVDD/2 and back while its value holds)
 counts in both delays, because the latch would see it as a change."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +20,7 @@ import numpy as np
 
 from .. import decoder
 from .cell import NUMBER, BenchError, environment, fill
+from .spice import read_table, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "decoder.sp"
@@ -181,26 +181,8 @@ def wrong_outputs(points, vdd):
 def read_waves(path):
     """Time and {name: wave} from a wrdata file with one time column and a header."""
     names = wave_names()
-    expected = ["time"] + [f"v({name})" for name in names]
-    try:
-        with open(path) as handle:
-            found = handle.readline().lower().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read the waveforms {path}: {error}") from None
-    if found != expected:
-        raise BenchError(f"{path} has the columns {' '.join(found[:4])} ..., "
-                         f"not {' '.join(expected[:4])} ... ({len(expected)} in all)")
-    if data.shape[1] != len(expected) or data.shape[0] < 10:
-        raise BenchError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
-                         f"not {len(expected)} columns of a transient")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path} holds a value that is not a number")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise BenchError(f"{path}: time does not run forwards")
-    return time, {name: data[:, k + 1] for k, name in enumerate(names)}
-
+    data = read_table(path, ["time"] + [f"v({name})" for name in names])
+    return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
 
 def crossings(time, wave, level, start, stop):
     """Every time in [start, stop) at which wave passes level, either way."""
@@ -306,20 +288,6 @@ def figures(log, time, waves, vdd, codes=CODES, sequence=SEQUENCE):
 # Command
 # ------------------------------------------------------------------------------
 
-def simulate(folder, deck):
-    try:
-        done = subprocess.run(["ngspice", "-b", "-D", "ngbehavior=hsa", "-D", "num_threads=1", deck.name],
-                              cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise BenchError(f"cannot start ngspice: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / "decoder.log").write_text(log)
-    errors = [l for l in log.split("\n") if re.search(r"(?i)^\s*error|fatal|aborted|timestep too small", l)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed (exit {done.returncode}): "
-                         f"{(errors or ['see decoder.log'])[0].strip()}")
-    return log
-
 
 def run(folder, netlist, header, vdd, codes=CODES, sequence=SEQUENCE):
     try:
@@ -332,7 +300,7 @@ def run(folder, netlist, header, vdd, codes=CODES, sequence=SEQUENCE):
     waves.unlink(missing_ok=True)
     deck = folder / "decoder.sp"
     deck.write_text(write_deck(ports, header, netlist, waves.name, vdd, codes, sequence))
-    log = simulate(folder, deck)
+    log = simulate(folder, deck, "decoder.log")
     time, wave = read_waves(waves)
     return figures(log, time, wave, vdd, codes, sequence)
 

@@ -18,8 +18,6 @@ setting, as in the cell bench.
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from itertools import product
 from pathlib import Path
@@ -29,6 +27,7 @@ import numpy as np
 from .. import gates
 from .cell import BenchError, fill, read_cell, scaled_wiring, wiring_scale
 from .rows import header, read_corner
+from .spice import read_table, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "gates.sp"
@@ -117,42 +116,11 @@ def write_deck(cell, ports, vectors, header_path, netlist, waves):
 # Simulator output
 # ------------------------------------------------------------------------------
 
-def simulate(folder, deck):
-    try:
-        done = subprocess.run(["ngspice", "-b", "-D", "ngbehavior=hsa", "-D", "num_threads=1", deck.name],
-                              cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise BenchError(f"cannot start ngspice: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / "gates.log").write_text(log)
-    errors = [line for line in log.split("\n")
-              if re.search(r"(?i)^\s*error|fatal|aborted|timestep too small", line)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed (exit {done.returncode}): {(errors or ['see gates.log'])[0].strip()}")
-    return log
-
 
 def read_waves(path, count):
     """Time and the input and output of every gate under test, from a wrdata file with a header."""
-    expected = ["time"] + probes(count)
-    try:
-        with open(path) as handle:
-            found = handle.readline().lower().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read the waveforms {path}: {error}") from None
-    if found != expected:
-        raise BenchError(f"{path} has the columns {' '.join(found)}, not {' '.join(expected)}")
-    if data.shape[1] != len(expected) or data.shape[0] < 10:
-        raise BenchError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
-                         f"not {len(expected)} columns of a transient")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path} holds a value that is not a number")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise BenchError(f"{path}: time does not run forwards")
-    return time, data[:, 1:1 + count], data[:, 1 + count:]
-
+    data = read_table(path, ["time"] + probes(count))
+    return data[:, 0], data[:, 1:1 + count], data[:, 1 + count:]
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -232,7 +200,7 @@ def run(cell, corner_name, out, netlist, corners_path, pdk_root):
     deck = folder / "gates.sp"
     deck.write_text(write_deck(cell, ports, vectors, "gates_header.spice", "gates_netlist.spice", waves.name))
 
-    simulate(folder, deck)
+    simulate(folder, deck, "gates.log")
     time, gate_in, gate_out = read_waves(waves, len(vectors))
     delays = {}
     for number, (switching, vector) in enumerate(vectors):

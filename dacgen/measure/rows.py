@@ -34,7 +34,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -45,6 +44,7 @@ from .. import mismatch
 from .cell import (NUMBER, BenchError, falling_crossing, need, read_cell, read_printed,
                    scaled_wiring, settled, sign_change, wiring_scale)
 from . import cell as cell_bench
+from .spice import read_table, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "rows.sp"
@@ -324,26 +324,8 @@ def write_deck(ports, cells, ns_caps, header_path, netlist, waves, vcas, vdd):
 
 def read_waves(path, names):
     """Time, CLK and the named waves from a wrdata file with one time column and a header."""
-    expected = ["time", "v(clk)"] + [name.lower() for name in names]
-    try:
-        with open(path) as handle:
-            found = handle.readline().lower().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read the waveforms {path}: {error}") from None
-    if found != expected:
-        raise BenchError(f"{path} has the columns {' '.join(found[:4])} ..., not {' '.join(expected[:4])} ... "
-                         f"({len(expected)} in all)")
-    if data.shape[1] != len(expected) or data.shape[0] < 10:
-        raise BenchError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
-                         f"not {len(expected)} columns of a transient")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path} holds a value that is not a number")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise BenchError(f"{path}: time does not run forwards")
-    return time, data[:, 1], {name: data[:, k + 2] for k, name in enumerate(names)}
-
+    data = read_table(path, ["time", "v(clk)"] + [name.lower() for name in names])
+    return data[:, 0], data[:, 1], {name: data[:, k + 2] for k, name in enumerate(names)}
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -437,19 +419,6 @@ def figures(printed, time, clk, waves, vdd, wiring_p, wiring_n):
 # Command
 # ------------------------------------------------------------------------------
 
-def simulate(folder, deck):
-    try:
-        done = subprocess.run(["ngspice", "-b", "-D", "ngbehavior=hsa", "-D", "num_threads=1", deck.name],
-                              cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise BenchError(f"cannot start ngspice: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / "rows.log").write_text(log)
-    errors = [l for l in log.split("\n") if re.search(r"(?i)^\s*error|fatal|aborted|timestep too small", l)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed (exit {done.returncode}): {(errors or ['see rows.log'])[0].strip()}")
-    return log
-
 
 def read_text(path):
     try:
@@ -486,7 +455,7 @@ def run(netlist, corner_name, out, sizes_path, corners_path, count=CELLS, pdk_ro
     deck.write_text(write_deck(ports, cells, ns_caps, str(header_path), "rows_wiring.spice", waves.name,
                                vcas, corner.vdd))
 
-    printed = read_printed(simulate(folder, deck))
+    printed = read_printed(simulate(folder, deck, "rows.log"))
     time, clk, wave = read_waves(waves, [c.wave for c in cells])
     by_site = {c.site: wave[c.wave] for c in cells}
     result, site, direction = figures(printed, time, clk, by_site, corner.vdd,
