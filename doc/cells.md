@@ -670,9 +670,9 @@ sign-off command therefore catches this fault too.
   the longest delay (T31 through C7's NOR3 and the channel tracks, 2.789 ns
   at ss_cold) is 4.9 times the shortest (B1, 0.572 ns) (section 18.7).
 - The decoder's shortest delay lies above the clock tree's insertion delay
-  at tt (0.321 ns against 0.229 ns) and ss_cold (0.572 ns against 0.431 ns),
-  from two different benches; the hold margin at every corner is measured
-  with the channel in the next step.
+  at every corner (section 18.7), but from two different benches and with
+  20 fF loads; the hold margin is measured with the channel in the next
+  step.
 
 ## 15. dac_switchrows: switch rows
 
@@ -1392,6 +1392,22 @@ in the first column.
 | ff_cold | 0 | 0.225 | 0.842 | 3 |
 | ff_hot | 0 | 0.234 | 0.835 | 4 |
 
+The shortest delay is compared below with the insertion delay of the
+switch rows' clock tree, from the CLK pin to the column clocks
+(`python3 studies/rows_stages.py ROWS MATRIX CORNER OUT` on the extracted
+rows, 2026-12-23).  The architecture asks the decoder's shortest delay to
+be the longer at every corner (section 2), so that the hold time at the
+pins is zero or less.  Both figures come from separate benches, the
+decoder's with 20 fF loads.
+
+| Corner | delay_min_ns | Tree insertion (ns) | Difference (ns) |
+|---|---|---|---|
+| tt | 0.321 | 0.229 | 0.092 |
+| ss_cold | 0.572 | 0.431 | 0.141 |
+| ss_hot | 0.498 | 0.348 | 0.150 |
+| ff_cold | 0.225 | 0.162 | 0.063 |
+| ff_hot | 0.234 | 0.158 | 0.076 |
+
 At every corner the longest delay falls on T31 at the step from 0 to 511,
 which rises only when both R3 and C7 have risen, and the shortest on B1.
 On the schematic alone the longest delay at tt is 0.884 ns with no glitch
@@ -1399,8 +1415,10 @@ On the schematic alone the longest delay at tt is 0.884 ns with no glitch
 extracted wiring adds 0.36 ns to it.  A glitch counts in both delays, so
 every glitch has ended by the longest delay of its corner.
 
-The deck with the operating points alone took 24 s at tt on the schematic and with the
-transient alone 16 s, each with about 8 s of netlist loading and expansion.
-Earlier runs of the same command took 41.6 s, 33.4 s and 39.7 s, and the
-three `signoff sim` runs 33 s to 42 s, so the run time varies by about 10 s
-with the load of the machine.
+On the schematic at tt the operating points alone took 24 s and the
+transient alone 16 s, each with about 8 s of netlist loading, and the whole
+command 33 s to 46 s on one core, varying with the load of the machine.
+In the terms of the architecture's section 5.5 the bench costs five runs
+(one per corner, where the plan costed three) and about 4 CPU-minutes.  In
+the sign-off run of 2026-12-23 on the 8-core machine, with every bench
+running at once, each corner took 61 s to 120 s.

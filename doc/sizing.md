@@ -594,30 +594,45 @@ with a hand calculation are listed below.
 ## 9. Run time
 
 The stage times below come from `.ci/run` on clean clones with an empty
-HOME, restricted to two cores of the 8-core development machine
-(`taskset -c 0,1 bash .ci/run`): on 2026-12-22 after the unit stack (commit
-bf21fdf) and on 2026-12-23 with the switch rows, `dac_array`, the gate
-library's inverters and the low-order switch cells (commit 79e61a0).  No
-separate 2-core machine was used.  The sign-off checks run in parallel, so
-their times overlap.
+HOME, on 2026-12-22 after the unit stack (commit bf21fdf), on 2026-12-23
+with the switch rows, `dac_array`, the gate library's inverters and the
+low-order switch cells (commit 79e61a0), and on 2026-12-23 with the rows'
+timing bench, the gate library and `dac_decoder` (commit f3bfd74).  The
+2-core runs were restricted to two cores of the 8-core development machine
+(`taskset -c 0,1 bash .ci/run`); no separate 2-core machine was used.  The
+sign-off checks run in parallel, so their times overlap.  Since commit
+f3bfd74 the build stage also makes `build/venv` and installs the Python
+packages into it.
 
-| Stage | 2 cores, stack | 2 cores, switch rows |
-|---|---|---|
-| install | 5 s | 5 s |
-| build (extraction, sizing, cells) | 79 s | 152 s |
-| test, all | 250 s | 334 s |
-| of which pytest | 99 s | 120 s |
-| of which sign-off drc | 51 s | 127 s |
-| of which sign-off lvs | 54 s | 188 s |
-| of which sign-off pex | 51 s | 188 s |
-| of which sign-off spec (cell bench, five corners) | 149 s | 200 s |
-| total | 334 s | 491 s |
+| Stage | 2 cores, stack | 2 cores, switch rows | 2 cores, decoder | 8 cores, decoder |
+|---|---|---|---|---|
+| install (tools) | 5 s | 5 s | 0 s | 0 s |
+| build (environment, extraction, sizing, cells) | 79 s | 152 s | 269 s | 105 s |
+| test, all | 250 s | 334 s | 896 s | 401 s |
+| of which pytest | 99 s | 120 s | 212 s | 197 s |
+| of which sign-off drc | 51 s | 127 s | 216 s | 181 s |
+| of which sign-off lvs | 54 s | 188 s | 349 s | 92 s |
+| of which sign-off pex | 51 s | 188 s | 349 s | 92 s |
+| of which sign-off spec (cell, rows and decoder benches, five corners each) | 149 s | 200 s | 659 s | 152 s |
+| total | 334 s | 491 s | 1,165 s | 506 s |
 
 The build grew by the six driver designs of the low-order cells (section
-6.9), which run one after another.  DRC, LVS and extraction grew by
-`dac_switchrows` (1,683 devices) and `dac_array` (4,059 devices).  The rows
-bench (`python3 -m dacgen.measure.rows`, 59 s a corner on one core) is not
-run by CI yet.
+6.9), which run one after another, and by the environment.  DRC, LVS and
+extraction grew by `dac_switchrows`, `dac_array`, the 13 new gates and
+`dac_decoder`.  The spec stage grew by two benches, costed below in the
+terms of the architecture's section 5.5.  The rows and decoder times are
+single runs by hand on one core; the cell time is from the sign-off run of
+2026-12-23 on 8 cores, where the runs share the cores.
+
+| Bench | Runs | One run | CPU time |
+|---|---|---|---|
+| cell (`dac_cell`) | 5 | 55 s to 60 s | about 5 min |
+| rows (`dac_switchrows` with the matrix's NS capacitance) | 5 | about 36 s | about 3 min |
+| decoder (`dac_decoder`, .op at 64 codes and one transient) | 5 | 33 s to 46 s | about 4 min |
+
+The gate bench (`python3 -m dacgen.measure.gates`, 34 runs in 5 min 13 s)
+is run by hand and not by CI.  With 19.4 minutes on two cores, CI stays
+within the 60 minutes of the architecture's section 5.5.
 
 The sigma(I)/I invariant of section 7 took 19.7 s with the single-device
 unit (one deck of 3,400 devices).  The stacked unit in one deck of 6,800
