@@ -288,7 +288,6 @@ def figures(log, time, waves, vdd, codes=CODES, sequence=SEQUENCE):
 # Command
 # ------------------------------------------------------------------------------
 
-
 def run(folder, netlist, header, vdd, codes=CODES, sequence=SEQUENCE):
     try:
         text = Path(netlist).read_text()

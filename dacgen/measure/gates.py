@@ -116,7 +116,6 @@ def write_deck(cell, ports, vectors, header_path, netlist, waves):
 # Simulator output
 # ------------------------------------------------------------------------------
 
-
 def read_waves(path, count):
     """Time and the input and output of every gate under test, from a wrdata file with a header."""
     data = read_table(path, ["time"] + probes(count))

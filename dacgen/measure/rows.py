@@ -419,7 +419,6 @@ def figures(printed, time, clk, waves, vdd, wiring_p, wiring_n):
 # Command
 # ------------------------------------------------------------------------------
 
-
 def read_text(path):
     try:
         return Path(path).read_text()
