@@ -20,7 +20,7 @@ those inverters over equal lengths.
 
 import itertools
 
-from .cells import NMOS, PMOS, Cell
+from .cells import Cell, dac_switch
 from .layout import site
 from .layout.canvas import Box, LayoutError
 from .layout.switch import STRIP_WIDTH, strip_y
@@ -55,20 +55,25 @@ ROOT_BUFFER = "dac_inv_32"
 # Clock load of an empty place
 # ------------------------------------------------------------------------------
 
+CLOCK_NETS = ("CLK", "CLKB")
+
+
 def dac_clkload(sizes):
     """The latch's clock devices alone, so an empty place loads CLK as a full one.
 
-    The clock inverter drives the gates that CLKB drives in the latch; the
-    other devices are gate capacitors with drain and source on their rail.
+    They are taken from the MSB switch cell's description.  The clock
+    inverter keeps its nets and drives the gates that CLKB drives in the
+    latch; the other devices become gate capacitors with drain and source
+    on their body's rail.
     """
     cell = Cell(LOAD, ["CLK", "DVDD", "VSS"])
-    add = cell.add
-    add("MCKN", NMOS, sizes["latch_n"], "CLKB", "CLK", "VSS", "VSS")
-    add("MTIN", NMOS, sizes["latch_n"], "VSS", "CLKB", "VSS", "VSS")
-    add("MTFN", NMOS, sizes["latch_n"], "VSS", "CLK", "VSS", "VSS")
-    add("MCKP", PMOS, sizes["latch_p"], "CLKB", "CLK", "DVDD", "DVDD")
-    add("MTIP", PMOS, sizes["latch_p"], "DVDD", "CLK", "DVDD", "DVDD")
-    add("MTFP", PMOS, sizes["latch_p"], "DVDD", "CLKB", "DVDD", "DVDD")
+    for device in dac_switch(sizes).devices:
+        if device.g not in CLOCK_NETS:
+            continue
+        if device.d in CLOCK_NETS:
+            cell.add(device.name, device.kind, device.size, device.d, device.g, device.s, device.b)
+        else:
+            cell.add(device.name, device.kind, device.size, device.b, device.g, device.b, device.b)
     return cell
 
 
