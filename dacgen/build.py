@@ -43,14 +43,18 @@ def rows_placement(table, layout=None):
 
 
 def array_placement(table, layout=None):
-    """dac_array: the matrix and the rows as drawn cells, and the placement that joins them."""
+    """dac_array: matrix, rows and decoder as drawn cells, and the placement that joins them."""
     layout = new_layout() if layout is None else layout
     block, drawn = matrix_placement(table, layout)
     matrix_cell = tiler.draw(block, layout, WRITERS, drawn)
     rows, drawn = rows_placement(table, layout)
     rows_cell = tiler.draw(rows, layout, WRITERS, drawn)
-    placed = array.place(block, rows, bounding_box(matrix_cell), bounding_box(rows_cell))
-    return placed, {"dac_matrix": matrix_cell, "dac_switchrows": rows_cell}
+    decoder_block, drawn = decoder_placement(table, layout)
+    decoder_cell = tiler.draw(decoder_block, layout, WRITERS, drawn)
+    targets = decoder_layout.read_destinations(block)
+    placed = array.place(block, rows, decoder_block, bounding_box(matrix_cell), bounding_box(rows_cell),
+                         bounding_box(decoder_cell), targets)
+    return placed, {"dac_matrix": matrix_cell, "dac_switchrows": rows_cell, "dac_decoder": decoder_cell}
 
 
 def decoder_placement(table, layout=None):
