@@ -90,14 +90,21 @@ class Drawing:
         return found
 
 
-def command(name, check, argv=None):
-    """The command line of one check: GDS [--top CELL]; prints what it found, exits 1 on a fault."""
+def command(name, check, argv=None, top="dac_matrix", options=None):
+    """The command line of one check: GDS [--top CELL]; prints what it found, exits 1 on a fault.
+
+    options maps further option names to their defaults; each is passed to
+    check as a keyword.
+    """
+    options = options or {}
     parser = argparse.ArgumentParser(prog=f"python3 -m dacgen.checks.{name}")
     parser.add_argument("gds")
-    parser.add_argument("--top", default="dac_matrix")
+    parser.add_argument("--top", default=top)
+    for option, default in options.items():
+        parser.add_argument(f"--{option}", default=default)
     args = parser.parse_args(argv)
     try:
-        for line in check(args.gds, args.top):
+        for line in check(args.gds, args.top, **{option: getattr(args, option) for option in options}):
             print(f"{name}: {line}")
     except CheckError as error:
         print(f"{name}: FAIL: {error}", file=sys.stderr)
