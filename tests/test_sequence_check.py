@@ -80,20 +80,19 @@ def site_pins():
                     found[name] = (round(x0 + 4.75 + 0.7 * index, 3), y0 + 4)
             else:
                 found[f"NS_{row}_{column}"] = (round(x0 + 0.2 + 0.45 * row, 3), y0 + 4)
-    return {name: found[name] for name in sorted(found, key=lambda n: (n in LOW_PINS, n))}
+    return {name: found[name] for name in sorted(found, key=lambda pin: (pin in LOW_PINS, pin))}
 
 
 def array_case(path, wanted, swap=None, open_output=None, bridge=None, short=None, open_site=None,
                joined=False):
-    """dac_array with matrix, rows and decoder, wired so that each output reaches its wanted site pin.
+    """A dac_array of matrix, switch rows and decoder in which each output reaches its wanted site pin.
 
-    Switch cell j stands under nothing in particular, its NS wired to the
-    j-th site pin.  The outputs stand left to right in reverse order.  swap
-    exchanges the site pins of two outputs, open_output leaves one output's
-    last via out, bridge joins an output's met2 to its right neighbour, and
-    short joins the D and NS of the cell that an output drives.  open_site
-    leaves the via on one site pin out, and joined ties the NS pins of the
-    first two sites of row 0 on met1.
+    Switch cell j drives the j-th site pin, and the outputs stand left to
+    right in reverse order.  swap exchanges the site pins of two outputs,
+    open_output leaves out the last via of one output, bridge joins the met2
+    of an output to its right neighbour, and short joins the D and NS of the
+    cell that an output drives.  open_site leaves out the via on one site
+    pin, and joined ties the NS pins of the first two sites of row 0 on met1.
     """
     layout = new_layout()
     site, low = site_cells(layout)
@@ -127,7 +126,7 @@ def array_case(path, wanted, swap=None, open_output=None, bridge=None, short=Non
     place(top, decoder, 0, DECODER_Y)
     canvas = Canvas(layout, top)
 
-    # NS: met2 down from the site pin, a met3 track, met4 down to the cell
+    # NS lines down to the cells
     for j, name in enumerate(names):
         x, y = pins[name]
         track = -10 - 0.8 * j
@@ -144,7 +143,7 @@ def array_case(path, wanted, swap=None, open_output=None, bridge=None, short=Non
     if joined:
         canvas.box(MET1, Box(3.5, 7 * SITE_PITCH + 3.8, SITE_PITCH + 0.5, 7 * SITE_PITCH + 4.2))
 
-    # D: met2 up from the output pin, a met3 track, met4 up to the cell
+    # outputs up to the D pins
     target = dict(wanted)
     if swap:
         first, second = swap
@@ -185,10 +184,6 @@ def committed(grid):
     return model.read(COMMITTED, grid)
 
 
-def targets(grid, order):
-    return sequence.expected(grid, order)
-
-
 def run(path, sequence_file=COMMITTED):
     return list(sequence.check(path, "dac_array", sequence_file))
 
@@ -198,7 +193,7 @@ def run(path, sequence_file=COMMITTED):
 # ------------------------------------------------------------------------------
 
 def test_small_array_in_the_committed_order_passes(tmp_path, grid, committed):
-    found = run(array_case(tmp_path / "array.gds", targets(grid, committed)))
+    found = run(array_case(tmp_path / "array.gds", sequence.expected(grid, committed)))
     assert "decoder outputs: 68, each through one switch cell to one site NS pin" in found
     assert "low-order outputs: U1 NS_U0, U2 NS_U1, U3 NS_U2, B1 NS_B1, B0 NS_B0" in found
     assert found[-1].startswith("worst term: ")
@@ -208,7 +203,7 @@ def test_small_array_in_the_committed_order_passes(tmp_path, grid, committed):
 
 
 def test_command_prints_pass_or_fail(tmp_path, grid, committed, capsys):
-    path = str(array_case(tmp_path / "array.gds", targets(grid, committed)))
+    path = str(array_case(tmp_path / "array.gds", sequence.expected(grid, committed)))
     assert sequence.main([path, "--sequence", str(COMMITTED)]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == "sequence: pass"
     assert sequence.main([path, "--sequence", str(tmp_path / "absent.txt")]) == 1
@@ -216,50 +211,50 @@ def test_command_prints_pass_or_fail(tmp_path, grid, committed, capsys):
 
 
 def test_two_swapped_sites_fail(tmp_path, grid, committed):
-    path = array_case(tmp_path / "array.gds", targets(grid, committed), swap=("T5", "T9"))
+    path = array_case(tmp_path / "array.gds", sequence.expected(grid, committed), swap=("T5", "T9"))
     with pytest.raises(CheckError, match="differs from .* in 2 outputs: T5 reaches NS_"):
         run(path)
 
 
 def test_swapped_low_order_outputs_fail(tmp_path, grid, committed):
-    path = array_case(tmp_path / "array.gds", targets(grid, committed), swap=("U1", "B0"))
+    path = array_case(tmp_path / "array.gds", sequence.expected(grid, committed), swap=("U1", "B0"))
     with pytest.raises(CheckError, match="U1 reaches NS_B0, not NS_U0"):
         run(path)
 
 
 def test_output_that_reaches_no_cell_fails(tmp_path, grid, committed):
-    path = array_case(tmp_path / "array.gds", targets(grid, committed), open_output="T17")
+    path = array_case(tmp_path / "array.gds", sequence.expected(grid, committed), open_output="T17")
     with pytest.raises(CheckError, match="decoder output T17 reaches no D pin"):
         run(path)
 
 
 def test_output_that_reaches_two_cells_fails(tmp_path, grid, committed):
     # outputs stand in reverse order, so T17's right neighbour is T16
-    path = array_case(tmp_path / "array.gds", targets(grid, committed), bridge="T17")
+    path = array_case(tmp_path / "array.gds", sequence.expected(grid, committed), bridge="T17")
     with pytest.raises(CheckError, match="decoder output T16 reaches the D pins of 2 switch cells"):
         run(path)
 
 
 def test_cell_that_reaches_no_site_fails(tmp_path, grid, committed):
-    path = array_case(tmp_path / "array.gds", targets(grid, committed), open_site="NS_2_5")
+    path = array_case(tmp_path / "array.gds", sequence.expected(grid, committed), open_site="NS_2_5")
     with pytest.raises(CheckError, match=r"the NS of the dac_switch at \(.*\) um reaches no site NS pin"):
         run(path)
 
 
 def test_cell_that_reaches_two_sites_fails(tmp_path, grid, committed):
-    path = array_case(tmp_path / "array.gds", targets(grid, committed), joined=True)
+    path = array_case(tmp_path / "array.gds", sequence.expected(grid, committed), joined=True)
     with pytest.raises(CheckError, match="reaches 2 site NS pins: NS_0_0, NS_0_1"):
         run(path)
 
 
 def test_output_shorted_to_its_site_fails(tmp_path, grid, committed):
-    path = array_case(tmp_path / "array.gds", targets(grid, committed), short="B1")
+    path = array_case(tmp_path / "array.gds", sequence.expected(grid, committed), short="B1")
     with pytest.raises(CheckError, match="decoder output B1 reaches site pin NS_B1 without a switch cell"):
         run(path)
 
 
 def test_missing_and_garbled_sequence_fail(tmp_path, grid, committed):
-    path = array_case(tmp_path / "array.gds", targets(grid, committed))
+    path = array_case(tmp_path / "array.gds", sequence.expected(grid, committed))
     with pytest.raises(CheckError, match="cannot read"):
         run(path, tmp_path / "absent.txt")
     garbled = tmp_path / "garbled.txt"
@@ -270,7 +265,7 @@ def test_missing_and_garbled_sequence_fail(tmp_path, grid, committed):
 
 def test_row_by_row_order_fails_the_gradient_criterion(tmp_path, grid):
     order = model.row_by_row(grid)
-    path = array_case(tmp_path / "array.gds", targets(grid, order))
+    path = array_case(tmp_path / "array.gds", sequence.expected(grid, order))
     written = tmp_path / "rows.txt"
     written.write_text(model.lines(grid, order))
     with pytest.raises(CheckError, match=r"term \w+ leaves INL at .* above 1.25"):
@@ -279,7 +274,7 @@ def test_row_by_row_order_fails_the_gradient_criterion(tmp_path, grid):
 
 def test_missing_decoder_output_fails(tmp_path, grid, committed):
     layout = kdb.Layout()
-    layout.read(str(array_case(tmp_path / "array.gds", targets(grid, committed))))
+    layout.read(str(array_case(tmp_path / "array.gds", sequence.expected(grid, committed))))
     labels = layout.cell("dac_decoder").shapes(layout.find_layer(69, 5))
     labels.erase(next(shape for shape in labels.each() if shape.text_string == "T40"))
     layout.write(str(tmp_path / "bare.gds"))
@@ -287,9 +282,29 @@ def test_missing_decoder_output_fails(tmp_path, grid, committed):
         run(tmp_path / "bare.gds")
 
 
+def test_missing_site_fails(tmp_path, grid, committed):
+    layout = kdb.Layout()
+    layout.read(str(array_case(tmp_path / "array.gds", sequence.expected(grid, committed))))
+    matrix = layout.cell("dac_matrix")
+    matrix.erase(next(inst for inst in matrix.each_inst() if inst.cell.name == "dac_site"))
+    layout.write(str(tmp_path / "short.gds"))
+    with pytest.raises(CheckError, match="the 63 sites do not fill a grid"):
+        run(tmp_path / "short.gds")
+
+
+def test_array_without_decoder_fails(tmp_path, grid, committed):
+    layout = kdb.Layout()
+    layout.read(str(array_case(tmp_path / "array.gds", sequence.expected(grid, committed))))
+    top = layout.cell("dac_array")
+    top.erase(next(inst for inst in top.each_inst() if inst.cell.name == "dac_decoder"))
+    layout.write(str(tmp_path / "alone.gds"))
+    with pytest.raises(CheckError, match="places 0 dac_decoder, not one"):
+        run(tmp_path / "alone.gds")
+
+
 def test_label_without_metal_fails(tmp_path, grid, committed):
     layout = kdb.Layout()
-    layout.read(str(array_case(tmp_path / "array.gds", targets(grid, committed))))
+    layout.read(str(array_case(tmp_path / "array.gds", sequence.expected(grid, committed))))
     layout.cell("dac_lowsite").shapes(layout.find_layer(*MET1)).clear()
     layout.write(str(tmp_path / "bare.gds"))
     with pytest.raises(CheckError, match=r"the NS_\w+ label of dac_lowsite at .* has no met1 under it"):
@@ -351,10 +366,15 @@ def test_gradient_of_the_committed_order_on_a_uniform_grid(grid, committed):
     assert max(sequence.gradient(grid, model.row_by_row(grid)).values()) > model.BOUND
 
 
-def test_grid_ranks_rows_from_the_top():
+def test_grid_ranks_rows_from_the_top_in_either_order():
     centres = [(0, 0), (10, 0), (0, 10), (10, 10)]
     assert sequence.grid(centres) == [(1, 0), (1, 1), (0, 0), (0, 1)]
+    assert sequence.grid(centres[::-1]) == [(0, 1), (0, 0), (1, 1), (1, 0)]
+
+
+def test_sites_off_a_full_grid_are_refused():
     assert sequence.grid([(0, 0), (10, 0), (0, 10), (5, 10)]) is None
+    assert sequence.grid([(0, 0), (10, 0), (0, 10), (0, 10)]) is None
 
 
 # ------------------------------------------------------------------------------
@@ -366,6 +386,12 @@ def array():
     if not ARRAY.is_file():
         pytest.fail(f"{ARRAY} is missing; run make first")
     return ARRAY
+
+
+def test_built_array_passes(array):
+    found = run(array)
+    assert "decoder outputs: 68, each through one switch cell to one site NS pin" in found
+    assert found[-1].startswith("worst term: ")
 
 
 def test_every_switch_cell_of_the_built_array_reaches_its_own_site(array):

@@ -23,21 +23,22 @@ from ..sequence import BOUND, TERMS, SequenceError, Site, gradient_errors, ratio
 from ..layout.tech import LABEL, LI1, MCON, MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3
 from .gds import CheckError, Drawing, command
 
-VIA4 = (71, 44)
-MET5 = (72, 20)
-METALS = (LI1, MET1, MET2, MET3, MET4, MET5)
-CUTS = {MCON: (LI1, MET1), VIA1: (MET1, MET2), VIA2: (MET2, MET3), VIA3: (MET3, MET4), VIA4: (MET4, MET5)}
-OPTIONAL = (LI1, MCON, VIA4, MET5)
+VIA4        = (71, 44)
+MET5        = (72, 20)
+METALS      = (LI1, MET1, MET2, MET3, MET4, MET5)
+CUTS        = {MCON: (LI1, MET1), VIA1: (MET1, MET2), VIA2: (MET2, MET3), VIA3: (MET3, MET4),
+               VIA4: (MET4, MET5)}
+OPTIONAL    = (LI1, MCON, VIA4, MET5)
 LAYER_NAMES = {LI1: "li1", MCON: "mcon", MET1: "met1", VIA1: "via", MET2: "met2", VIA2: "via2",
                MET3: "met3", VIA3: "via3", MET4: "met4", VIA4: "via4", MET5: "met5"}
 
-DECODER = "dac_decoder"
-SITE = "dac_site"
-LOW_SITE = "dac_lowsite"
-SWITCHES = ("dac_switch", "dac_switch_unary", "dac_switch_bin2", "dac_switch_bin1")
+DECODER     = "dac_decoder"
+SITE        = "dac_site"
+LOW_SITE    = "dac_lowsite"
+SWITCHES    = ("dac_switch", "dac_switch_unary", "dac_switch_bin2", "dac_switch_bin1")
 LOW_OUTPUTS = {"U1": "NS_U0", "U2": "NS_U1", "U3": "NS_U2", "B1": "NS_B1", "B0": "NS_B0"}
-SEQUENCE = Path(__file__).resolve().parent.parent / "sequence.txt"
-NAMED = 5               # differences named in one fault
+SEQUENCE    = Path(__file__).resolve().parent.parent / "sequence.txt"
+NAMED       = 5         # differences named in one fault
 
 
 # ------------------------------------------------------------------------------
