@@ -34,7 +34,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .cell import BenchError, fill, need, read_cell, read_printed, scaled_wiring, wiring_scale
+from .cell import NUMBER, BenchError, fill, need, read_cell, read_printed, scaled_wiring, wiring_scale
 from .rows import (DIRECTIONS, FALLING_EDGES, FREQUENCY, MAX_STEP, PERIOD, PROBE, STEP, STOP, capacitors,
                    clock_figures, crossings_after, header, read_corner, read_text, read_vcas, settle_estimate,
                    subcircuit, wiring)
@@ -179,6 +179,8 @@ def bench_subcircuit(text, matrix, rest, ns_units, net, scale):
         elif words[0].lower() in dropped:
             continue
         elif words[0][0] in "cC":
+            if len(words) != 4 or not re.fullmatch(NUMBER, words[3]):
+                raise BenchError(f"unreadable capacitor: {line.strip()[:80]}")
             a, b = (n if n in kept else net["VSS"] for n in words[1:3])
             if a != b:
                 lines.append(f"{words[0]} {a} {b} {words[3]}")
@@ -291,9 +293,8 @@ def hold_figures(time, clk, data_pin, data, clocks, vdd, launch=0.0):
         decoder = delays(time, data_pin, data, vdd / 2, edge + launch - PERIOD / 8, rising)
         _, shortest[direction] = least(decoder)
         longest[direction] = max(decoder.values())
-        late = max(clock, key=clock.get)
-        insertion[direction] = clock[late]
         _, early[direction] = least(clock)
+        insertion[direction] = max(clock.values())
         margins[direction] = shortest[direction] - insertion[direction]
     direction, margin = least(margins)
     return {

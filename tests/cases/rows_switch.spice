@@ -1,5 +1,6 @@
 * rows_switch.spice  dac_switch as signoff extracts it, one cell
-* The template of the hand-made switch rows of tests/test_rows_bench.py.
+* The template of the hand-made switch rows and dac_array of tests/test_rows_bench.py
+* and tests/test_array_bench.py.
 .subckt dac_switch NS VCAS D CLK IOUTP IOUTN DVDD VSS
 X0 mp qb VSS VSS sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=0.15
 X1 qb a DVDD DVDD sky130_fd_pr__pfet_01v8 ad=0.435 pd=3.58 as=0.435 ps=3.58 w=1.5 l=0.15
