@@ -52,9 +52,10 @@ test: unit checks signoff
 unit: $(OUT)/sizes.json $(OUT)/sequence.txt | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-checks: $(OUT)/dac_matrix.gds
+checks: $(OUT)/dac_matrix.gds $(OUT)/dac_array.gds
 	$(PYTHON) -m dacgen.checks.rings $(OUT)/dac_matrix.gds
 	$(PYTHON) -m dacgen.checks.vss $(OUT)/dac_matrix.gds
+	$(PYTHON) -m dacgen.checks.sequence $(OUT)/dac_array.gds --top dac_array
 
 signoff: all
 	PATH="$(RUN_PATH)" signoff run signoff/dac10.toml

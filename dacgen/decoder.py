@@ -28,7 +28,7 @@ COLUMN_BITS = (6, 5, 4)
 
 # every R line takes 16 gate inputs and every C line 8
 LINE_DRIVE = 2
-OUTPUT_DRIVE = 2
+OUTPUT_DRIVE = 8
 AND_OR = "dac_aoi21_1"
 
 

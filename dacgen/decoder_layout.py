@@ -1,14 +1,15 @@
 # ------------------------------------------------------------------------------
 # decoder_layout.py  placement of the thermometer decoder dac_decoder
 # ------------------------------------------------------------------------------
-"""Three rows of library gates with a met3 channel between each pair.
+"""Four rows of library gates, with a met3 channel between the lower ones.
 
 Bottom to top: the ten input inverters, whose inputs drop to the D pins on
 the bottom edge; a channel of the complemented bits D9_B to D0_B; the
 nineteen line gates (R, C, V and E lines); a channel of those lines and of
-the two supplies that tie AOI21 inputs; and the output row of 68 slices,
-each an AOI21 abutting its output inverter, whose outputs rise to the top
-edge at one pitch.  The outputs stand in the order of the D pins that they
+the two supplies that tie AOI21 inputs; the row of 68 AOI21; and the row
+of their output inverters, whose outputs rise to the top edge at one pitch.
+Each AOI21 stands centred under its inverter, which drives the long D line
+of the channel and the switch rows and is too wide to share its row.  The outputs stand in the order of the D pins that they
 drive in dac_switchrows, and the block shares the x of the switch rows.
 
 Inputs run down and outputs up on met2 straight out of the gates' pins,
@@ -38,6 +39,7 @@ STRAP_WIDTH  = 0.5
 STRAP_SPACE  = 0.5
 STRAP_EVERY  = 8        # slices from one strap pair to the next
 PIN_LENGTH   = 0.5
+LINK         = 1.2      # AOI21 row to the output inverter row, rails apart
 ROW_HEIGHT   = gate_layout.ROW_HEIGHT
 RAIL         = gate_layout.RAIL_WIDTH
 GATE_GAP     = snap(RULES.nwell_space + 2 * gate_layout.WELL_OVERHANG)
@@ -217,7 +219,8 @@ class Floorplan:
         self.line_y = channel_top(self.lower_tracks)
         self.upper_tracks = tracks(self.line_y + ROW_HEIGHT, len(self.upper_nets))
         self.slice_y = channel_top(self.upper_tracks)
-        self.top = round(self.slice_y + ROW_HEIGHT, 3)
+        self.output_y = round(self.slice_y + ROW_HEIGHT + LINK, 3)
+        self.top = round(self.output_y + ROW_HEIGHT, 3)
 
         self.output_row()
         self.straps()
@@ -252,15 +255,16 @@ class Floorplan:
     # --------------------------------------------------------------------------
 
     def output_row(self):
-        """Each slice's inverter output on its pin x, the AOI21 abutting on its left."""
+        """Each slice's inverter output on its pin x, the AOI21 centred under the inverter."""
         for aoi, inverter, x in self.slices:
             inverter.x = round(x - inverter.shape.centre("Y")[0], 3)
-            aoi.x = round(inverter.x - aoi.shape.width, 3)
-            aoi.y = inverter.y = self.slice_y
+            aoi.x = snap(inverter.x + (inverter.shape.width - aoi.shape.width) / 2)
+            aoi.y = self.slice_y
+            inverter.y = self.output_y
             for port in aoi.inputs:
                 self.columns["upper"].append((aoi.pin(port), aoi.net(port)))
 
-            # AOI21 output to the inverter input on met3 over the slice
+            # AOI21 output up to the inverter input on met3
             net = aoi.net("Y")
             (x1, y1), (x2, y2) = aoi.pin("Y"), inverter.pin("A")
             via(self.block, VIA2, x1, y1, net)
@@ -374,8 +378,10 @@ class Floorplan:
     def rails(self):
         """Every row's met1 rails over its gates and the straps, with a via1 from each strap to its own rail."""
         strap_x = [(box.x1, box.x2) for _, box in self.strap_boxes]
-        for y, gates in ((self.slice_y, self.slices_gates()), (self.line_y, self.lines),
-                         (self.buffer_y, self.buffers)):
+        rows = ((self.output_y, [inverter for _, inverter, _ in self.slices]),
+                (self.slice_y, [aoi for aoi, _, _ in self.slices]), (self.line_y, self.lines),
+                (self.buffer_y, self.buffers))
+        for y, gates in rows:
             spans = [gate.span() for gate in gates] + strap_x
             left, right = min(a for a, _ in spans), max(b for _, b in spans)
             for net, y1 in ((GROUND, y), (SUPPLY, round(y + ROW_HEIGHT - RAIL, 3))):

@@ -220,7 +220,8 @@ def test_one_instance_per_gate_from_the_library():
         count[instance.master.name] += 1
     assert len(cell.instances) == 10 + 14 + 3 + 2 + 68 + 68
     assert count["dac_aoi21_1"] == 68
-    assert count["dac_inv_2"] == 10 + 2 + 1 + 2 + 68
+    assert count["dac_inv_2"] == 10 + 2 + 1 + 2
+    assert count["dac_inv_8"] == 68
     assert not cell.devices
     names = [i.name for i in cell.instances]
     assert len(set(names)) == len(names)

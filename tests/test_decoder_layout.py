@@ -190,7 +190,7 @@ def test_gates_of_a_row_abut_or_keep_the_well_gap(made):
     rows = {}
     for placed in block.instances:
         rows.setdefault(placed.origin[1], []).append(placed.name)
-    assert sorted(len(names) for names in rows.values()) == [10, 19, 136]
+    assert sorted(len(names) for names in rows.values()) == [10, 19, 68, 68]
 
 
 def test_every_channel_net_is_one_met3_track(made):
