@@ -72,10 +72,11 @@ ac lin 1 @FREQUENCY@ @FREQUENCY@
 let cout_n = imag(i(vin)) / (2 * pi * @FREQUENCY@)
 print cout_n
 
-* one pair of transitions from the operating point
+* one pair of transitions from the operating point, keeping only the probed nodes
 alter vfn ac = 0
 alter rfp = 1e12
 alter rfn = 1e12
+save @SAVES@
 tran @STEP@ @STOP@ 0 @MAX_STEP@
 @PROBES@
 set wr_singlescale

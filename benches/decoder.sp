@@ -32,7 +32,8 @@ set num_threads=1
 * operating points, one per code
 @OPERATING_POINTS@
 
-* code sequence
+* code sequence, keeping only the written nodes
+save @WAVE_NAMES@
 tran @STEP@ @STOP@ 0 @MAX_STEP@
 set wr_singlescale
 set wr_vecnames

@@ -209,6 +209,21 @@ def probe_lines(cells):
     return "\n".join(lines)
 
 
+def save_list(cells):
+    """The transient's saved vectors: the pins and every probed node once.
+
+    Saving only these keeps ngspice near 0.2 GB, against about 3 GB with every
+    node of the block kept.
+    """
+    nodes = ["clk", "d"]
+    for c in cells:
+        for node in (c.gp, c.gn, c.d, c.clk):
+            name = f"xarray.{node.lower()}"
+            if name not in nodes:
+                nodes.append(name)
+    return " ".join(f"v({node})" for node in nodes)
+
+
 def wave_names(cells):
     return [f"{kind}{k}" for k in range(len(cells)) for kind in ("cross", "data", "clock")]
 
@@ -221,7 +236,7 @@ def write_deck(ports, cells, header_path, netlist, waves, vcas, vb, vdd, launch)
         "MAX_STEP": f"{MAX_STEP:g}", "FREQUENCY": f"{FREQUENCY:g}", "VCAS": f"{vcas:g}", "VB": f"{vb:g}",
         "VDD": f"{vdd:g}", "SINKS": sink_lines(cells),
         "PORTS": " ".join(DECK_NETS[p.upper()] for p in ports) + " " + ns,
-        "PROBES": probe_lines(cells), "WAVE_NAMES": " ".join(wave_names(cells)),
+        "PROBES": probe_lines(cells), "WAVE_NAMES": " ".join(wave_names(cells)), "SAVES": save_list(cells),
     })
 
 
