@@ -247,7 +247,9 @@ def test_bench_subcircuit_leaves_out_the_matrix_and_scales_the_wiring():
     assert lines[-2:] == [".ends dac_array", ""]
 
     # devices
-    assert [line.split()[0].lower() for line in lines if line.startswith("X")] == [d.name for d in rest]
+    devices = [line for line in lines if line.startswith("X")]
+    assert {line.split()[0].lower() for line in devices} <= {d.name for d in rest}
+    assert sum(int(line.split(" m=")[1]) if " m=" in line else 1 for line in devices) == len(rest)
     assert not re.search(r"\bxm", body)
 
     # wiring

@@ -38,7 +38,7 @@ from .cell import NUMBER, BenchError, fill, need, read_cell, read_printed, scale
 from .rows import (DIRECTIONS, FALLING_EDGES, FREQUENCY, MAX_STEP, PERIOD, PROBE, STEP, STOP, capacitors,
                    clock_figures, crossings_after, header, read_corner, read_text, read_vcas, settle_estimate,
                    subcircuit, wiring)
-from .spice import read_table, simulate
+from .spice import merge_parallel, read_table, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "array.sp"
@@ -186,6 +186,10 @@ def bench_subcircuit(text, matrix, rest, ns_units, net, scale):
                 lines.append(f"{words[0]} {a} {b} {words[3]}")
         else:
             lines.append(line)
+    body = [line for line in lines[1:] if not line.lower().startswith(".ends")]
+    devices = merge_parallel([line for line in body if line.split()[0][0] in "xX"])
+    others = [line for line in body if line.split()[0][0] not in "xX"]
+    lines = lines[:1] + devices + others + [f".ends {BLOCK}"]
     return scaled_wiring("\n".join(lines) + "\n", scale)
 
 

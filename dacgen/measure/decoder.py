@@ -20,7 +20,7 @@ import numpy as np
 
 from .. import decoder
 from .cell import NUMBER, BenchError, environment, fill
-from .spice import read_table, simulate
+from .spice import merged_subcircuit, read_table, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "decoder.sp"
@@ -295,10 +295,12 @@ def run(folder, netlist, header, vdd, codes=CODES, sequence=SEQUENCE):
         raise BenchError(f"{netlist}: cannot read: {error.strerror}") from None
     ports = read_ports(text)
     folder = Path(folder)
+    merged = folder / "decoder_merged.spice"
+    merged.write_text(merged_subcircuit(text, "dac_decoder"))
     waves = folder / "decoder_waves.txt"
     waves.unlink(missing_ok=True)
     deck = folder / "decoder.sp"
-    deck.write_text(write_deck(ports, header, netlist, waves.name, vdd, codes, sequence))
+    deck.write_text(write_deck(ports, header, merged.name, waves.name, vdd, codes, sequence))
     log = simulate(folder, deck, "decoder.log")
     time, wave = read_waves(waves)
     return figures(log, time, wave, vdd, codes, sequence)

@@ -23,7 +23,7 @@ on the pending list `signoff/pending`.
 ## 2. Commands
 
     make          # build/venv with the Python packages, then build/dac10: mismatch.json, sizes.json, the GDS and SPICE of every cell and block, sequence.txt
-    make test     # unit tests, the own layout checks on dac_matrix, then signoff run signoff/dac10.toml, whole
+    make test     # unit tests, the own layout checks on dac_matrix and dac_array, then signoff run signoff/dac10.toml, whole
 
 The first command creates `build/venv` from `python3` (or `BASE_PYTHON`) and
 installs the packages that `dacgen` imports, once.  `make test` runs
@@ -46,22 +46,23 @@ two commands.
 | `dacgen/cells.py` | the cell descriptions: devices, nets, ports |
 | `dacgen/gates.py` | the gate library's descriptions (inverters, NAND2, NAND3, NOR2, NOR3, AOI21, OAI21) and their logic |
 | `dacgen/decoder.py` | the thermometer decoder `dac_decoder`, one instance per gate, and its truth table |
-| `dacgen/decoder_layout.py` | the placement of `dac_decoder` in three gate rows with two met3 channels, its outputs in the order of the switch cells' D pins, and its own wiring checks |
+| `dacgen/decoder_layout.py` | the placement of `dac_decoder` in four gate rows with two met3 channels, its outputs in the order of the switch cells' D pins, and its own wiring checks |
 | `dacgen/placement.py` | the placement object of a block: instances, nets, pins, wires, rings |
 | `dacgen/matrix.py` | the placement of the 8 x 8 MSB matrix with its dummy ring, guard ring and ground mesh |
 | `dacgen/switchrows.py` | the placement of the 68 switch cells in six rows under the matrix, with the clock tree and the clock-load cell |
-| `dacgen/array.py` | the placement of `dac_array`: the matrix over the switch rows, joined by straight NS lines |
+| `dacgen/array.py` | the placement of `dac_array`: the matrix over the switch rows, joined by straight NS lines, and the decoder under them |
+| `dacgen/channel.py` | the permutation channel between the decoder and the switch rows: one met3 track per route, packed by the left-edge rule, and the supply buses |
 | `dacgen/sequence.py` | the gradient model and the switching sequence of the MSB sites (`python -m dacgen sequence`); `dacgen/sequence.txt` is its committed result |
-| `dacgen/checks/` | own layout checks on the GDS: `rings.py` (guard ring and dummies), `vss.py` (VSS on metal) |
+| `dacgen/checks/` | own layout checks on the GDS: `rings.py` (guard ring and dummies), `vss.py` (VSS on metal), `sequence.py` (the switching order read back from `dac_array` and its gradient criterion) |
 | `dacgen/netlist.py` | the SPICE writer, for cells and for placements |
 | `dacgen/layout/` | layers and rules, devices and taps, one writer per cell, the tiler of placements |
 | `dacgen/views/` | `picture.py`: a PNG of a cell's layout |
-| `dacgen/measure/` | measurement code of the benches; `spice.py` runs ngspice and reads its wave files for every bench; `sigma.py` runs the sigma(I)/I Monte Carlo; `rows.py` the switch rows' clock path, C_out and settling estimate, run by `signoff` on the extracted rows and matrix; `gates.py` a gate's delay into a fan-out of four, run by hand on the extracted gate; `decoder.py` the decoder bench, the decode check at 64 codes and the delays, run by `signoff` |
+| `dacgen/measure/` | measurement code of the benches; `spice.py` runs ngspice and reads its wave files for every bench; `sigma.py` runs the sigma(I)/I Monte Carlo; `array.py` the clock path, C_out, settling estimate and hold margin of the extracted `dac_array`, run by `signoff`; `rows.py` the same clock path and C_out of the switch rows alone with ideal D sources, run by hand; `gates.py` a gate's delay into a fan-out of four, run by hand on the extracted gate; `decoder.py` the decoder bench, the decode check at 64 codes and the delays, run by `signoff` |
 | `benches/` | ngspice decks of the benches |
-| `studies/` | scripts of the studies that set a size or a figure in the datasheets, run by hand: `row_pitch.py` (the rises at which rows of the matrix stack DRC-clean), `unit_sigma_1000.sh` (the 1,000-sample Monte Carlo of the unit), `rows_stages.py` (the switch rows' clock path split by stage), `ns_lines.py` (the length of every NS line of `dac_array`), `gates_fo4_hand.py` (the FO4 delay of `dac_inv_1` by hand against the gate bench) |
+| `studies/` | scripts of the studies that set a size or a figure in the datasheets, run by hand: `row_pitch.py` (the rises at which rows of the matrix stack DRC-clean), `unit_sigma_1000.sh` (the 1,000-sample Monte Carlo of the unit), `rows_stages.py` (the switch rows' clock path split by stage), `ns_lines.py` (the length of every NS line of `dac_array`), `gates_fo4_hand.py` (the FO4 delay of `dac_inv_1` by hand against the gate bench), `decoder_drive.py` (the clock path against the strength of the D-line drivers) |
 | `signoff/` | the sign-off configuration, the locked limits and pending list; `crossings.toml` for the corner crossings, run by hand |
 | `tests/` | unit tests; `tests/cases/` own inputs; `tests/faults/` the planted faults, as patches that `signoff` applies to a copy |
-| `doc/cells.md` | the datasheet of the current cell, the sites, the matrix, its switching sequence and its layout checks, the switch rows, `dac_array`, the gate library and `dac_decoder` |
+| `doc/cells.md` | the datasheet of the current cell, the sites, the matrix, its switching sequence and its layout checks, the switch rows, `dac_array` with the permutation channel, the gate library and `dac_decoder` |
 | `doc/mismatch.md` | the unit device's matching and square-law figures |
 | `doc/sizing.md` | the sizer's equations, sizes, headroom and the sigma(I)/I check |
 | `doc/design_review.rst` | the review findings and what covers each |
