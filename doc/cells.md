@@ -645,34 +645,39 @@ sign-off command therefore catches this fault too.
   11.1), and any change of the unit needs `studies/row_pitch.py` again.
 - The NS movement comes within 0.12 mV of its 2 mV row at two corner
   crossings (section 7).
-- The switching sequence is chosen, but nothing reads it back from a layout
-  yet: the placement-sequence check waits for the decoder and the
-  permutation channel.
-- The switch rows miss their settling estimate (7.228 ns at ss_cold and
-  7.044 ns at ss_hot against 7 ns), which stands on the pending list.  C_out
-  is 0.52 pF to 0.55 pF against the 0.3 pF of the settling budget (section
-  15.5).
-- The clock skew is 26.7 ps at ss_cold against the 20 ps target.
+- The switching sequence is read back from `dac_array` (section 16.5); its
+  read-back from `dac10_core` waits for the core.
+- The array misses its settling estimate (7.273 ns at ss_cold and 7.092 ns
+  at ss_hot against 7 ns), which stands on the pending list.  C_out is 0.49
+  pF to 0.56 pF against the 0.3 pF of the settling budget (sections 15.5 and
+  16.6).
+- The clock skew is 34.8 ps at ss_cold against the 20 ps target (section
+  16.6).
 - The low-order drivers fall 7 ps to 13 ps early by the driver model,
   because the kit's narrowest input devices are faster than the target
   (section 3).
 - The low-order NS lines are 446.5 um long, 50 um longer than the line of
   `dac_cell`, so the cell bench does not cover their NS capacitance.
 - The root inverter of the clock tree (32 fingers) loads the CLK pin with
-  about 53 um of gate; the rows bench drives it with an ideal 0.1 ns edge.
+  about 53 um of gate; the array bench drives it with an ideal 0.1 ns edge.
 - No AVDD rail is drawn in the switch rows (section 15.1).
 - The gate library (section 17) holds no latch, which the architecture
   lists among its cells (architecture, section 4.5).
 - The gates' FO4 delays were measured at tt and ss_cold only (section 17.3).
-- The decoder bench loads every output with 20 fF in place of the
-  permutation channel and a latch input, which the next step draws.
+- The decoder bench loads every output with 20 fF; the channel and the
+  latch inputs are in the array bench only.
 - The decoder's 68 outputs pass four gates each but do not match in delay:
   the longest delay (T31 through C7's NOR3 and the channel tracks, 2.789 ns
   at ss_cold) is 4.9 times the shortest (B1, 0.572 ns) (section 18.7).
-- The decoder's shortest delay lies above the clock tree's insertion delay
-  at every corner (section 18.7), but from two different benches and with
-  20 fF loads; the hold margin is measured with the channel in the next
-  step.
+- The hold margin of the array bench comes from one pair of transitions in
+  which all ten bits move together, so each output is timed once each way
+  but not from every input that can move it.  It is least at ff_cold
+  (0.101 ns, section 16.6).
+- IOUTP and IOUTN run on met4 over the decoder for 40 um to the bottom edge,
+  and every D line crosses them in the channel.  The charge that the
+  decoder's lines couple onto the outputs is not measured.
+- Every array bench run takes about 1.85 GB of memory after the fingers are
+  joined, and signoff starts the runs of all benches in parallel.
 
 ## 15. dac_switchrows: switch rows
 
@@ -806,9 +811,12 @@ cells grew by 4.35 um for their row strips and output channel and by
 
 The rows carry two rows of their own in `signoff/dac10.toml`:
 `rows_clk_path` (at most 1.5 ns) and `rows_settle_estimate` (at most 7 ns).
-Both come from the command bench `rows`, `python3 -m dacgen.measure.rows`,
-which signoff runs once per corner on the extracted `dac_switchrows` and
-`dac_matrix`.  It fills `benches/rows.sp` and runs one ngspice session: two
+Since the decoder and the channel joined the array, signoff takes both from
+the array bench on `dac_array` (section 16.6), in which the decoder drives
+the D lines.  The figures of this section come from the command bench
+`rows`, `python3 -m dacgen.measure.rows`, which drives every D pin of the
+rows from an ideal source and is now run by hand on the extracted
+`dac_switchrows` and `dac_matrix`.  It fills `benches/rows.sp` and runs one ngspice session: two
 AC runs for C_out and one transient.  The matrix is not simulated.  Every
 site is replaced by an ideal sink of its cell's current (16, 4, 2 or 1 LSB)
 and a capacitor of the extracted wiring on its NS net in `dac_matrix` (42.7
@@ -941,27 +949,37 @@ transient of 22 ns), measured on 2026-12-23 by running it by hand with
 59 s.  In the terms of the architecture's section 5.5 the bench costs five
 runs and about 3 CPU-minutes.
 
-## 16. dac_array: matrix and switch rows
+## 16. dac_array: matrix, switch rows, channel and decoder
 
 ### 16.1 Floorplan
 
-`dacgen/array.py` places `dac_matrix` and `dac_switchrows` in one placement
-object, from which the netlist and the GDS are written.  Both share x, and
-the rows' top edge lies 3 um below the matrix's lowest shape.  Each NS line
-leaves the matrix on its met2 lane, steps up to met4 through one via2 and
-one via3 1.5 um below the matrix, and drops straight to the rows' pin and on
-to its cell, so every NS line is one vertical run with no crossing.  The
-rows' VSS trunks rise into the matrix and land through via3 on its lowest
-met3 ground strap, so the array has one VSS net.  `tests/test_switchrows.py`
-checks from the placement that every NS pin of the matrix has one switch
-cell in its own column, that its line pieces share the pin's x, and that
-no two vertical lines of different nets touch.
+`dacgen/array.py` places `dac_matrix`, `dac_switchrows` and `dac_decoder`
+in one placement object, from which the netlist and the GDS are written.
+All three share x.  The bands are listed below, top to bottom, in the
+array's coordinates (`build.array_placement`).
+
+| Band | y (um) | Contents |
+|---|---|---|
+| Matrix | -26.115 to 380.525 | `dac_matrix` with its dummy and guard rings |
+| Gap | -29.115 to -26.115 | the NS lines' via stacks |
+| Switch rows | -264.485 to -29.115 | `dac_switchrows` |
+| Permutation channel | -270.485 to -264.485 | two supply buses and three tracks (section 16.2) |
+| Decoder | -310.385 to -270.485 | `dac_decoder` |
+
+Each NS line leaves the matrix on its met2 lane, steps up to met4 through
+one via2 and one via3 1.5 um below the matrix, and drops straight to the
+rows' pin and on to its cell, so every NS line is one vertical run with no
+crossing.  The rows' VSS trunks rise into the matrix and land through via3
+on its lowest met3 ground strap, so the array has one VSS net.  Under the
+rows, the rows' pins for IOUTP, IOUTN, VCAS, CLK, DVDD and VSS carry on
+down over the decoder on met4, which the decoder leaves free, to the bottom
+edge, where the decoder's D pins are too.  Over the decoder the output
+lines are 1.0 um wide and the supply lines 2.0 um.
 
 The longest NS line, from the site's NS row to the cell's NS strip, is
 393.4 um for the MSB cells of matrix row 0 and 446.5 um for the low-order
-cells in the lowest switch row (NS_U2 and NS_B0); the shortest is 194.1 um
-(`python3 studies/ns_lines.py`, 2026-12-23, with the switch cell of
-35.8 um).
+cells in the lowest switch row (NS_U2 and NS_B0), and the shortest is 194.1
+um (`python3 studies/ns_lines.py`, 2026-12-23).
 
 The picture below was written from `build/dac10/dac_array.gds` by
 `python3 -m dacgen.views.picture build/dac10/dac_array.gds
@@ -969,34 +987,199 @@ doc/dac_array.png --width 500` on 2026-12-23.
 
 ![dac_array layout](dac_array.png)
 
-### 16.2 Ports
+### 16.2 Permutation channel
+
+The channel joins every decoder output to the D pin that it drives, as
+`decoder_layout.destinations` gives them from `dacgen/sequence.txt`: T_k to
+the D pin of the switch cell under site s(k), U1 to U3 to D_U0 to D_U2, and
+B1 and B0 to D_B1 and D_B0.  `dacgen/channel.py` draws it.  A route rises
+on met2 from the output pin (0.4 um wide), turns through one via2 onto a
+met3 track (0.4 um wide), runs along it and turns through one via3 onto a
+met4 drop (0.3 um) that climbs to the D pin.  Verticals under a track are
+met2 and above it met4, so two routes can meet only on a shared track.  The
+tracks are packed by the left-edge rule with 0.3 um between the ends of two
+routes on one track (via landings included).  The decoder's output order
+already follows the D pins, so the longest jog is 11.8 um and the 68 routes
+need three tracks (53, 14 and 1 routes).
+
+The two lowest tracks are a VSS and a DVDD bus, 1.0 um wide.  Every supply
+strap pair of the decoder rises on met2 to them, and every VSS and DVDD
+trunk of the rows drops on met4 to them, the trunks of columns 1 to 7
+lengthened through the rows' clock band.  The decoder therefore draws its
+switching current from the rows' grid at nine strap pairs.  CLK comes down
+from the rows' pin on met2, which a decoder strap blocks under it, so it
+turns onto the highest track and leaves on met4 0.235 um to the left
+(`array.free_x`, at least 0.8 um from every met4 drop of the channel).
+
+| Figure | Value |
+|---|---|
+| Channel height | 6.0 um (0.8 um margins, two buses, three tracks at 0.7 um) |
+| Channel area | 2,465 um2 (410.88 um x 6.0 um, the rows' width) |
+| Vias per route | one via2 and one via3 |
+
+`tests/test_channel.py` checks from the placement that T_k's route stands
+on the output pin of T_k and ends on the D pin of site s(k) for every k,
+and that no two nets in the channel touch or come within the layer's
+spacing on met2, met3 or met4.
+
+### 16.3 Ports
+
+The ports are listed below.  Every pin on the bottom edge is 0.5 um long.
 
 | Port | Layer | Where | Net |
 |---|---|---|---|
-| D_R_C (63), D_U0, D_U1, D_U2, D_B1, D_B0 | met4 | bottom edge | latch inputs |
-| CLK | met2 | bottom edge | clock |
-| IOUTP, IOUTN | met4 | bottom edge | outputs |
-| VCAS | met4 | bottom edge | cascode gates |
-| DVDD | met4 | bottom edge | digital supply |
+| D9 to D0 | met2 | bottom edge, x = 176.11 um to 248.74 um | decoder inputs |
+| CLK | met4 | bottom edge, x = 202.475 um | clock |
+| IOUTP, IOUTN | met4 | bottom edge, x = 185.83 um and 192.25 um | outputs |
+| VCAS | met4 | bottom edge, x = 198.67 um | cascode gates |
+| DVDD | met4 | bottom edge, x = 12.49 um | digital supply |
+| VSS | met4 | bottom edge, x = 6.07 um | ground of all three parts |
 | VB | met2 | top edge | source gates |
-| VSS | met1 | the matrix's guard ring | ground of both parts |
 
-### 16.3 Size and sign-off
+### 16.4 Size and sign-off
 
 The figures below come from `make` and `signoff run signoff/dac10.toml` on
 2026-12-23.
 
 | Figure | Value |
 |---|---|
-| Bounding box | 427.83 um x 645.01 um |
-| Area (`dac_array.area_um2`) | 275,955 um2 (0.276 mm2) |
-| Devices in LVS | 5,035, 75 ports |
-| Extracted wiring (`dac_array.wiring_fF`) | 18,454 fF |
+| Bounding box | 427.83 um x 690.91 um |
+| Area (`dac_array.area_um2`) | 295,592 um2 (0.296 mm2) |
+| Devices in LVS | 5,919, 17 ports |
+| Extracted wiring (`dac_array.wiring_fF`) | @WIRING@ fF |
 
-`dac_array` passes drc, lvs and pex.  With the architecture's shares for the
-permutation channel and decoder (0.030 mm2) and the bias (0.003 mm2)
-(section 4.6), the whole core comes to about 0.309 mm2, against the
-specification's 0.35 mm2.
+`dac_array` passes drc, lvs and pex.  With the architecture's share for the
+bias (0.003 mm2, section 4.6) the whole core comes to about 0.299 mm2,
+against the specification's 0.35 mm2.  The decoder and channel take 0.019
+mm2 (16,206 um2 and 2,465 um2) of the 0.030 mm2 planned for them.
+
+### 16.5 Sequence read back
+
+`make checks` runs the placement-sequence check, `python3 -m
+dacgen.checks.sequence build/dac10/dac_array.gds --top dac_array`
+(`dacgen/checks/sequence.py`).  It extracts connectivity from li1, met1 to
+met4 and their cuts with KLayout's netlist extractor, never through
+contacts to poly or diffusion, follows each decoder output from its pin to
+the D pin of the switch cell that it reaches and that cell's NS pin to the
+site NS pin that it reaches, and requires exactly one of each.  Rows and
+columns of the sites are ranked from the site instances' centres (row 0 at
+the top).  The order read back is compared with `dacgen/sequence.txt`, and
+the gradient criterion of section 12.1 is run again on it.  On the built
+array it reads 989 nets in under 2 s and prints the table below, which equals
+the committed sequence, and the unary and binary outputs reach NS_U0,
+NS_U1, NS_U2, NS_B1 and NS_B0 in order.
+
+| Row | c0 | c1 | c2 | c3 | c4 | c5 | c6 | c7 |
+|---|---|---|---|---|---|---|---|---|
+| r0 | T18 | T59 | T26 | T41 | T10 | T51 | T22 | T6 |
+| r1 | T3 | T30 | T39 | T56 | T45 | T35 | T15 | T61 |
+| r2 | T33 | T47 | T36 | T5 | T58 | T46 | T19 | T29 |
+| r3 | T9 | T24 | T49 | low | T12 | T25 | T2 | T55 |
+| r4 | T14 | T62 | T53 | T42 | T54 | T34 | T43 | T27 |
+| r5 | T50 | T7 | T17 | T63 | T8 | T21 | T40 | T38 |
+| r6 | T57 | T20 | T23 | T13 | T1 | T16 | T32 | T11 |
+| r7 | T44 | T37 | T31 | T28 | T4 | T52 | T60 | T48 |
+
+The gradient ratios of the order read back (worst INL over the largest site
+deviation, bound 1.25) are 0.932 (linear in x), 0.959 (linear in y, the
+worst), 0.714 and 0.914 (diagonals), 0.922 (radial), 0.920 and 0.833
+(saddles), the figures of section 12.2.
+
+The planted fault `sites_swapped` (`tests/faults/sites_swapped.patch`)
+exchanges the D pins of T1 and T2 in `decoder_layout.destinations`, so the
+decoder, the channel and the netlist follow the swap and LVS stays clean,
+while `sequence.txt` is unchanged.  The check then fails with "the order
+read back differs from .../dacgen/sequence.txt in 2 outputs: T1 reaches
+NS_3_6, not NS_6_4; T2 reaches NS_6_4, not NS_3_6".
+
+### 16.6 Array bench: clock path, settling and hold margin
+
+The rows `rows_clk_path` (at most 1.5 ns), `rows_settle_estimate` (at most
+7 ns) and `hold_margin` (at least 0 ns) come from one transient per corner
+on one deck, the command bench `array` (`python3 -m dacgen.measure.array`,
+`benches/array.sp`) on the extracted `dac_array`.  The bench reads the flat
+netlist and leaves out the matrix's devices: the units, gated by VB, and
+the dummies, gated by VSS with drain and source on VSS or on the middle of
+a dummy stack.  The 68 NS nets are where the units meet the switch cells,
+63 with 16 units, three with four, one with two and one with one, and each
+becomes an ideal sink of its cell's current.  The extracted wiring of the
+whole block stays, the NS lines' wiring in the matrix included, and a
+capacitor to a net that only matrix devices touched is moved onto VSS.  For
+each NS net the bench finds the cascode, the switch pair and, through the
+latch, the cell's D and CLK nets.  VB is held at the sizer's value, VCAS at
+the sizer's value for the corner, and the outputs are loaded as in the cell
+bench.  The parallel fingers of a device are joined into one instance with
+`m`, which leaves the figures unchanged to five digits at ss_cold and
+ff_cold (the same runs without joining gave the same clock path, skew,
+delays and margin) and halves the memory to 1.85 GB per run.
+
+All ten D bits are driven from one source, from code 0 to 1023 at the
+rising CLK edge at 2.5 ns and back at 12.5 ns, so every thermometer, unary
+and binary line moves once each way and is latched at the falling edges at
+7.5 ns and 17.5 ns.  Each D edge is launched at the rising CLK edge itself,
+which is the case that the hold margin judges.
+
+| Figure | Definition |
+|---|---|
+| clk_path_ns | CLK pin falling through DVDD/2 to the latest GP/GN crossing of the 68 cells, larger of both directions |
+| settle_estimate_ns | clk_path plus 7.62 x 500 ohm x (1 pF + the larger C_out) |
+| decoder_min_ns, decoder_max_ns | D pin through DVDD/2 to the first and last latch input through DVDD/2, over both edges |
+| insertion_ns | CLK pin rising through DVDD/2 to the latest latch clock (the gate of the latch input's PMOS) |
+| hold_margin_ns | per rising edge, the shortest decoder delay less the latest insertion; the less of the two edges |
+
+The results below come from `python3 -m dacgen.measure.array --netlist
+build/extracted/dac_array.spice --corner C --out DIR` on the netlist of
+`signoff extract signoff/dac10.toml dac_array` (commit 4177e9a, 2026-12-23);
+the sign-off run of section 16.4 printed the same figures.
+
+The figures at the five corners are listed below.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| clk_path_ns (at most 1.5) | 0.706 | 1.449 | 1.164 | 0.467 | 0.454 |
+| clk_skew_ps | 17.0 | 34.8 | 29.4 | 8.8 | 6.2 |
+| C_out of IOUTP, IOUTN (fF) | 432, 462 | 492, 529 | 520, 556 | 359, 384 | 392, 416 |
+| settle_estimate_ns (at most 7) | 6.277 | 7.273 | 7.092 | 5.740 | 5.850 |
+| decoder_min_ns | 0.391 | 0.723 | 0.633 | 0.244 | 0.266 |
+| decoder_max_ns | 1.257 | 2.847 | 2.084 | 0.786 | 0.808 |
+| insertion_ns | 0.207 | 0.385 | 0.314 | 0.146 | 0.143 |
+| hold_margin_ns (at least 0) | 0.189 | 0.345 | 0.324 | 0.101 | 0.126 |
+
+The clock path is met at every corner, and the hold margin is positive at
+every corner, least at ff_cold (0.101 ns).  The settling estimate misses 7
+ns at ss_cold and ss_hot, as it did with the rows bench (section 15.5), and
+stays on the pending list.  The clock path at ss_cold is 15 ps longer than
+the rows bench's with ideal D sources (1.434 ns), and the insertion delay
+is the clock tree's of section 15.2 plus the CLK line in the channel and
+over the decoder.
+
+The first array run, with the decoder's `dac_inv_2` on the D lines, put
+the clock path at 1.718 ns at ss_cold, 0.28 ns over the rows bench.  The D
+line of cell NS_4_3 sagged from 1.40 V to 1.23 V for about 1 ns after the
+falling edge, while its latch input charged node A and fought the latch's
+feedback.  `python3 studies/decoder_drive.py ARRAY ss_cold OUT 1 2 3 4
+1:0.42/0.3 2:0.42/0.15` widens the drivers of the 68 D lines in the
+extracted netlist by a factor, and sets the latch's feedback transmission
+gate to a given size, with the layout unchanged.  Its results on the
+inverter-2 decoder are listed below.
+
+| Drivers | Feedback gate | clk_path_ns | clk_skew_ps | hold_margin_ns |
+|---|---|---|---|---|
+| as drawn (`dac_inv_2`) | as drawn | 1.718 | 98.4 | 0.302 |
+| x 2 | as drawn | 1.522 | 53.7 | 0.261 |
+| x 3 | as drawn | 1.457 | 38.9 | 0.276 |
+| x 4 | as drawn | 1.448 | 34.2 | 0.306 |
+| as drawn | 0.42 um / 0.3 um | 1.682 | 96.8 | 0.294 |
+| x 2 | 0.42 um / 0.15 um | 1.489 | 52.9 | 0.261 |
+
+The study ran on 2026-12-23 on the netlist of the decoder before the change
+(commit 54f3d30), built and extracted in a separate work tree.
+
+A weaker feedback gate gains little, so the load is the D line and the
+latch input, not the contention.  A factor of 3 or more comes within
+about 20 ps of the ideal D (1.434 ns), so the decoder's output inverter became
+`dac_inv_8` (a factor of 4).  It does not fit the 6.0 um pitch beside its
+AOI21, so the output inverters stand in a row of their own (section 18.2).
 
 ## 17. Gate library
 
@@ -1227,11 +1410,11 @@ The thermometer decoder is laid out by `dacgen/decoder_layout.py` as one
 placement object, from which `dacgen/netlist.py` writes the subcircuit and
 `dacgen/layout/tiler.py` the GDS.  It holds exactly the 165 gate instances
 of `dacgen/decoder.py`, each a cell of the gate library, and shares the x
-coordinates of `dac_switchrows`.  Three gate rows of the library's 4.0 um
+coordinates of `dac_switchrows`.  Four gate rows of the library's 4.0 um
 row height stand one above the other, every row drawn as is (R0) with its
 VSS rail at the bottom and its DVDD rail at the top.  Two channels of
-horizontal met3 tracks lie between the rows.  The stack is listed below,
-bottom to top.
+horizontal met3 tracks lie between the lower rows, and 1.2 um separates the
+rails of the two upper rows.  The stack is listed below, bottom to top.
 
 | Band | y (um) | Contents |
 |---|---|---|
@@ -1239,7 +1422,8 @@ bottom to top.
 | Lower channel | 4.0 to 11.5 | 10 tracks, D0_B at y = 4.6 up to D9_B at y = 10.9 |
 | Line row | 11.5 to 15.5 | the 19 line gates (drive 2), R1 to R7, C1 to C7, V1 to V3, E1, E0 left to right |
 | Upper channel | 15.5 to 30.7 | 21 tracks, VSS at y = 16.1, DVDD, then E0 up to R1 at y = 30.1 |
-| Output row | 30.7 to 34.7 | 68 slices, each a `dac_aoi21_1` with its output inverter `dac_inv_2` abutting on the right |
+| AOI21 row | 30.7 to 34.7 | 68 `dac_aoi21_1`, each centred under its output inverter |
+| Output row | 35.9 to 39.9 | 68 output inverters `dac_inv_8`, outputs at one pitch |
 
 Every wire leaves a gate as the library's pin contract allows.  An input
 runs straight down on met2 from its pin and an output straight up, each
@@ -1248,8 +1432,11 @@ runs straight down on met2 from its pin and an output straight up, each
 rightmost via.  The AOI21 inputs that the logic ties to a supply (R_0 and
 C_0 and the A2 inputs of the unary and binary slices on DVDD, R_8 and their
 B inputs on VSS) land on the two supply tracks like any other input.  Inside
-a slice, the AOI21 output reaches the inverter input through a via2 on each
-pin and an L of met3 over the slice.  The inputs D9 to D0 drop from the
+a slice, the AOI21 output reaches the inverter input above it through a via2
+on each pin and an L of met3.  The output inverter is an eight-finger
+`dac_inv_8` because it drives the D line through the channel and up the
+switch rows into the latch: with `dac_inv_2`, the array bench put the clock
+path at 1.718 ns at ss_cold (section 16.6).  The inputs D9 to D0 drop from the
 input inverters to the bottom edge.
 
 The line gates are placed left to right as a group centred under the
