@@ -206,13 +206,16 @@ with the fix made in this project and the test or run that covers each.
      - The switch rows report the clock path and C_out as soon as they are
        drawn, and the rows' bench holds the path and a settling estimate.
      - The rows ``rows_clk_path`` (at most 1.5 ns) and
-       ``rows_settle_estimate`` (at most 7 ns) on ``dac_switchrows``, from
-       the command bench ``rows`` at every corner.  After four recorded
-       steps (latch inverters, column and root inverters) the path is
-       1.434 ns at ss_cold and met everywhere.  The settling estimate is
-       7.228 ns at ss_cold and 7.044 ns at ss_hot and stands on the pending
-       list, because the output pole of 521 fF of row buses takes 5.79 ns
-       (``doc/cells.md``, section 15.5).
+       ``rows_settle_estimate`` (at most 7 ns), first on ``dac_switchrows``
+       from the command bench ``rows`` and now on ``dac_array`` from the
+       command bench ``array``, in which the decoder drives the D lines.
+       After four recorded steps on the rows (latch inverters, column and
+       root inverters) and the decoder's output inverter widened to
+       ``dac_inv_8``, the path is 1.449 ns at ss_cold and met everywhere.
+       The settling estimate is 7.273 ns at ss_cold and 7.092 ns at ss_hot
+       and stands on the pending list, because the output pole of 529 fF,
+       most of it row buses, takes 5.82 ns (``doc/cells.md``, sections
+       15.5 and 16.6).
    * - 13
      - Every headroom rule counted the stack's triode device: the bench took
        every VB device as a unit on one drain node, and the VCAS rule
@@ -263,8 +266,7 @@ with the fix made in this project and the test or run that covers each.
 
 The table below holds findings 16 to 20 of "Design Review of the
 Architecture, Revision A", part "Review of the decoder, bias-and-core and
-static-bench plans".  Finding 17 is covered by the switch rows' timing
-bench.  The others belong to parts that are not built yet and are marked
+static-bench plans".  Finding 17 is covered by the array bench.  The others belong to parts that are not built yet and are marked
 with the part that will carry the check.
 
 .. list-table::
@@ -289,17 +291,20 @@ with the part that will carry the check.
      - A transient per timing row and corner would push CI on two cores
        past its time.
      - high
-     - The clock path and the settling estimate come from one transient
-       per corner on one deck, with one pair of transitions.  Every site
-       of the matrix is a 16 LSB sink (4, 2 or 1 LSB for the low-order
-       sites) with the extracted wiring capacitance of its NS net, so the
-       matrix's 2,376 devices stay out of the deck.  The bench costs five
-       runs of about 36 s each at one core.
-     - The command bench ``rows`` in ``signoff/dac10.toml``
-       (``dacgen/measure/rows.py``, ``benches/rows.sp``);
-       ``tests/test_rows_bench.py`` (NS capacitance summed from a matrix
-       case, a sink and a capacitor per site, missing or garbled matrix
-       fails).  CI stage times in ``doc/sizing.md`` section 9.
+     - The clock path, the settling estimate and the hold margin come
+       from one transient per corner on one deck of the extracted
+       ``dac_array``, with one pair of transitions.  Every site of the
+       matrix is a 16 LSB sink (4, 2 or 1 LSB for the low-order sites) on
+       its NS net, whose extracted wiring stays in the deck, so the
+       matrix's 2,375 devices stay out of it, and the parallel fingers of
+       a device are joined into one instance with ``m``.  The bench costs
+       five runs of about 1 minute each at one core and 1.85 GB each.
+     - The command bench ``array`` in ``signoff/dac10.toml``
+       (``dacgen/measure/array.py``, ``benches/array.sp``);
+       ``tests/test_array_bench.py`` (matrix devices and NS nets found,
+       a sink per site, wiring moved and scaled, the least margin picked
+       in both orders); ``tests/test_spice_merge.py`` (fingers joined with
+       their totals kept).  CI stage times in ``doc/sizing.md`` section 9.
    * - 18
      - A decode check that exits with an error turns a planted fault's run
        into a crash, which is not a catch.

@@ -672,7 +672,7 @@ sign-off command therefore catches this fault too.
 - The hold margin of the array bench comes from one pair of transitions in
   which all ten bits move together, so each output is timed once each way
   but not from every input that can move it.  It is least at ff_cold
-  (0.101 ns, section 16.6).
+  (0.102 ns, section 16.6).
 - IOUTP and IOUTN run on met4 over the decoder for 40 um to the bottom edge,
   and every D line crosses them in the channel.  The charge that the
   decoder's lines couple onto the outputs is not measured.
@@ -1045,8 +1045,8 @@ The figures below come from `make` and `signoff run signoff/dac10.toml` on
 |---|---|
 | Bounding box | 427.83 um x 690.91 um |
 | Area (`dac_array.area_um2`) | 295,592 um2 (0.296 mm2) |
-| Devices in LVS | 5,919, 17 ports |
-| Extracted wiring (`dac_array.wiring_fF`) | @WIRING@ fF |
+| Devices in LVS | 6,735, 17 ports |
+| Extracted wiring (`dac_array.wiring_fF`) | 20,495 fF |
 
 `dac_array` passes drc, lvs and pex.  With the architecture's share for the
 bias (0.003 mm2, section 4.6) the whole core comes to about 0.299 mm2,
@@ -1127,26 +1127,29 @@ which is the case that the hold margin judges.
 | insertion_ns | CLK pin rising through DVDD/2 to the latest latch clock (the gate of the latch input's PMOS) |
 | hold_margin_ns | per rising edge, the shortest decoder delay less the latest insertion; the less of the two edges |
 
-The results below come from `python3 -m dacgen.measure.array --netlist
-build/extracted/dac_array.spice --corner C --out DIR` on the netlist of
-`signoff extract signoff/dac10.toml dac_array` (commit 4177e9a, 2026-12-23);
-the sign-off run of section 16.4 printed the same figures.
+The results below come from `signoff run signoff/dac10.toml` on
+2026-12-23 (commit 4177e9a with the datasheet, the sign-off run of section
+16.4), from `build/signoff/dac10/spec/array/CORNER/command.log`.  A run by
+hand (`python3 -m dacgen.measure.array --netlist
+build/extracted/dac_array.spice --corner C --out DIR`) gives the same
+figures at tt and the ss corners and differs by less than 3 ps at the ff
+corners.  Its model header is the kit's library, not signoff's.
 
 The figures at the five corners are listed below.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| clk_path_ns (at most 1.5) | 0.706 | 1.449 | 1.164 | 0.467 | 0.454 |
-| clk_skew_ps | 17.0 | 34.8 | 29.4 | 8.8 | 6.2 |
+| clk_path_ns (at most 1.5) | 0.706 | 1.449 | 1.164 | 0.466 | 0.456 |
+| clk_skew_ps | 17.0 | 34.8 | 29.4 | 6.5 | 6.2 |
 | C_out of IOUTP, IOUTN (fF) | 432, 462 | 492, 529 | 520, 556 | 359, 384 | 392, 416 |
-| settle_estimate_ns (at most 7) | 6.277 | 7.273 | 7.092 | 5.740 | 5.850 |
+| settle_estimate_ns (at most 7) | 6.277 | 7.273 | 7.092 | 5.738 | 5.853 |
 | decoder_min_ns | 0.391 | 0.723 | 0.633 | 0.244 | 0.266 |
-| decoder_max_ns | 1.257 | 2.847 | 2.084 | 0.786 | 0.808 |
+| decoder_max_ns | 1.257 | 2.847 | 2.084 | 0.785 | 0.808 |
 | insertion_ns | 0.207 | 0.385 | 0.314 | 0.146 | 0.143 |
-| hold_margin_ns (at least 0) | 0.189 | 0.345 | 0.324 | 0.101 | 0.126 |
+| hold_margin_ns (at least 0) | 0.189 | 0.345 | 0.324 | 0.102 | 0.126 |
 
 The clock path is met at every corner, and the hold margin is positive at
-every corner, least at ff_cold (0.101 ns).  The settling estimate misses 7
+every corner, least at ff_cold (0.102 ns).  The settling estimate misses 7
 ns at ss_cold and ss_hot, as it did with the rows bench (section 15.5), and
 stays on the pending list.  The clock path at ss_cold is 15 ps longer than
 the rows bench's with ideal D sources (1.434 ns), and the insertion delay
@@ -1393,7 +1396,7 @@ DVDD and R_8 to VSS.  The unary and binary lines pass an AOI21 with A2 on
 DVDD and B on VSS (NU_a from V_a, NB1 from E1, NB0 from E0).  The instances
 are named after their stage and output net (XIN_D9, XROW_R3, XCOL_C5,
 XUNARY_V2, XBIN_E1, XAOI_T17, XOUT_T17).  The decoder holds 165 gates and
-884 transistors.
+1,700 transistors.
 
 `tests/test_decoder.py` reads the logic back from the netlist.  It flattens
 the decoder and its gate subcircuits into transistors and settles every net
@@ -1449,7 +1452,7 @@ is the n-well spacing plus both wells' overhang.
 
 Nine pairs of met2 supply straps, 0.5 um wide, run from the bottom edge to
 the top edge in the gap after every eighth slice (after slices 1, 9, and so
-on up to 65).  The VSS strap of a pair stands at x = 10.505 + 48 n um and
+on up to 65).  The VSS strap of a pair stands at x = 12.88 + 48 n um and
 its DVDD strap 1.0 um to the right (n = 0 to 8).  Each strap lands through
 one via1 on the rail of its own net in every row and through one via2 on
 its supply track, and the rails run over the full width of the straps in
@@ -1503,10 +1506,10 @@ edge.
 
 | Port | Layer | Edge | Net |
 |---|---|---|---|
-| D9 to D0 | met2 | bottom, x = 172.96 um to 245.44 um | inputs of the input inverters |
+| D9 to D0 | met2 | bottom, x = 176.11 um to 248.74 um | inputs of the input inverters |
 | T1 to T63, U1 to U3, B1, B0 | met2 | top, x = 3.49 + 6.0 k um | outputs of the output inverters |
-| VSS | met2 | bottom, x = 10.505 um | first VSS strap |
-| DVDD | met2 | bottom, x = 11.505 um | first DVDD strap |
+| VSS | met2 | bottom, x = 12.88 um | first VSS strap |
+| DVDD | met2 | bottom, x = 13.88 um | first DVDD strap |
 
 ### 18.5 Size and sign-off
 
@@ -1515,11 +1518,11 @@ The figures below come from `make` and `signoff run signoff/dac10.toml
 
 | Figure | Value |
 |---|---|
-| Bounding box | 406.05 um x 34.70 um |
-| Area (`dac_decoder.area_um2`) | 14,090 um2 |
+| Bounding box | 406.17 um x 39.90 um |
+| Area (`dac_decoder.area_um2`) | 16,206 um2 |
 | Architecture's share for the permutation channel and decoder (section 4.6) | 30,000 um2 |
-| Devices in LVS | 884, 80 ports |
-| Extracted wiring (`dac_decoder.wiring_fF`) | 1,528 fF |
+| Devices in LVS | 1,700, 80 ports |
+| Extracted wiring (`dac_decoder.wiring_fF`) | 1,848 fF |
 
 `dac_decoder` passes drc (KLayout's kit deck and Magic), lvs and pex.  The
 decoder uses the full width of the switch rows for its output row only. The
@@ -1567,39 +1570,31 @@ the run.
 
 ### 18.7 Results
 
-The results at the five corners are listed below, each from `signoff sim
-signoff/dac10.toml decoder --corner C` on 2026-12-23 with the corner named
-in the first column.
+The results at the five corners are listed below, from `signoff run
+signoff/dac10.toml` on 2026-12-23 (commit 4177e9a, with the output
+inverters `dac_inv_8`), in `build/signoff/dac10/spec/decoder/CORNER/command.log`.
 
 | Corner | errors | delay_min_ns | delay_max_ns | glitches |
 |---|---|---|---|---|
-| tt | 0 | 0.321 | 1.248 | 3 |
-| ss_cold | 0 | 0.572 | 2.789 | 2 |
-| ss_hot | 0 | 0.498 | 1.916 | 2 |
-| ff_cold | 0 | 0.225 | 0.842 | 3 |
-| ff_hot | 0 | 0.234 | 0.835 | 4 |
+| tt | 0 | 0.374 | 1.398 | 0 |
+| ss_cold | 0 | 0.652 | 3.073 | 0 |
+| ss_hot | 0 | 0.568 | 2.145 | 0 |
+| ff_cold | 0 | 0.251 | 0.935 | 2 |
+| ff_hot | 0 | 0.269 | 0.927 | 0 |
 
-The shortest delay is compared below with the insertion delay of the
-switch rows' clock tree, from the CLK pin to the column clocks
-(`python3 studies/rows_stages.py ROWS MATRIX CORNER OUT` on the extracted
-rows, 2026-12-23).  The architecture asks the decoder's shortest delay to
-be the longer at every corner (section 2), so that the hold time at the
-pins is zero or less.  Both figures come from separate benches, the
-decoder's with 20 fF loads.
-
-| Corner | delay_min_ns | Tree insertion (ns) | Difference (ns) |
-|---|---|---|---|
-| tt | 0.321 | 0.229 | 0.092 |
-| ss_cold | 0.572 | 0.431 | 0.141 |
-| ss_hot | 0.498 | 0.348 | 0.150 |
-| ff_cold | 0.225 | 0.162 | 0.063 |
-| ff_hot | 0.234 | 0.158 | 0.076 |
+With `dac_inv_2` as the output inverter the delays were 0.321 ns to 1.248
+ns at tt and 0.572 ns to 2.789 ns at ss_cold, with two to four glitches at
+every corner.  The wider inverter loads its AOI21 more, so both delays
+grew.  The decoder's shortest delay against the clock tree's insertion
+delay is now measured on one deck, with the channel and the latch inputs
+as the load, as the hold margin of the array bench (section 16.6).
 
 At every corner the longest delay falls on T31 at the step from 0 to 511,
-which rises only when both R3 and C7 have risen, and the shortest on B1.
-On the schematic alone the longest delay at tt is 0.884 ns with no glitch
+which rises only when both R3 and C7 have risen, and the shortest on B1 or
+T1 at the step from 0 to 1023.  With the earlier `dac_inv_2` outputs, the
+longest delay at tt on the schematic alone was 0.884 ns with no glitch
 (`signoff sim signoff/dac10.toml decoder --corner tt --schematic`), so the
-extracted wiring adds 0.36 ns to it.  A glitch counts in both delays, so
+extracted wiring added 0.36 ns to it.  A glitch counts in both delays, so
 every glitch has ended by the longest delay of its corner.
 
 On the schematic at tt the operating points alone took 24 s and the
