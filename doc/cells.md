@@ -306,6 +306,46 @@ swapped cascode terminals of section 3 removed most of it (3.2 mV to
 4.3 um unit of that sweep the chosen sizes kept the largest dip at 40.8 mV
 (ff_cold) and the largest NS movement at 1.74 mV.
 
+### 5.5 Latch setup and hold
+
+The latch is transparent while CLK is low, so D must be in place before the
+falling CLK edge and must hold after the rising one.  Both times were
+measured on the extracted `dac_cell` with `python3 studies/latch_timing.py`,
+which writes `studies/latch_timing.txt`.  Its deck loads the outputs as the
+cell bench does, holds VB and VCAS at the sizer's values for the corner and
+clocks the cell with a 10 ns period and 0.1 ns edges.  D toggles twice to set
+the driver's inner nodes, and its third edge is moved against one CLK edge.
+Every edge time is the 50 % point of its source.
+
+Setup is measured at ss_cold.  It is the latest D edge, counted before the
+falling CLK edge, at which the delay from CLK to the crossing of GP and GN
+is at most 10 % longer than with D 4 ns ahead of that edge.  Hold is measured
+at ff_cold.  It is the earliest D edge after the rising CLK edge at which
+GP - GN stays within 10 % of DVDD of its settled value until the next
+falling edge.  Each edge is found by bisection in a fixed count of steps
+(10 over 5 ns for setup and 9 over 2 ns for hold), which resolves it to
+4.9 ps and 3.9 ps, and the passing end of the last step is given.  A
+negative setup lets D arrive after the falling edge, and a negative hold
+lets it change before the rising edge.  The worse direction of D sets each
+figure.
+
+The results are listed below, in ns.
+
+| Figure | Corner | D rising | D falling | Worse of both |
+|---|---|---|---|---|
+| Setup | ss_cold | -0.131 | -0.312 | -0.131 |
+| Hold | ff_cold | -0.086 | -0.055 | -0.055 |
+| CLK to crossing, D early | ss_cold | 0.834 | 0.909 | |
+
+The setup is negative because D reaches the crossing faster than CLK does
+and the allowance is 83 ps.  With a rising D 131 ps after the falling edge,
+the crossing came 917 ps after CLK and 786 ps after D.  For a rising D the
+hold edge lies inside a partial pulse on the gates, which moved by 0.10 V
+at -86 ps and by 0.23 V at -90 ps.  A falling D turned the latch over at
+-59 ps.  The larger delay with D early, 0.909 ns, equals the bench's
+clk_to_cross_ns at ss_cold (section 5.3).  Each of the 48 runs took at most
+7 s on one core.
+
 ## 6. Fixed VCAS at ss_cold
 
 Review finding 2 states that a fixed VCAS of 1.11 V puts the cascode in
@@ -997,6 +1037,72 @@ The figures below come from `make` and `signoff run signoff/dac10.toml` on
 permutation channel and decoder (0.030 mm2) and the bias (0.003 mm2)
 (section 4.6), the whole core comes to about 0.309 mm2, against the
 specification's 0.35 mm2.
+
+### 16.4 Setup and hold at the D pins
+
+D reaches the latches through the decoder and the permutation channel, and
+CLK through the clock tree.  Setup and hold at the pins were measured with
+`python3 studies/setup_hold.py`, which writes `studies/setup_hold.txt` and
+takes the latch figures from section 5.5.  Every run is the deck of the
+array bench (`dacgen.measure.array`) on the extracted `dac_array`, with the
+D edges launched a time `launch` after the rising CLK edges at 2.5 ns and
+12.5 ns.  All ten bits move together, from code 0 to 1023 and back, so every
+decoder output and latch input moves once each way.  The code is taken at
+the falling edges at 7.5 ns and 17.5 ns.
+
+Setup is measured at ss_cold as 5 ns less the latest launch at which every
+cell reaches its new state and the clock path (CLK pin to the latest
+switch-gate crossing, both directions) is at most 10 % longer than at
+launch 0.  Hold is measured at ff_cold as the least launch at which no
+cell's GP - GN moves by more than 10 % of DVDD between the D edge and the
+next falling edge.  Each search runs three launches at a time for four
+steps, over 0 ns to 5.12 ns for setup and -1.28 ns to 1.28 ns for hold, so
+it resolves setup to 20 ps and hold to 10 ps.  The passing end of the last
+step is given.
+
+The hand sums are those of the architecture (section 2).  The setup is the
+decoder's longest delay plus the latch setup less the clock insertion
+delay, and the hold is the insertion delay plus the latch hold less the
+decoder's shortest delay.  The decoder delays and the insertion delay are
+the array bench's figures at launch 0 (decoder_min_ns, decoder_max_ns and
+insertion_ns), and the latch figures are those of section 5.5.  The
+results are listed below.
+
+| Figure | Unit | ss_cold | ff_cold |
+|---|---|---|---|
+| Setup, measured | ns | 2.04 | |
+| Setup, hand sum | ns | 2.130 | |
+| Measured over hand sum | | 0.958 | |
+| Hold, measured | ns | | -0.17 |
+| Hold, hand sum | ns | | -0.136 |
+| Measured over hand sum | | | 1.25 |
+| decoder_min_ns | ns | 0.679 | 0.227 |
+| decoder_max_ns | ns | 2.644 | 0.711 |
+| insertion_ns | ns | 0.383 | 0.145 |
+| clk_path_ns at launch 0 | ns | 1.718 | 0.476 |
+| Latch setup or hold | ns | -0.131 | -0.055 |
+
+D must therefore be in place 2.04 ns before the falling CLK edge, and may
+change from 0.17 ns before the rising edge.
+
+The measured setup lies 90 ps below the hand sum, which is the difference
+between the two 10 % allowances, 172 ps of the array's 1.718 ns clock path
+against 83 ps of the latch's 0.834 ns.  The hand hold takes the worst latch
+hold (D falling) with the shortest decoder delay (D rising, on B0), which
+do not occur in the same transition.  The shortest decoder delay of a
+falling D is 0.263 ns, also on B0.  Taken by direction, the sum is
+0.143 ns - 0.086 ns - 0.227 ns = -0.170 ns for a rising D and
+0.145 ns - 0.055 ns - 0.263 ns = -0.173 ns for a falling D, which agree
+with the measured figure.  The B0 cell was the first to move, at a launch
+of -0.18 ns.  `tests/test_setup_hold.py` holds the measured setup within
+0.75 to 1.33 times its hand sum.
+
+The insertion delay of the hand sums is taken at the rising CLK edge, where
+the array bench measures it.  For setup the latch opens on the falling
+edge, whose insertion delay was not measured.
+
+The study ran 28 decks, at most three at once on one core each.  A deck
+took 73 s to 301 s, with the spread set by the load of the machine.
 
 ## 17. Gate library
 
