@@ -442,8 +442,8 @@ def main(argv=None):
         else:
             if not (args.corner and args.out):
                 raise BenchError("--netlist needs --corner and --out")
-            result, site, direction, hold = run(args.netlist, args.corner, args.out, args.sizes, args.corners,
-                                                args.launch)
+            result, site, direction, hold = run(args.netlist, args.corner, Path(args.out).resolve(), args.sizes,
+                                                args.corners, args.launch)
     except (BenchError, ValueError) as error:
         print(f"array bench: {error}", file=sys.stderr)
         return 1

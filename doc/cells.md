@@ -1224,7 +1224,7 @@ about 20 ps of the ideal D (1.434 ns), so the decoder's output inverter became
 `dac_inv_8` (a factor of 4).  It does not fit the 6.0 um pitch beside its
 AOI21, so the output inverters stand in a row of their own (section 18.2).
 
-### 16.4 Setup and hold at the D pins
+### 16.7 Setup and hold at the D pins
 
 D reaches the latches through the decoder and the permutation channel, and
 CLK through the clock tree.  Setup and hold at the pins were measured with
