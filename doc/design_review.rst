@@ -64,8 +64,16 @@ part of the work that will carry the check.
      - medium
      - Setup time before the falling edge and hold time after the rising
        edge, with the decoder's least delay above the clock insertion delay.
-     - Not yet built: transistor-level runs of decoder and switch rows at
-       ss_cold and ff_cold (``brief:part:decoder``).
+     - The row ``hold_margin`` on ``dac_array`` (the decoder's shortest
+       delay less the clock insertion delay, at least 0 ns) from the array
+       bench at every corner, least 0.102 ns at ff_cold.  Setup (2.18 ns
+       at ss_cold) and hold (-0.22 ns at ff_cold) at the D pins, measured
+       by moving the D edge on the array bench's deck
+       (``studies/setup_hold.py``), with the latch's own figures from
+       ``studies/latch_timing.py`` and the setup compared with its hand
+       sum in ``tests/test_setup_hold.py`` (``doc/cells.md``, sections 5.5
+       and 16.7).  The decoder's longest path (0 to 511) is not in that
+       deck; its setup is estimated, not measured.
    * - 5
      - Settling band written as 0.489 mV, which is 1 LSB, not 0.5 LSB.
      - medium

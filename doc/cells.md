@@ -1256,39 +1256,47 @@ results are listed below.
 
 | Figure | Unit | ss_cold | ff_cold |
 |---|---|---|---|
-| Setup, measured | ns | 2.04 | |
-| Setup, hand sum | ns | 2.130 | |
-| Measured over hand sum | | 0.958 | |
-| Hold, measured | ns | | -0.17 |
-| Hold, hand sum | ns | | -0.136 |
-| Measured over hand sum | | | 1.25 |
-| decoder_min_ns | ns | 0.679 | 0.227 |
-| decoder_max_ns | ns | 2.644 | 0.711 |
-| insertion_ns | ns | 0.383 | 0.145 |
-| clk_path_ns at launch 0 | ns | 1.718 | 0.476 |
+| Setup, measured | ns | 2.18 | |
+| Setup, hand sum | ns | 2.331 | |
+| Measured over hand sum | | 0.935 | |
+| Hold, measured | ns | | -0.22 |
+| Hold, hand sum | ns | | -0.153 |
+| Measured over hand sum | | | 1.44 |
+| decoder_min_ns | ns | 0.723 | 0.244 |
+| decoder_max_ns | ns | 2.847 | 0.786 |
+| insertion_ns | ns | 0.385 | 0.146 |
+| clk_path_ns at launch 0 | ns | 1.449 | 0.467 |
 | Latch setup or hold | ns | -0.131 | -0.055 |
 
-D must therefore be in place 2.04 ns before the falling CLK edge, and may
-change from 0.17 ns before the rising edge.
+D must therefore be in place 2.18 ns before the falling CLK edge at
+ss_cold, and may change from 0.22 ns before the rising edge at ff_cold.
+The figures come from the run of 2026-12-23 on commit e13620e, with the
+decoder's `dac_inv_8` outputs.  At a launch of -0.22 ns the gates of B0
+moved by 118 mV, under the 180 mV limit, and at -0.23 ns the B1 and B0
+cells turned over.
 
-The measured setup lies 90 ps below the hand sum, which is the difference
-between the two 10 % allowances, 172 ps of the array's 1.718 ns clock path
+The measured setup lies 150 ps below the hand sum, close to the difference
+between the two 10 % allowances, 145 ps of the array's 1.449 ns clock path
 against 83 ps of the latch's 0.834 ns.  The hand hold takes the worst latch
-hold (D falling) with the shortest decoder delay (D rising, on B0), which
-do not occur in the same transition.  The shortest decoder delay of a
-falling D is 0.263 ns, also on B0.  Taken by direction, the sum is
-0.143 ns - 0.086 ns - 0.227 ns = -0.170 ns for a rising D and
-0.145 ns - 0.055 ns - 0.263 ns = -0.173 ns for a falling D, which agree
-with the measured figure.  The B0 cell was the first to move, at a launch
-of -0.18 ns.  `tests/test_setup_hold.py` holds the measured setup within
-0.75 to 1.33 times its hand sum.
+hold (D falling) with the shortest decoder delay (D rising), which do not
+occur in the same transition, and the low-order cells B1 and B0, which move
+first, have the shortest decoder paths.  The ratio of two small negative
+numbers is no factor test, so `tests/test_setup_hold.py` holds only the
+measured setup within 0.75 to 1.33 times its hand sum.
 
-The insertion delay of the hand sums is taken at the rising CLK edge, where
-the array bench measures it.  For setup the latch opens on the falling
-edge, whose insertion delay was not measured.
+The deck moves all ten bits at once, from 0 to 1023 and back.  The
+decoder's longest path (T31 at the step from 0 to 511, section 18.7) is not
+in it, and on the decoder bench's 20 fF loads it is 0.23 ns longer at
+ss_cold than the longest delay of this deck.  The setup for that step is
+therefore estimated at about 2.41 ns, and it was not measured at transistor
+level.  The insertion delay of the hand sums is taken at the rising CLK
+edge, where the array bench measures it.  For setup the latch opens on the
+falling edge, whose insertion delay was not measured.
 
-The study ran 28 decks, at most three at once on one core each.  A deck
-took 73 s to 301 s, with the spread set by the load of the machine.
+The study ran 28 decks, at most three at once on one core each, and each
+took 49 s to 68 s.  A first run of the study on the decoder with
+`dac_inv_2` outputs (commit 94970f1) gave a setup of 2.04 ns and a hold of
+-0.17 ns, with the clock path at 1.718 ns.
 
 ## 17. Gate library
 
