@@ -36,8 +36,8 @@ import numpy as np
 
 from .cell import NUMBER, BenchError, fill, need, read_cell, read_printed, scaled_wiring, wiring_scale
 from .rows import (DIRECTIONS, FALLING_EDGES, FREQUENCY, MAX_STEP, PERIOD, PROBE, STEP, STOP, capacitors,
-                   clock_figures, crossings_after, header, read_corner, read_text, read_vcas, settle_estimate,
-                   subcircuit, wiring)
+                   clock_figures, crossings_after, environment, header, read_corner, read_text, read_vcas,
+                   settle_estimate, subcircuit, wiring)
 from .spice import merge_parallel, read_table, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -414,13 +414,6 @@ def run(netlist, corner_name, out, sizes_path, corners_path, launch=0.0, pdk_roo
                                                       launch)
     result.update(notes)
     return result, site, direction, hold_direction
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set; without arguments the bench runs under signoff")
-    return value
 
 
 def main(argv=None):
