@@ -594,45 +594,72 @@ with a hand calculation are listed below.
 ## 9. Run time
 
 The stage times below come from `.ci/run` on clean clones with an empty
-HOME, on 2026-12-22 after the unit stack (commit bf21fdf), on 2026-12-23
+HOME: on 2026-12-22 after the unit stack (commit bf21fdf), on 2026-12-23
 with the switch rows, `dac_array`, the gate library's inverters and the
-low-order switch cells (commit 79e61a0), and on 2026-12-23 with the rows'
-timing bench, the gate library and `dac_decoder` (commit f3bfd74).  The
-2-core runs were restricted to two cores of the 8-core development machine
+low-order switch cells (commit 79e61a0), on 2026-12-23 with the rows'
+timing bench, the gate library and `dac_decoder` (commit f3bfd74), and on
+2026-12-23 with the permutation channel, the grown `dac_array` and its
+bench (commits e13620e on two cores and 1fa3565 on eight).  The 2-core
+runs were restricted to two cores of the 8-core development machine
 (`taskset -c 0,1 bash .ci/run`); no separate 2-core machine was used.  The
 sign-off checks run in parallel, so their times overlap.  Since commit
 f3bfd74 the build stage also makes `build/venv` and installs the Python
 packages into it.
 
-| Stage | 2 cores, stack | 2 cores, switch rows | 2 cores, decoder | 8 cores, decoder |
+| Stage | 2 cores, stack | 2 cores, switch rows | 2 cores, decoder | 2 cores, channel | 8 cores, channel |
+|---|---|---|---|---|---|
+| install (tools) | 5 s | 5 s | 0 s | 0 s | 0 s |
+| build (environment, extraction, sizing, cells) | 79 s | 152 s | 269 s | 164 s | 63 s |
+| test, all | 250 s | 334 s | 896 s | 607 s | 327 s |
+| of which pytest | 99 s | 120 s | 212 s | 174 s | 161 s |
+| of which sign-off drc | 51 s | 127 s | 216 s | 167 s | 150 s |
+| of which sign-off lvs | 54 s | 188 s | 349 s | 229 s | 82 s |
+| of which sign-off pex | 51 s | 188 s | 349 s | 229 s | 82 s |
+| of which sign-off spec (cell, rows or array, and decoder benches, five corners each) | 149 s | 200 s | 659 s | 418 s | 145 s |
+| of which sign-off faults | | | | 8 s | 9 s |
+| total | 334 s | 491 s | 1,165 s | 771 s | 390 s |
+
+The array bench on `dac_array` took the place of the rows bench in the
+sign-off run, and the placement-sequence check joined the own checks and
+the fault list.  The spec stage became shorter although the array deck is
+larger, because the bench decks now join the parallel fingers of a device
+into one instance (section 9.1).  The costs in the terms of the
+architecture's section 5.5 are listed below.  The one-run times and the
+memory are single runs by hand on one core of the otherwise idle machine,
+under `/usr/bin/time -v`: `python3 -m dacgen.measure.array --netlist
+build/extracted/dac_array.spice --corner tt --out DIR` for the array, and
+`signoff sim signoff/dac10.toml BENCH --corner tt` for the cell and the
+decoder, whose times include signoff's own set-up.
+
+| Bench or check | Runs | One run | CPU time | Memory of one run |
 |---|---|---|---|---|
-| install (tools) | 5 s | 5 s | 0 s | 0 s |
-| build (environment, extraction, sizing, cells) | 79 s | 152 s | 269 s | 105 s |
-| test, all | 250 s | 334 s | 896 s | 401 s |
-| of which pytest | 99 s | 120 s | 212 s | 197 s |
-| of which sign-off drc | 51 s | 127 s | 216 s | 181 s |
-| of which sign-off lvs | 54 s | 188 s | 349 s | 92 s |
-| of which sign-off pex | 51 s | 188 s | 349 s | 92 s |
-| of which sign-off spec (cell, rows and decoder benches, five corners each) | 149 s | 200 s | 659 s | 152 s |
-| total | 334 s | 491 s | 1,165 s | 506 s |
+| cell (`dac_cell`) | 5 | 35 s | about 3 min | 0.33 GB |
+| array (`dac_array` without the matrix's devices, 2,083 instances) | 5 | 45 s | about 4 min | 1.85 GB |
+| decoder (`dac_decoder`, .op at 64 codes and one transient) | 5 | 29 s | about 2.5 min | 0.58 GB |
+| placement-sequence check (`make checks`) | 1 | under 2 s | | |
+| fault `sites_swapped` (rebuild of `dac_array`, sequence check) | 1 | about 8 s | | |
 
-The build grew by the six driver designs of the low-order cells (section
-6.9), which run one after another, and by the environment.  DRC, LVS and
-extraction grew by `dac_switchrows`, `dac_array`, the 13 new gates and
-`dac_decoder`.  The spec stage grew by two benches, costed below in the
-terms of the architecture's section 5.5.  The rows and decoder times are
-single runs by hand on one core; the cell time is from the sign-off run of
-2026-12-23 on 8 cores, where the runs share the cores.
+The gate bench (`python3 -m dacgen.measure.gates`, 34 runs in 5 min 13 s),
+the rows bench (`python3 -m dacgen.measure.rows`) and the setup and hold
+studies are run by hand and not by CI.  With 12.9 minutes on two cores, CI
+stays within the 60 minutes of the architecture's section 5.5.
 
-| Bench | Runs | One run | CPU time |
-|---|---|---|---|
-| cell (`dac_cell`) | 5 | 55 s to 60 s | about 5 min |
-| rows (`dac_switchrows` with the matrix's NS capacitance) | 5 | about 36 s | about 3 min |
-| decoder (`dac_decoder`, .op at 64 codes and one transient) | 5 | 33 s to 46 s | about 4 min |
+### 9.1 Memory of the bench decks
 
-The gate bench (`python3 -m dacgen.measure.gates`, 34 runs in 5 min 13 s)
-is run by hand and not by CI.  With 19.4 minutes on two cores, CI stays
-within the 60 minutes of the architecture's section 5.5.
+The kit's continuous models make every transistor instance its own model
+instance in ngspice, about 0.9 MB each.  The first array deck, with 4,360
+instances, took 3.9 GB per run, and the sign-off run on the 8-core machine
+(23 GB) lost four of five array runs to the kernel's memory limit while the
+other benches ran beside them.  The decks of the array and decoder benches
+now join the fingers of one device (same model, width, length, gate, bulk
+and pair of drain and source nets) into one instance with `m`, with the
+junction areas and perimeters averaged so that their totals stay
+(`dacgen/measure/spice.py`, `merge_parallel`).  The array deck went from
+4,360 to 2,083 instances and from 3.9 GB to 1.85 GB, and its figures at
+ss_cold and ff_cold stayed the same to five digits (clock path 1.4492 ns,
+hold margin 0.34547 ns at ss_cold, from the same deck with and without
+joining).  The transients also save only the nodes that they write.  On a
+2-core CI machine two array runs at once need about 3.7 GB.
 
 The sigma(I)/I invariant of section 7 took 19.7 s with the single-device
 unit (one deck of 3,400 devices).  The stacked unit in one deck of 6,800
