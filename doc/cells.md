@@ -1047,9 +1047,11 @@ strap pair of the decoder rises on met2 to them, and every VSS and DVDD
 trunk of the rows drops on met4 to them, the trunks of columns 1 to 7
 lengthened through the rows' clock band.  The decoder therefore draws its
 switching current from the rows' grid at nine strap pairs.  CLK comes down
-from the rows' pin on met2, which a decoder strap blocks under it, so it
-turns onto the highest track and leaves on met4 0.235 um to the left
-(`array.free_x`, at least 0.8 um from every met4 drop of the channel).
+from the rows' pin on met2 and cannot go on down on met2, because a
+decoder strap stands under it.  It is packed like a route with its layers
+the other way round, and lands on the lowest route track, from which it
+leaves on met4 0.235 um to the left (`array.free_x`, at least 0.8 um from
+every met4 drop of the channel) and runs down over the decoder.
 
 | Figure | Value |
 |---|---|
