@@ -9,8 +9,9 @@ nineteen line gates (R, C, V and E lines); a channel of those lines and of
 the two supplies that tie AOI21 inputs; the row of 68 AOI21; and the row
 of their output inverters, whose outputs rise to the top edge at one pitch.
 Each AOI21 stands centred under its inverter, which drives the long D line
-of the channel and the switch rows and is too wide to share its row.  The outputs stand in the order of the D pins that they
-drive in dac_switchrows, and the block shares the x of the switch rows.
+of the channel and the switch rows and is too wide to share its row.  The
+outputs stand in the order of the D pins that they drive in dac_switchrows,
+and the block shares the x of the switch rows.
 
 Inputs run down and outputs up on met2 straight out of the gates' pins,
 and every channel net is one met3 track.  Pairs of supply straps on met2

@@ -53,7 +53,7 @@ def test_suffixes_are_read_and_garbage_stops():
 
 
 def test_only_the_named_subcircuit_is_merged():
-    inner = "\n".join([finger("X1", "Y", "VSS", 0.29, 0.29, 2.58, 2.58), finger("X2", "Y", "VSS", 0.29, 0.29, 2.58, 2.58)])
+    inner = "\n".join(finger(name, "Y", "VSS", 0.29, 0.29, 2.58, 2.58) for name in ("X1", "X2"))
     text = f".subckt other A Y VSS\n{inner}\n.ends other\n.subckt top A Y VSS\n{inner}\nC1 Y VSS 1f\n.ends top\n"
     merged = merged_subcircuit(text, "top")
     other, top = merged.split(".ends other")
