@@ -16,7 +16,7 @@ CELLS   := dac_site dac_switch dac_switch_unary dac_switch_bin2 dac_switch_bin1 
            dac_nor2_2 dac_nor3_1 dac_nor3_2 dac_aoi21_1 dac_aoi21_2 dac_oai21_1 dac_oai21_2 \
            dac_switchrows dac_array dac_decoder
 VIEWS   := $(foreach cell,$(CELLS),$(OUT)/$(cell).gds $(OUT)/$(cell).spice)
-SOURCES := $(wildcard dacgen/*.py dacgen/layout/*.py)
+SOURCES := $(wildcard dacgen/*.py dacgen/layout/*.py dacgen/place/*.py)
 
 # the packages that dacgen imports, in a virtual environment of its own,
 # unless PYTHON names another interpreter

@@ -4,7 +4,9 @@
 
 import os
 
-from . import array, cells, decoder, decoder_layout, gates, matrix, netlist, sizes, switchrows
+from . import cells, decoder, gates, netlist, sizes
+from .place import array, matrix, switchrows
+from .place import decoder as decoder_layout
 from .layout import cell, dummy, gates as gate_layout, site, switch, tiler
 from .layout.canvas import Box, new_layout
 

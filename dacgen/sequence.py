@@ -26,7 +26,7 @@ import numpy as np
 
 from . import sizes
 from .build import matrix_placement
-from .matrix import LOW_SITE
+from .place.matrix import LOW_SITE
 
 BOUND = 1.25
 PEAK_TO_PEAK = 0.01         # relative error across the MSB sites

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from dacgen import build, sizes
 from dacgen.layout.canvas import new_layout
-from dacgen.switchrows import LOW_MASTERS
+from dacgen.place.switchrows import LOW_MASTERS
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -25,7 +25,8 @@ import klayout.db as kdb
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dacgen import build, cells, matrix, sizes                  # noqa: E402
+from dacgen import build, cells, sizes                          # noqa: E402
+from dacgen.place import matrix                                # noqa: E402
 from dacgen.layout import site                                  # noqa: E402
 from dacgen.layout.canvas import Box, Canvas, new_layout        # noqa: E402
 from dacgen.layout.tech import GRID, MET2, snap                 # noqa: E402

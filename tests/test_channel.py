@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from dacgen import array, build, channel, decoder, sizes
-from dacgen.channel import Route, Tap, pack
+from dacgen import build, decoder, sizes
+from dacgen.place import array, channel
+from dacgen.place.channel import Route, Tap, pack
 from dacgen.layout.canvas import LayoutError, new_layout
 from dacgen.layout.tech import MET2, MET3, MET4, RULES
 from dacgen.placement import Placement

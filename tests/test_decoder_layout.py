@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from dacgen import build, decoder, decoder_layout, netlist, sizes
+from dacgen import build, decoder, netlist, sizes
+from dacgen.place import decoder as decoder_layout
 from dacgen.cells import Cell
 from dacgen.layout.canvas import Box, new_layout
 from dacgen.layout.tech import MET1, MET2, MET3, VIA1, VIA2

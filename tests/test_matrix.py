@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from dacgen import build, cells, matrix, netlist, sizes
+from dacgen import build, cells, netlist, sizes
+from dacgen.place import matrix
 from dacgen.layout.canvas import new_layout
 from dacgen.layout.tech import MET2
 

@@ -12,7 +12,7 @@ from dacgen.checks import sequence
 from dacgen.checks.gds import CheckError, Drawing
 from dacgen.layout.canvas import Box, Canvas, new_layout
 from dacgen.layout.tech import BOUNDARY, MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3
-from dacgen.matrix import LOW_SITE
+from dacgen.place.matrix import LOW_SITE
 
 ROOT = Path(__file__).parent.parent
 ARRAY = ROOT / "build" / "dac10" / "dac_array.gds"

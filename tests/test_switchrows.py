@@ -7,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from dacgen import build, cells, sizes, switchrows
+from dacgen import build, cells, sizes
+from dacgen.place import switchrows
 from dacgen.layout.canvas import Box, LayoutError, new_layout
 from dacgen.layout.tech import MET3, MET4
-from dacgen.switchrows import Shape, fit, pair
+from dacgen.place.switchrows import Shape, fit, pair
 
 ROOT = Path(__file__).parent.parent
 SIZES = ROOT / "build" / "dac10" / "sizes.json"

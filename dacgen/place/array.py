@@ -16,9 +16,9 @@ edge, where the decoder's D pins are too.
 """
 
 from .channel import Route, Tap, draw as draw_channel, height as channel_height
-from .layout.canvas import Box, LayoutError
-from .layout.tech import MET2, MET3, MET4, VIA2, VIA3, snap
-from .placement import Placement, via
+from ..layout.canvas import Box, LayoutError
+from ..layout.tech import MET2, MET3, MET4, VIA2, VIA3, snap
+from ..placement import Placement, via
 from .switchrows import LANE
 
 GAP = 3.0               # matrix's lowest shape to the rows' top edge

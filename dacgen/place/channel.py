@@ -15,9 +15,9 @@ every strap pair and not through one strap.
 
 from dataclasses import dataclass
 
-from .layout.canvas import Box, LayoutError
-from .layout.tech import MET2, MET3, MET4, RULES, VIA2, VIA3, snap
-from .placement import via
+from ..layout.canvas import Box, LayoutError
+from ..layout.tech import MET2, MET3, MET4, RULES, VIA2, VIA3, snap
+from ..placement import via
 
 TRACK_WIDTH  = 0.4
 TRACK_SPACE  = RULES.m3_space

@@ -20,12 +20,12 @@ those inverters over equal lengths.
 
 import itertools
 
-from .cells import Cell, dac_switch
-from .layout import site
-from .layout.canvas import Box, LayoutError
-from .layout.switch import STRIP_WIDTH, strip_y
-from .layout.tech import MET1, MET2, MET3, MET4, RULES, VIA1, VIA2, VIA3, snap
-from .placement import Placement, via
+from ..cells import Cell, dac_switch
+from ..layout import site
+from ..layout.canvas import Box, LayoutError
+from ..layout.switch import STRIP_WIDTH, strip_y
+from ..layout.tech import MET1, MET2, MET3, MET4, RULES, VIA1, VIA2, VIA3, snap
+from ..placement import Placement, via
 
 ROWS = 6
 COLUMNS = 8
@@ -522,7 +522,7 @@ class Band:
 
 def shape(layout, cell):
     """The Shape of a cell drawn in layout, from its boundary and pin shapes."""
-    from .layout.cell import pins
+    from ..layout.cell import pins
     bound = cell.dbbox()
     strips, others = {}, {}
     for port, entries in pins(layout, cell).items():

@@ -22,14 +22,14 @@ line gates and input inverters keep clear of them.
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import decoder
-from .layout import gates as gate_layout
-from .layout.canvas import Box
-from .layout.cell import pins as drawn_pins
-from .layout.tech import BOUNDARY, MET1, MET2, MET3, RULES, VIA1, VIA2, snap
-from .placement import Placement, PlacementError, via
+from .. import decoder as logic
+from ..layout import gates as gate_layout
+from ..layout.canvas import Box
+from ..layout.cell import pins as drawn_pins
+from ..layout.tech import BOUNDARY, MET1, MET2, MET3, RULES, VIA1, VIA2, snap
+from ..placement import Placement, PlacementError, via
 
-SEQUENCE = Path(__file__).with_name("sequence.txt")
+SEQUENCE = Path(__file__).parent.parent / "sequence.txt"
 
 PITCH        = 6.0      # output pins along the top edge
 COLUMN       = gate_layout.PIN_WIDTH
@@ -44,7 +44,7 @@ LINK         = 1.2      # AOI21 row to the output inverter row, rails apart
 ROW_HEIGHT   = gate_layout.ROW_HEIGHT
 RAIL         = gate_layout.RAIL_WIDTH
 GATE_GAP     = snap(RULES.nwell_space + 2 * gate_layout.WELL_OVERHANG)
-SUPPLY, GROUND = decoder.SUPPLY, decoder.GROUND
+SUPPLY, GROUND = logic.SUPPLY, logic.GROUND
 LOW_TARGETS  = {"U1": "D_U0", "U2": "D_U1", "U3": "D_U2", "B1": "D_B1", "B0": "D_B0"}
 
 SPACING = {MET1: RULES.m1_space, MET2: RULES.m2_space, MET3: RULES.m3_space,
@@ -69,7 +69,7 @@ def destinations(order, msb):
 def read_destinations(matrix, path=SEQUENCE):
     """destinations() of the sequence file at path, for a matrix placement."""
     # imported here because sequence imports build, which imports this module
-    from . import sequence
+    from .. import sequence
 
     msb, _ = sequence.sites(matrix)
     return destinations(sequence.read(path, msb), msb)
@@ -84,15 +84,15 @@ def d_pins(rows):
 def output_order(rows, targets):
     """The decoder's outputs left to right, sorted by the x of the D pin that each drives."""
     xs = d_pins(rows)
-    if sorted(targets) != sorted(decoder.OUTPUTS):
+    if sorted(targets) != sorted(logic.OUTPUTS):
         raise PlacementError(f"the destinations name {len(targets)} outputs, "
-                             f"not the decoder's {len(decoder.OUTPUTS)}")
+                             f"not the decoder's {len(logic.OUTPUTS)}")
     missing = sorted(out for out, pin in targets.items() if pin not in xs)
     if missing:
         raise PlacementError(f"{rows.name} has no pin {targets[missing[0]]} for output {missing[0]}")
     if len({xs[pin] for pin in targets.values()}) != len(targets):
         raise PlacementError("two outputs drive D pins at one x")
-    return sorted(decoder.OUTPUTS, key=lambda out: xs[targets[out]])
+    return sorted(logic.OUTPUTS, key=lambda out: xs[targets[out]])
 
 
 def output_positions(rows, targets, pitch=PITCH):
@@ -201,12 +201,12 @@ class Gate:
 
 class Floorplan:
     def __init__(self, description, shapes, positions):
-        if sorted(out for out, _ in positions) != sorted(decoder.OUTPUTS):
+        if sorted(out for out, _ in positions) != sorted(logic.OUTPUTS):
             raise PlacementError("the positions do not name every output once")
         self.block = Placement(description.name, list(description.ports))
         gates = {i.name: Gate(i, shapes[i.master.name]) for i in description.instances}
         self.slices = [(gates.pop(f"XAOI_{out}"), gates.pop(f"XOUT_{out}"), x) for out, x in positions]
-        self.buffers = [gates.pop(f"XIN_D{bit}") for bit in decoder.BITS]
+        self.buffers = [gates.pop(f"XIN_D{bit}") for bit in logic.BITS]
         self.lines = list(gates.values())
 
         # channel nets, top to bottom

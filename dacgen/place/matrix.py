@@ -17,11 +17,11 @@ from 0.81 to 0.85 um for two rows of sites, and only from 0.84 to 0.85 um
 for a row of sites against a row of dummy units, above or below.  Another
 unit length needs the study run again."""
 
-from . import cells
-from .layout import site
-from .layout.canvas import Box
-from .layout.tech import MET1, MET2, MET3, VIA1, VIA2, snap
-from .placement import Placement, via
+from .. import cells
+from ..layout import site
+from ..layout.canvas import Box
+from ..layout.tech import MET1, MET2, MET3, VIA1, VIA2, snap
+from ..placement import Placement, via
 
 ROWS = 8
 COLUMNS = 8
