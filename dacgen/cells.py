@@ -227,6 +227,47 @@ def dac_cell(sizes):
     return cell
 
 
+# ------------------------------------------------------------------------------
+# Reference and cascode bias (architecture section 4.3)
+# ------------------------------------------------------------------------------
+
+COPY_UNITS = 2
+PMOS_LVT = "pfet_01v8_lvt"
+NMOS_CAP = NMOS
+BIAS_PORTS = ["VB", "VCAS", "NSR", "PG", "AVDD", "DVDD", "VSS"]
+
+
+def dac_copy(sizes):
+    """Two units on VB whose drains copy 2 LSB into the PMOS mirror, drawn as one gate pair of a site."""
+    cell = Cell("dac_copy", ["NS", "VB", "VSS"])
+    for k in range(COPY_UNITS):
+        cell.add(f"MU{k}", NMOS_LVT, sizes["unit"], "NS", "VB", "VSS", "VSS")
+    return cell
+
+
+def dac_biasgen(sizes):
+    """Reference cascode, PMOS mirror, offset diode, VCAS divider and VCAS decoupling.
+
+    The 16 reference units (a dac_site on NSR) sink IREF through the
+    cascode, whose drain is VB, so the units see the cells' NS.  The copy
+    units (dac_copy on PG) feed the diode MPD, and MPC mirrors that current
+    into the offset diode MNB.  VCAS is the midpoint of two equal
+    pfet_01v8_lvt diodes from DVDD to the offset node VOFF, each in its own
+    n-well tied to its source, so VCAS = (DVDD + VOFF) / 2 with no current
+    source in that branch.
+    """
+    cell = Cell("dac_biasgen", BIAS_PORTS)
+    cell.add("MC", NMOS_LVT, sizes["reference_cascode"], "VB", "VCAS", "NSR", "VSS")
+    cell.add("MPD", PMOS, sizes["bias_mirror"], "PG", "PG", "AVDD", "AVDD")
+    cell.add("MPC", PMOS, sizes["bias_mirror"], "VOFF", "PG", "AVDD", "AVDD")
+    cell.add("MNB", NMOS_LVT, sizes["bias_diode"], "VOFF", "VOFF", "VSS", "VSS")
+    cell.add("MPH", PMOS_LVT, sizes["bias_divider"], "VCAS", "VCAS", "DVDD", "DVDD")
+    cell.add("MPL", PMOS_LVT, sizes["bias_divider"], "VOFF", "VOFF", "VCAS", "VCAS")
+    cell.add("MCAP", NMOS_CAP, sizes["bias_decap"], "VSS", "VCAS", "VSS", "VSS")
+    return cell
+
+
 CELLS = {"dac_site": dac_site, "dac_lowsite": dac_lowsite, "dac_dummy": dac_dummy,
          "dac_dummy_unit": dac_dummy_unit, "dac_switch": dac_switch, "dac_switch_unary": dac_switch_unary,
-         "dac_switch_bin2": dac_switch_bin2, "dac_switch_bin1": dac_switch_bin1, "dac_cell": dac_cell}
+         "dac_switch_bin2": dac_switch_bin2, "dac_switch_bin1": dac_switch_bin1, "dac_cell": dac_cell,
+         "dac_copy": dac_copy, "dac_biasgen": dac_biasgen}

@@ -11,7 +11,8 @@ ROLES = ("unit", "cascode", "switch", "driver_pullup", "driver_input",
          "driver_delay", "latch_n", "latch_p", "latch_inverter_n", "latch_inverter_p")
 LOW_ORDER_ROLES = tuple(f"{cell}_{part}" for cell in ("unary", "binary2", "binary1")
                         for part in ("cascode", "switch", "driver_pullup", "driver_delay", "driver_input"))
-DEVICE_ROLES = ROLES + LOW_ORDER_ROLES + ("reference_unit", "reference_cascode")
+BIAS_ROLES = ("bias_mirror", "bias_diode", "bias_divider", "bias_decap")
+DEVICE_ROLES = ROLES + LOW_ORDER_ROLES + ("reference_unit", "reference_cascode") + BIAS_ROLES
 SECTIONS = ("kit", "source", "sigma_i_pct", "equations", "driver", "low_order_drivers", "headroom",
             "reference_units", "ngspice_seconds")
 FIELDS = {"w_um", "l_um", "fingers", "rule"}
