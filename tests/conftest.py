@@ -5,6 +5,10 @@
 import json
 import os
 
+# OpenBLAS takes its thread count when numpy first loads, and the IR drop
+# test solves a dense network, so two threads are set before any import.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "2")
+
 import pytest
 
 from dacgen import sizes

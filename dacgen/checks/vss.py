@@ -156,15 +156,21 @@ def stacks(gates, sd, contacts):
     return pieces, found
 
 
-def check(path, top="dac_matrix", cells=UNIT_CELLS):
-    """Lines of what was found; raises CheckError at the first fault."""
-    drawing = Drawing(path, top)
-    layers = conductors(drawing)
+def pin_net(drawing, layers):
+    """The VSS net on every layer, grown from every VSS label of the top cell."""
     net = {layer: kdb.Region() for layer in layers}
     for metal, seed in pin_seed(drawing, layers):
         grown = follow(layers, metal, seed)
         for layer in layers:
             net[layer] = (net[layer] | grown[layer]).merged()
+    return net
+
+
+def check(path, top="dac_matrix", cells=UNIT_CELLS):
+    """Lines of what was found; raises CheckError at the first fault."""
+    drawing = Drawing(path, top)
+    layers = conductors(drawing)
+    net = pin_net(drawing, layers)
 
     # taps and the ring
     off = layers[TAP] - net[TAP]

@@ -718,6 +718,10 @@ sign-off command therefore catches this fault too.
   decoder's lines couple onto the outputs is not measured.
 - Every array bench run takes about 1.85 GB of memory after the fingers are
   joined, and signoff starts the runs of all benches in parallel.
+- The ground drop across the matrix is 1.196 mV at its largest and 0.918 mV
+  between two MSB sites, against the 0.1 mV of the plan (section 16.8).
+  The current goes down on the 0.3 um met2 straps alone, and each trunk
+  lands through a single via3 cut.
 
 ## 15. dac_switchrows: switch rows
 
@@ -1299,6 +1303,69 @@ The study ran 28 decks, at most three at once on one core each, and each
 took 49 s to 68 s.  A first run of the study on the decoder with
 `dac_inv_2` outputs (commit 94970f1) gave a setup of 2.04 ns and a hold of
 -0.17 ns, with the clock path at 1.718 ns.
+
+### 16.8 Ground IR drop across the matrix
+
+At full scale the matrix sinks 1.0 mA into its ground mesh (section 11.1),
+and the current leaves it where the switch rows' VSS trunks land on the
+met3 strap of the lower dummy row, through one via3 cut per trunk.  The
+drop was measured with `python3 -m dacgen.measure.irdrop --sizes
+build/dac10/sizes.json` (`dacgen/measure/irdrop.py`), which reads
+`build/dac10/dac_array.gds`.  It follows the VSS net of `dac_matrix` from
+its VSS label as the VSS check does (section 13), and turns the met1 rails,
+the met2 and met3 straps and the via1 and via2 cuts of that net into a
+resistor network.  Each shape is cut into boxes that conduct along their
+longer side.  Every live unit (1,023, the spare and the dummies carry none)
+sinks 0.9775 uA at the centre of the mcons on its source row, and the met3
+side of each of the eight landing cuts is held at 0 V.  NumPy solves the
+network in one dense solve.
+
+The resistances are the nominal extraction values of the kit's Magic tech
+file (`sky130A/libs.tech/magic/sky130A.tech`, section extract), listed
+below.
+
+| Layer or cut | Resistance |
+|---|---|
+| met1, met2 | 0.125 ohm/sq |
+| met3 | 0.047 ohm/sq |
+| via1 | 4.5 ohm per cut |
+| via2, via3 | 3.41 ohm per cut |
+| mcon | 9.3 ohm per cut |
+| licon on n+ diffusion | 185 ohm per cut |
+
+The results of the run of 2026-12-23 are listed below.  The run took 8.3 s
+and about 0.83 GB on two threads, for 6,225 free nodes and 10,992
+resistors.
+
+| Figure | Value | Plan (section 5.4) |
+|---|---|---|
+| Largest drop, landing to a unit source | 1.196 mV (XS0_4) | 0.1 mV |
+| Largest difference of two MSB site means | 0.918 mV (XS0_4 against XS7_0) | 0.1 mV |
+| Current through a landing | 108.8 uA to 178.9 uA | |
+| Drop across a landing's via3 cut | 0.371 mV to 0.610 mV | |
+| Drop across a source row's 13 licon and 13 mcon cuts | 0.015 mV | |
+
+The last two drops are not added to the first two.  The via3 drop moves
+every source by nearly the same amount, and the contact drop is the same in
+every unit.  Both mesh figures are about ten times the plan's budget, so the
+command exits non-zero.
+
+The drop is almost all vertical.  The met1 rails and met3 straps run along
+the rows, so every row's current goes down the 67 met2 straps, 0.3 um wide,
+which in parallel give 6.22 mohm per um of height.  Each row sinks 125 uA
+at its middle, 33.62 um + k x 44.45 um above the lowest strap (k = 0 for
+the bottom row).  The hand estimate of `tests/test_irdrop.py` puts the top
+row at 6.22 mohm/um x 125 uA x 1,513.6 um = 1.177 mV and the bottom row at
+6.22 mohm/um x 1.0 mA x 33.62 um = 0.209 mV, plus 0.051 mV across one via2
+cut per strap into the lowest strap.  That gives 1.228 mV for the largest
+drop and 0.968 mV from top to bottom, against the measured 1.196 mV and
+0.918 mV.  The right-hand landing carries the most current because the
+matrix reaches 51 um beyond it and only 13 um beyond the left-hand one.
+
+The li1 of the tap columns and the substrate are not in the network.  Each
+unit's current enters its rail at one point instead of along its row.  Half
+that current through the 3.2 um of rail to the tap column on either side
+drops 0.75 uV, which bounds the error.
 
 ## 17. Gate library
 
