@@ -19,11 +19,15 @@
 * ------------------------------------------------------------------------------
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
-vvcas vcas 0 1.0
 
-* Reference: IREF into copies of the 16 unit stacks and the cascode, wide-swing diode on VB
-iiref avdd vb {iref}
-@REFERENCE@
+* Bias: IREF, with a compliance limit at AVDD, into the reference; VCAS from
+* the divider, through vvcas, which holds 0 V unless the rule or a fixed VCAS moves it
+@BIAS@
+bref avdd vb i = {iref} * tanh(max(v(avdd) - v(vb), 0) / 20m)
+xbias vb vcas_bias nsr pg avdd dvdd 0 dac_biasgen
+xref nsr vb 0 dac_site
+xcopy pg vb 0 dac_copy
+vvcas vcas vcas_bias 0
 
 * ------------------------------------------------------------------------------
 * DC and AC: D high, latch open, IOUTP at AVDD - 0.5 V
@@ -49,12 +53,18 @@ xtr ioutp ioutn d clk vb vcas dvdd 0 dac_cell
 .control
 set num_threads=1
 
-* VCAS by the balanced-margin rule, unless the run fixes it
+* VCAS of the balanced-margin rule, for comparison with the bias
+@VCAS_RULE@
+op
+let rule_vcas = v(vcas)
+print rule_vcas
+
+* VCAS from the bias, unless the run fixes it
 let vcas_fixed = @VCAS_FIXED@
 if vcas_fixed > 0
-  alter vvcas dc = vcas_fixed
+  alter vvcas dc = vcas_fixed - v(vcas_bias)
 else
-@VCAS_RULE@
+  alter vvcas dc = 0
 end
 
 * operating point of xdc

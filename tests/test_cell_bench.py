@@ -50,14 +50,6 @@ def test_roles_found_from_ports_with_swapped_terminals(flat):
     assert (roles.ns, roles.tail, roles.gp, roles.gn) == ("ns", "xswitch_tail", "xswitch_gp", "xswitch_gn")
 
 
-def test_reference_copies_every_unit_and_cascode_finger(flat):
-    roles = bench.find_roles(*bench.read_cell(flat))
-    lines = bench.reference_lines(roles).split("\n")
-    assert len(lines) == 6
-    assert lines[0].startswith("xref_unit0 nsr vb 0 0 sky130_fd_pr__nfet_01v8_lvt")
-    assert lines[-1].startswith("xref_cascode1 vb vcas nsr 0 sky130_fd_pr__nfet_01v8_lvt")
-
-
 def test_deck_is_filled_completely(flat):
     roles = bench.find_roles(*bench.read_cell(flat))
     deck = bench.write_deck(roles, "header.spice", "cells.spice", "waves.txt", 1.11)
@@ -168,24 +160,6 @@ def test_margin_of_a_stack_is_its_drain_side_device(stacked, order, least):
 def test_broken_stack_stops(stacked, change, message):
     with pytest.raises(bench.BenchError, match=message):
         roles_of(change(stacked))
-
-
-def test_reference_copies_every_stack_as_a_stack(stacked):
-    roles = roles_of(stacked)
-    lines = [line.split() for line in bench.reference_lines(roles).split("\n")]
-    assert len(lines) == 10
-    for k, stack in enumerate(roles.stacks):
-        drain_side, source_side = lines[2 * k:2 * k + 2]
-        assert (drain_side[0], source_side[0]) == (f"xref_unit{k}_s0", f"xref_unit{k}_s1")
-        assert {drain_side[1], drain_side[3]} == {"nsr", f"nsr{k}_1"}
-        assert {source_side[1], source_side[3]} == {f"nsr{k}_1", "0"}
-        assert [" ".join(drain_side[6:]), " ".join(source_side[6:])] == [d.params for d in stack.devices]
-
-    # x4 is drawn with its drain on the inner net and is copied so
-    k = [s.drain_side.name for s in roles.stacks].index("x4")
-    assert lines[2 * k][1:4] == [f"nsr{k}_1", "vb", "nsr"]
-    assert lines[2 * k + 1][1:4] == ["0", "vb", f"nsr{k}_1"]
-    assert " ".join(lines[-1]).startswith("xref_cascode1 vb vcas nsr 0 sky130_fd_pr__nfet_01v8_lvt")
 
 
 def test_stacked_deck_holds_the_vcas_rule_and_the_drain_side_probes(stacked):
@@ -429,7 +403,8 @@ def test_bench_runs_on_the_stacked_schematic_at_tt(tmp_path):
         assert bench.probe("xdc", stack.devices[1]) not in deck
     assert result["i_cell_ua"] == pytest.approx(15.64, rel=0.02)
     assert result["margin_source_mv"] > 50
-    assert result["margin_source_mv"] == pytest.approx(result["margin_cascode_mv"], abs=1)
+    assert abs(result["vcas_error_mv"]) < 40
+    assert result["vcas_error_mv"] == pytest.approx(1e3 * (result["vcas_v"] - result["vcas_rule_v"]))
 
 
 # ------------------------------------------------------------------------------

@@ -24,6 +24,8 @@ from .. import headroom
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "cell.sp"
+BIAS_CELLS = ("dac_biasgen", "dac_site", "dac_copy")
+IREF_A = 16 * 1.0e-3 / 1023
 CELL = "dac_cell"
 PORTS = ("IOUTP", "IOUTN", "D", "CLK", "VB", "VCAS", "DVDD", "VSS")
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
@@ -211,20 +213,15 @@ def probe(instance, device):
     return f"@m.{instance}.{device.name}.{INNER}"
 
 
-def reference_lines(roles):
-    """A copy of the cell's stacks and cascode as the wide-swing reference diode.
-
-    Each device keeps its own terminal order, so a swapped device is copied
-    swapped, with its own drain and source areas.
-    """
+def bias_lines(build=None):
+    """Includes of the bias cells as the generator writes them; a missing one fails."""
+    build = Path(build) if build else ROOT / "build" / "dac10"
     lines = []
-    for k, stack in enumerate(roles.stacks):
-        nets = {roles.ns: "nsr", roles.vss: "0"}
-        nets.update({inner: f"nsr{k}_{j + 1}" for j, inner in enumerate(stack.inner)})
-        for j, device in enumerate(stack.devices):
-            name = f"xref_unit{k}" if len(stack.devices) == 1 else f"xref_unit{k}_s{j}"
-            lines.append(f"{name} {nets[device.d]} vb {nets[device.s]} 0 {LVT} {device.params}")
-    lines += [f"xref_cascode{k} vb vcas nsr 0 {LVT} {d.params}" for k, d in enumerate(roles.cascode)]
+    for name in BIAS_CELLS:
+        path = build / f"{name}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path} is missing; the cell bench takes its VCAS from the bias")
+        lines.append(f'.include "{path.resolve()}"')
     return "\n".join(lines)
 
 
@@ -248,6 +245,7 @@ def vcas_lines(roles, indent="  "):
     source = headroom.unit_margin(unit_probes(roles.stacks[0]))
     cascode = headroom.margin(probe("xdc", roles.cascode[0]))
     rule = headroom.vcas_rule(source, cascode, f"v(xdc.{roles.ns})", "vvcas")
+    rule = [line.replace("dc = vcas_next", "dc = vcas_next - v(vcas_bias)") for line in rule]
     return "\n".join(indent + line for line in rule)
 
 
@@ -263,7 +261,7 @@ def fill(template, values):
 def write_deck(roles, header, netlist, waves, vcas_fixed=0.0):
     return fill(TEMPLATE.read_text(), {
         "HEADER": header, "NETLIST": netlist, "WAVES": waves,
-        "REFERENCE": reference_lines(roles), "PRINT_MARGINS": margin_lines(roles),
+        "BIAS": bias_lines(), "PRINT_MARGINS": margin_lines(roles),
         "VCAS_FIXED": f"{vcas_fixed:g}", "PERIOD": f"{PERIOD:g}", "STOP": f"{STOP:g}",
         "VCAS_RULE": vcas_lines(roles), "NS": roles.ns, "TAIL": roles.tail, "GP": roles.gp, "GN": roles.gn,
     })
@@ -412,7 +410,8 @@ def margin_figures(printed, devices):
 def figures(printed, time, waves, vdd, devices):
     """Every figure of the cell bench, from ngspice's printout and waveforms."""
     margins, device = margin_figures(printed, devices)
-    current, ac_current, vcas, tail = need(printed, "i(vdc_p)", "ac_current", "v(vcas)", "tail_v")
+    current, ac_current, vcas, tail, rule = need(printed, "i(vdc_p)", "ac_current", "v(vcas)", "tail_v",
+                                                 "rule_vcas")
     if ac_current == 0:
         raise BenchError("the output resistance is infinite: no AC current at IOUTP")
     dip, rise = excursions(time, waves["tail"], FALLING_EDGES)
@@ -426,7 +425,10 @@ def figures(printed, time, waves, vdd, devices):
         "q_tail_fc": tail_charge(time, waves["ip"], waves["in"], FALLING_EDGES) * 1e15,
         "ns_move_mv": max(ns_fall, ns_rise) * 1e3,
         "clk_to_cross_ns": clock_to_cross(time, waves["clk"], waves["gp"], waves["gn"], vdd, FALLING_EDGES) * 1e9,
+        "i_over_iref_pct": 100 * (abs(current) / IREF_A - 1),
         "vcas_v": vcas,
+        "vcas_rule_v": rule,
+        "vcas_error_mv": 1e3 * (vcas - rule),
         "tail_v": tail,
     }
     return result, device
