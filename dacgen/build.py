@@ -5,13 +5,14 @@
 import os
 
 from . import cells, decoder, gates, netlist, sizes
-from .place import array, matrix, switchrows
+from .place import array, core, matrix, reference, switchrows
 from .place import decoder as decoder_layout
 from .layout import cell, dummy, gates as gate_layout, site, switch, tiler
+from .layout.cell import pins as drawn_pins
 from .layout.canvas import Box, new_layout
 
 WRITERS = {**cell.WRITERS, "dac_lowsite": site.draw, "dac_dummy": dummy.draw,
-           "dac_dummy_unit": dummy.draw, "dac_cell": cell.draw, "dac_copy": site.draw,
+           "dac_dummy_unit": dummy.draw, "dac_cell": cell.draw, "dac_copy": site.draw, "dac_refsite": site.draw,
            "dac_switch_unary": switch.draw, "dac_switch_bin2": switch.draw,
            "dac_switch_bin1": switch.draw, switchrows.LOAD: switch.draw,
            **{name: gate_layout.draw for name in gates.GATES}}
@@ -71,6 +72,29 @@ def decoder_placement(table, layout=None):
     return decoder_layout.place(description, shapes, positions), drawn
 
 
+def reference_placement(table, layout=None):
+    """The reference and copy units in the matrix's frame."""
+    layout = new_layout() if layout is None else layout
+    drawn = {name: WRITERS[name](cells.CELLS[name](table), layout) for name in reference.MASTERS}
+    footprints = {name: bounding_box(master) for name, master in drawn.items()}
+    return reference.place(table, footprints), drawn
+
+
+def core_placement(table, layout=None):
+    """dac10_core: dac_array, the reference and the bias generator in one placement."""
+    layout = new_layout() if layout is None else layout
+    placed_array, drawn = array_placement(table, layout)
+    array_cell = tiler.draw(placed_array, layout, WRITERS, drawn)
+    placed_reference, drawn = reference_placement(table, layout)
+    reference_cell = tiler.draw(placed_reference, layout, WRITERS, drawn)
+    biasgen = cells.dac_biasgen(table)
+    biasgen_cell = WRITERS[biasgen.name](biasgen, layout)
+    pins = {name: boxes[0][1] for name, boxes in drawn_pins(layout, biasgen_cell).items()}
+    placed = core.place(placed_array, placed_reference, biasgen, bounding_box(array_cell),
+                        bounding_box(reference_cell), bounding_box(biasgen_cell), pins)
+    return placed, {"dac_array": array_cell, "dac_reference": reference_cell, biasgen.name: biasgen_cell}
+
+
 def block_views(placement, table, layout, source):
     """A block's placement, then its GDS and subcircuit from that placement alone."""
     block, drawn = placement(table, layout)
@@ -79,7 +103,8 @@ def block_views(placement, table, layout, source):
 
 
 BLOCKS = {"dac_matrix": matrix_placement, "dac_switchrows": rows_placement, "dac_array": array_placement,
-          "dac_decoder": decoder_placement}
+          "dac_decoder": decoder_placement, "dac_reference": reference_placement,
+          "dac10_core": core_placement}
 
 
 def build(sizes_path, out, names=None):

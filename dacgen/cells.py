@@ -237,6 +237,17 @@ NMOS_CAP = NMOS
 BIAS_PORTS = ["VB", "VCAS", "NSR", "PG", "AVDD", "DVDD", "VSS"]
 
 
+REFERENCE_ROWS = 2
+
+
+def dac_refsite(sizes):
+    """Half of the 16 reference units, four gate pairs on NS; two rows of them sink IREF."""
+    cell = Cell("dac_refsite", ["NS", "VB", "VSS"])
+    for k in range(SITE_UNITS // REFERENCE_ROWS):
+        cell.add(f"MU{k}", NMOS_LVT, sizes["unit"], "NS", "VB", "VSS", "VSS")
+    return cell
+
+
 def dac_copy(sizes):
     """Two units on VB whose drains copy 2 LSB into the PMOS mirror, drawn as one gate pair of a site."""
     cell = Cell("dac_copy", ["NS", "VB", "VSS"])
@@ -270,4 +281,4 @@ def dac_biasgen(sizes):
 CELLS = {"dac_site": dac_site, "dac_lowsite": dac_lowsite, "dac_dummy": dac_dummy,
          "dac_dummy_unit": dac_dummy_unit, "dac_switch": dac_switch, "dac_switch_unary": dac_switch_unary,
          "dac_switch_bin2": dac_switch_bin2, "dac_switch_bin1": dac_switch_bin1, "dac_cell": dac_cell,
-         "dac_copy": dac_copy, "dac_biasgen": dac_biasgen}
+         "dac_refsite": dac_refsite, "dac_copy": dac_copy, "dac_biasgen": dac_biasgen}

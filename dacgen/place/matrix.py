@@ -61,13 +61,9 @@ def place(sizes, footprints):
     """The dac_matrix placement; footprints maps master names to their boxes."""
     site_master = cells.dac_site(sizes)
     low_master = cells.dac_lowsite(sizes)
-    pair_master = cells.dac_dummy(sizes)
-    unit_master = cells.dac_dummy_unit(sizes)
     unit = sizes["unit"]
     pitch, height = site.geometry(unit)
-    _, unit_height = site.geometry(unit, 1)
     rows = site.bus_rows(unit)
-    tap_offset = -(site.TAP_GAP + site.TAP_WIDTH / 2)
     site_box = footprints["dac_site"]
     pitch_x = snap(8 * pitch)
     pitch_y = snap(height + ROW_RISE)
@@ -87,51 +83,7 @@ def place(sizes, footprints):
                 block.place(f"XS{row}_{column}", site_master, site_box, origin,
                             NS=net_name(row, column), VB="VB", VSS="VSS")
 
-    # dummies on the sites' own tap columns
-    above = snap(row_y(0) + height + ROW_RISE)
-    below = snap(-(unit_height + ROW_RISE))
-    count = 0
-    for row in range(ROWS):
-        for k in (-1, COLUMNS * 8):
-            block.place(f"XD{count}", pair_master, footprints["dac_dummy"],
-                        (snap(k * pitch), row_y(row)), VSS="VSS")
-            count += 1
-    for y in (above, below):
-        for k in range(-1, COLUMNS * 8 + 1):
-            block.place(f"XD{count}", unit_master, footprints["dac_dummy_unit"],
-                        (snap(k * pitch), y), VSS="VSS")
-            count += 1
-
-    # guard ring around the dummies
-    outer = block.bbox().grown(RING_GAP + RING_WIDTH)
-    block.ring(outer, RING_WIDTH, "p", "VSS")
-    ring_low, ring_high = snap(outer.y1 + RING_WIDTH / 2), snap(outer.y2 - RING_WIDTH / 2)
-
-    # VSS straps in met2 over every tap column, ring to ring
-    tap_columns = [snap(k * pitch + tap_offset) for k in range(-1, COLUMNS * 8 + 2)]
-    for x in tap_columns:
-        block.wire(MET2, Box(x - LINE / 2, ring_low, x + LINE / 2, ring_high), "VSS")
-        for y in (ring_low, ring_high):
-            via(block, VIA1, x, y, "VSS")
-
-    # met3 straps over the middle of every row, via2 on every strap
-    middles = [row_y(row) + height / 2 for row in range(ROWS)]
-    middles += [y + unit_height / 2 for y in (above, below)]
-    for middle in middles:
-        y = snap(middle)
-        block.wire(MET3, Box(outer.x1, y - STRAP_M3 / 2, outer.x2, y + STRAP_M3 / 2), "VSS")
-        for x in tap_columns:
-            via(block, VIA2, x, y, "VSS")
-
-    # VB spine over the middle of the first pair, on every row's VB bus
-    spine_x = snap(unit.w / 2)
-    vb_rows = [snap(row_y(row) + rows["vb"]) for row in range(ROWS)]
-    block.wire(MET2, Box(spine_x - LINE / 2, min(vb_rows) - 0.2, spine_x + LINE / 2,
-                         outer.y2 + PIN_LENGTH), "VB")
-    for y in vb_rows:
-        via(block, VIA1, spine_x, y, "VB")
-    block.pin("VB", MET2, Box(spine_x - LINE / 2, outer.y2 + PIN_LENGTH - 0.5,
-                              spine_x + LINE / 2, outer.y2 + PIN_LENGTH))
+    outer = frame(block, sizes, footprints, [row_y(row) for row in range(ROWS)], COLUMNS * 8)
 
     # NS lanes down to the bottom edge
     bottom = snap(outer.y1 - PIN_LENGTH)
@@ -153,3 +105,64 @@ def place(sizes, footprints):
     block.pin("VSS", MET1, Box(outer.x1, outer.y1, outer.x1 + RING_WIDTH, outer.y1 + RING_WIDTH))
     block.check()
     return block
+
+
+def frame(block, sizes, footprints, row_ys, pairs):
+    """Dummies, guard ring, VSS straps and the VB spine around rows of sites.
+
+    row_ys holds the origin y of each row of sites, top row first, and pairs
+    the gate pairs across a row.  Returns the outer edge of the guard ring.
+    """
+    pair_master = cells.dac_dummy(sizes)
+    unit_master = cells.dac_dummy_unit(sizes)
+    unit = sizes["unit"]
+    pitch, height = site.geometry(unit)
+    _, unit_height = site.geometry(unit, 1)
+    rows = site.bus_rows(unit)
+    tap_offset = -(site.TAP_GAP + site.TAP_WIDTH / 2)
+
+    # dummies on the sites' own tap columns
+    above = snap(row_ys[0] + height + ROW_RISE)
+    below = snap(row_ys[-1] - (unit_height + ROW_RISE))
+    count = 0
+    for y in row_ys:
+        for k in (-1, pairs):
+            block.place(f"XD{count}", pair_master, footprints["dac_dummy"], (snap(k * pitch), y), VSS="VSS")
+            count += 1
+    for y in (above, below):
+        for k in range(-1, pairs + 1):
+            block.place(f"XD{count}", unit_master, footprints["dac_dummy_unit"],
+                        (snap(k * pitch), y), VSS="VSS")
+            count += 1
+
+    # guard ring around the dummies
+    outer = block.bbox().grown(RING_GAP + RING_WIDTH)
+    block.ring(outer, RING_WIDTH, "p", "VSS")
+    ring_low, ring_high = snap(outer.y1 + RING_WIDTH / 2), snap(outer.y2 - RING_WIDTH / 2)
+
+    # VSS straps in met2 over every tap column, ring to ring
+    tap_columns = [snap(k * pitch + tap_offset) for k in range(-1, pairs + 2)]
+    for x in tap_columns:
+        block.wire(MET2, Box(x - LINE / 2, ring_low, x + LINE / 2, ring_high), "VSS")
+        for y in (ring_low, ring_high):
+            via(block, VIA1, x, y, "VSS")
+
+    # met3 straps over the middle of every row, via2 on every strap
+    middles = [y + height / 2 for y in row_ys]
+    middles += [y + unit_height / 2 for y in (above, below)]
+    for middle in middles:
+        y = snap(middle)
+        block.wire(MET3, Box(outer.x1, y - STRAP_M3 / 2, outer.x2, y + STRAP_M3 / 2), "VSS")
+        for x in tap_columns:
+            via(block, VIA2, x, y, "VSS")
+
+    # VB spine over the middle of the first pair, on every row's VB bus
+    spine_x = snap(unit.w / 2)
+    vb_rows = [snap(y + rows["vb"]) for y in row_ys]
+    block.wire(MET2, Box(spine_x - LINE / 2, min(vb_rows) - 0.2, spine_x + LINE / 2,
+                         outer.y2 + PIN_LENGTH), "VB")
+    for y in vb_rows:
+        via(block, VIA1, spine_x, y, "VB")
+    block.pin("VB", MET2, Box(spine_x - LINE / 2, outer.y2 + PIN_LENGTH - 0.5,
+                              spine_x + LINE / 2, outer.y2 + PIN_LENGTH))
+    return outer
