@@ -94,8 +94,9 @@ FIXED = {
                                              "at ss_cold (cell datasheet, clock path attempts)"),
     "latch_inverter_p": Device(1.5, 0.15, 4, "four fingers of the latch PMOS, as its NMOS"),
     "bias_mirror":      Device(2.0, 2.0, 1, "PMOS mirror 1:1 of the 2 LSB copy into the offset diode"),
-    "bias_diode":       Device(4.0, 1.0, 1, "offset diode under the VCAS divider, set with the divider by "
-                                            "studies/vcas_divider.py for the least VCAS error from the rule"),
+    "bias_diode":       Device(4.0, 1.0, 1, "offset diode under the VCAS divider; with the divider it keeps "
+                                            "VCAS within 13.9 mV of the rule at the corners and crossings "
+                                            "(studies/vcas_divider.py)"),
     "bias_divider":     Device(1.0, 0.5, 1, "pfet_01v8_lvt diodes of the VCAS divider, each in its own well, "
                                             "chosen by studies/vcas_divider.py"),
     "bias_decap":       Device(5.0, 5.0, 4, "nfet_01v8 gate capacitance on VCAS, about 0.85 pF"),
