@@ -46,20 +46,16 @@ two commands.
 | `dacgen/cells.py` | the cell descriptions: devices, nets, ports |
 | `dacgen/gates.py` | the gate library's descriptions (inverters, NAND2, NAND3, NOR2, NOR3, AOI21, OAI21) and their logic |
 | `dacgen/decoder.py` | the thermometer decoder `dac_decoder`, one instance per gate, and its truth table |
-| `dacgen/decoder_layout.py` | the placement of `dac_decoder` in four gate rows with two met3 channels, its outputs in the order of the switch cells' D pins, and its own wiring checks |
 | `dacgen/placement.py` | the placement object of a block: instances, nets, pins, wires, rings |
-| `dacgen/matrix.py` | the placement of the 8 x 8 MSB matrix with its dummy ring, guard ring and ground mesh |
-| `dacgen/switchrows.py` | the placement of the 68 switch cells in six rows under the matrix, with the clock tree and the clock-load cell |
-| `dacgen/array.py` | the placement of `dac_array`: the matrix over the switch rows, joined by straight NS lines, and the decoder under them |
-| `dacgen/channel.py` | the permutation channel between the decoder and the switch rows: one met3 track per route, packed by the left-edge rule, and the supply buses |
+| `dacgen/place/` | the placement steps, from the YAML sizes to the GDS of each block: `matrix.py` (the 8 x 8 MSB matrix with its dummy ring, guard ring and ground mesh), `switchrows.py` (the 68 switch cells in six rows with the clock tree), `decoder.py` (`dac_decoder` in four gate rows, its outputs in the order of the D pins), `channel.py` (the permutation channel), `array.py` (`dac_array`: matrix, rows, channel and decoder), `reference.py` (the reference and copy units in the matrix's frame), `core.py` (`dac10_core`: the array, the reference and `dac_biasgen`, with the core's pins) |
 | `dacgen/sequence.py` | the gradient model and the switching sequence of the MSB sites (`python -m dacgen sequence`); `dacgen/sequence.txt` is its committed result |
 | `dacgen/checks/` | own layout checks on the GDS: `rings.py` (guard ring and dummies), `vss.py` (VSS on metal), `sequence.py` (the switching order read back from `dac_array` and its gradient criterion) |
 | `dacgen/netlist.py` | the SPICE writer, for cells and for placements |
 | `dacgen/layout/` | layers and rules, devices and taps, one writer per cell, the tiler of placements |
 | `dacgen/views/` | `picture.py`: a PNG of a cell's layout |
-| `dacgen/measure/` | measurement code of the benches; `spice.py` runs ngspice and reads its wave files for every bench; `sigma.py` runs the sigma(I)/I Monte Carlo; `array.py` the clock path, C_out, settling estimate and hold margin of the extracted `dac_array`, run by `signoff`; `rows.py` the same clock path and C_out of the switch rows alone with ideal D sources, run by hand; `gates.py` a gate's delay into a fan-out of four, run by hand on the extracted gate; `decoder.py` the decoder bench, the decode check at 64 codes and the delays, run by `signoff`; `irdrop.py` the IR drop of the matrix's VSS mesh at full scale, from the drawn `dac_array`, run by hand |
+| `dacgen/measure/` | measurement code of the benches; `spice.py` runs ngspice and reads its wave files for every bench; `sigma.py` runs the sigma(I)/I Monte Carlo; `array.py` the clock path, C_out, settling estimate and hold margin of the extracted `dac_array`, run by `signoff`; `rows.py` the same clock path and C_out of the switch rows alone with ideal D sources, run by hand; `gates.py` a gate's delay into a fan-out of four, run by hand on the extracted gate; `decoder.py` the decoder bench, the decode check at 64 codes and the delays, run by `signoff`; `irdrop.py` the IR drop of the matrix's VSS mesh at full scale, from the drawn `dac_array`, run by hand; `bias.py` the bias bench, VCAS of the extracted `dac_biasgen` against the balanced-margin rule, run by `signoff` |
 | `benches/` | ngspice decks of the benches |
-| `studies/` | scripts of the studies that set a size or a figure in the datasheets, run by hand: `row_pitch.py` (the rises at which rows of the matrix stack DRC-clean), `unit_sigma_1000.sh` (the 1,000-sample Monte Carlo of the unit), `rows_stages.py` (the switch rows' clock path split by stage), `ns_lines.py` (the length of every NS line of `dac_array`), `gates_fo4_hand.py` (the FO4 delay of `dac_inv_1` by hand against the gate bench), `decoder_drive.py` (the clock path against the strength of the D-line drivers) |
+| `studies/` | scripts of the studies that set a size or a figure in the datasheets, run by hand: `row_pitch.py` (the rises at which rows of the matrix stack DRC-clean), `unit_sigma_1000.sh` (the 1,000-sample Monte Carlo of the unit), `rows_stages.py` (the switch rows' clock path split by stage), `ns_lines.py` (the length of every NS line of `dac_array`), `gates_fo4_hand.py` (the FO4 delay of `dac_inv_1` by hand against the gate bench), `decoder_drive.py` (the clock path against the strength of the D-line drivers), `vcas_divider.py` (the VCAS divider and offset diode against the rule) |
 | `signoff/` | the sign-off configuration, the locked limits and pending list; `crossings.toml` for the corner crossings, run by hand |
 | `tests/` | unit tests; `tests/cases/` own inputs; `tests/faults/` the planted faults, as patches that `signoff` applies to a copy |
 | `doc/cells.md` | the datasheet of the current cell, the sites, the matrix, its switching sequence and its layout checks, the switch rows, `dac_array` with the permutation channel, the gate library and `dac_decoder` |
