@@ -57,11 +57,11 @@ two commands.
 | `dacgen/netlist.py` | the SPICE writer, for cells and for placements |
 | `dacgen/layout/` | layers and rules, devices and taps, one writer per cell, the tiler of placements |
 | `dacgen/views/` | `picture.py`: a PNG of a cell's layout |
-| `dacgen/measure/` | measurement code of the benches; `spice.py` runs ngspice and reads its wave files for every bench; `sigma.py` runs the sigma(I)/I Monte Carlo; `array.py` the clock path, C_out, settling estimate and hold margin of the extracted `dac_array`, run by `signoff`; `rows.py` the same clock path and C_out of the switch rows alone with ideal D sources, run by hand; `gates.py` a gate's delay into a fan-out of four, run by hand on the extracted gate; `decoder.py` the decoder bench, the decode check at 64 codes and the delays, run by `signoff`; `irdrop.py` the IR drop of the matrix's VSS mesh at full scale, from the drawn `dac_array`, run by hand |
+| `dacgen/measure/` | measurement code of the benches; `spice.py` runs ngspice and reads its wave files for every bench; `sigma.py` runs the sigma(I)/I Monte Carlo; `array.py` the clock path, C_out, settling estimate and hold margin of the extracted `dac_array`, run by `signoff`; `rows.py` the same clock path and C_out of the switch rows alone with ideal D sources, run by hand; `gates.py` a gate's delay into a fan-out of four, run by hand on the extracted gate; `decoder.py` the decoder bench, the decode check at 64 codes and the delays, run by `signoff`; `irdrop.py` the IR drop of the matrix's VSS mesh at full scale, from the drawn `dac_array`, run by hand; `supply.py` the AVDD and DVDD currents of `dac10_core` at codes 0 and 1023, run by hand |
 | `benches/` | ngspice decks of the benches |
 | `studies/` | scripts of the studies that set a size or a figure in the datasheets, run by hand: `row_pitch.py` (the rises at which rows of the matrix stack DRC-clean), `unit_sigma_1000.sh` (the 1,000-sample Monte Carlo of the unit), `rows_stages.py` (the switch rows' clock path split by stage), `ns_lines.py` (the length of every NS line of `dac_array`), `gates_fo4_hand.py` (the FO4 delay of `dac_inv_1` by hand against the gate bench), `decoder_drive.py` (the clock path against the strength of the D-line drivers) |
 | `signoff/` | the sign-off configuration, the locked limits and pending list; `crossings.toml` for the corner crossings, run by hand |
-| `tests/` | unit tests; `tests/cases/` own inputs; `tests/faults/` the planted faults, as patches that `signoff` applies to a copy |
+| `tests/` | unit tests; `tests/cases/` own inputs; `tests/stand_in.py` a schematic `dac10_core` for the supply bench until the core exists; `tests/faults/` the planted faults, as patches that `signoff` applies to a copy |
 | `doc/cells.md` | the datasheet of the current cell, the sites, the matrix, its switching sequence and its layout checks, the switch rows, `dac_array` with the permutation channel, the gate library and `dac_decoder` |
 | `doc/mismatch.md` | the unit device's matching and square-law figures |
 | `doc/sizing.md` | the sizer's equations, sizes, headroom and the sigma(I)/I check |
