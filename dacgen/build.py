@@ -75,7 +75,8 @@ def decoder_placement(table, layout=None):
 def reference_placement(table, layout=None):
     """The reference and copy units in the matrix's frame."""
     layout = new_layout() if layout is None else layout
-    drawn = {name: WRITERS[name](cells.CELLS[name](table), layout) for name in reference.MASTERS}
+    drawn = {name: layout.cell(name) if layout.has_cell(name) else WRITERS[name](cells.CELLS[name](table), layout)
+             for name in reference.MASTERS}
     footprints = {name: bounding_box(master) for name, master in drawn.items()}
     return reference.place(table, footprints), drawn
 

@@ -174,7 +174,7 @@ def taps_case(path, join=True, contact=True):
 
 def test_two_taps_joined_by_metal_pass(tmp_path):
     found = vss.check(taps_case(tmp_path / "taps.gds"), "vsstest", cells=())
-    assert "taps: 2, every one on VSS through metal" in found
+    assert "p taps: 2, every one on VSS through metal" in found
 
 
 def test_tap_without_its_contact_fails(tmp_path):

@@ -57,22 +57,22 @@ class Drawing:
         return gates if region is None else gates & region
 
     def gates_of(self, names):
-        """Gate areas of the devices inside instances of the named cells."""
+        """Gate areas of the devices inside instances of the named cells, at any depth."""
         found = kdb.Region()
         poly_index = self.layout.find_layer(*POLY)
         diff_index = self.layout.find_layer(*DIFF)
         if poly_index is None or diff_index is None:
             raise CheckError(f"{self.path}: no poly or diffusion layer")
         local = {}
-        for instance in self.top.each_inst():
-            cell = instance.cell
-            if cell.name not in names:
-                continue
-            if cell.name not in local:
-                local[cell.name] = (kdb.Region(cell.begin_shapes_rec(poly_index))
-                                    & kdb.Region(cell.begin_shapes_rec(diff_index)))
-            for trans in instance.cell_inst.each_cplx_trans():
-                found.insert(local[cell.name].transformed(trans))
+        instances = self.top.begin_instances_rec()
+        while not instances.at_end():
+            cell = instances.inst_cell()
+            if cell.name in names:
+                if cell.name not in local:
+                    local[cell.name] = (kdb.Region(cell.begin_shapes_rec(poly_index))
+                                        & kdb.Region(cell.begin_shapes_rec(diff_index)))
+                found.insert(local[cell.name].transformed(instances.trans() * instances.inst_trans()))
+            instances.next()
         return found.merged()
 
     def label(self, text):

@@ -3,11 +3,13 @@
 # ------------------------------------------------------------------------------
 """Run as python3 -m dacgen.checks.rings GDS [--top CELL].
 
-The guard ring is the one p+ tap polygon with a hole that holds the
-devices.  It must have exactly one hole, every gate must lie in that hole,
-and li1 and met1 must cover the whole ring.  Dummy devices must stand
-between the ring and the source sites on all four sides, over the whole
-length of the sites along each side.
+A guard ring is a p+ tap polygon with a hole that holds unit devices.  It
+must have exactly one hole, and li1 and met1 must cover the whole ring.
+dac_matrix holds one ring and every device of the cell lies in it.
+dac10_core holds two, the matrix's and the reference's, and every unit and
+dummy device lies in one of them.  Inside each ring, dummy devices must
+stand between the ring and the source sites on all four sides, over the
+whole length of the sites along each side.
 """
 
 import sys
@@ -17,7 +19,8 @@ import klayout.db as kdb
 from .gds import CheckError, Drawing, command
 from ..layout.tech import LI1, MET1, TAP
 
-SOURCES = ("dac_site", "dac_lowsite")
+SOURCES = ("dac_site", "dac_lowsite", "dac_refsite", "dac_copy")
+RINGS = {"dac10_core": 2}
 DUMMIES = ("dac_dummy", "dac_dummy_unit")
 SIDES = ("left", "right", "bottom", "top")
 
@@ -26,8 +29,8 @@ def hole_of(polygon, index=0):
     return kdb.Region(kdb.Polygon(list(polygon.each_point_hole(index))))
 
 
-def find_ring(drawing, gates):
-    """The tap polygon whose hole holds gates; exactly one may."""
+def find_rings(drawing, gates, expected=1):
+    """The tap polygons whose hole holds gates; exactly expected of them may."""
     rings = []
     for polygon in drawing.region(TAP).each():
         for index in range(polygon.holes()):
@@ -36,13 +39,13 @@ def find_ring(drawing, gates):
                 break
     if not rings:
         raise CheckError("no closed tap loop encloses the devices; the guard ring is open or missing")
-    if len(rings) > 1:
+    if len(rings) != expected:
         boxes = "; ".join(drawing.um(ring.bbox()) for ring in rings)
-        raise CheckError(f"{len(rings)} closed tap loops enclose devices, not one: {boxes}")
-    ring = rings[0]
-    if ring.holes() != 1:
-        raise CheckError(f"the guard ring at {drawing.um(ring.bbox())} has {ring.holes()} holes, not one")
-    return ring
+        raise CheckError(f"{len(rings)} closed tap loops enclose devices, not {expected}: {boxes}")
+    for ring in rings:
+        if ring.holes() != 1:
+            raise CheckError(f"the guard ring at {drawing.um(ring.bbox())} has {ring.holes()} holes, not one")
+    return rings
 
 
 def covered(drawing, ring):
@@ -90,25 +93,32 @@ def dummies_around(drawing, hole_box, site_gates, dummy_gates):
 def check(path, top="dac_matrix", sources=SOURCES, dummies=DUMMIES):
     """Lines of what was found; raises CheckError at the first fault."""
     drawing = Drawing(path, top)
-    gates = drawing.gates()
-    if gates.is_empty():
-        raise CheckError(f"{path}: {top} holds no device")
-    ring = find_ring(drawing, gates)
-    hole = hole_of(ring)
-    outside = gates - hole
-    if not outside.is_empty():
-        raise CheckError(f"a device at {drawing.um(outside.bbox())} lies outside the guard ring")
-    covered(drawing, ring)
+    expected = RINGS.get(top, 1)
     site_gates = drawing.gates_of(sources)
     dummy_gates = drawing.gates_of(dummies)
     if site_gates.is_empty():
         raise CheckError(f"{top} places no source site ({', '.join(sources)})")
     if dummy_gates.is_empty():
         raise CheckError(f"{top} places no dummy ({', '.join(dummies)})")
-    found = [f"guard ring: one closed tap loop at {drawing.um(ring.bbox())}, one hole, li1 and met1 over it",
-             f"devices: {gates.count()} gates, every one inside the ring"]
-    for side, count in dummies_around(drawing, hole.bbox(), site_gates, dummy_gates):
-        found.append(f"dummies {side} of the sites: {count} gates beside every site gate")
+    gates = drawing.gates() if expected == 1 else (site_gates | dummy_gates).merged()
+    if gates.is_empty():
+        raise CheckError(f"{path}: {top} holds no device")
+    rings = find_rings(drawing, gates, expected)
+    holes = kdb.Region()
+    for ring in rings:
+        holes.insert(hole_of(ring))
+    outside = gates - holes
+    if not outside.is_empty():
+        raise CheckError(f"a device at {drawing.um(outside.bbox())} lies outside the guard ring")
+
+    found = [f"devices: {gates.count()} gates, every one inside a ring"]
+    for ring in rings:
+        covered(drawing, ring)
+        hole = hole_of(ring)
+        found.append(f"guard ring: one closed tap loop at {drawing.um(ring.bbox())}, one hole, li1 and met1 over it")
+        inside = site_gates & hole
+        for side, count in dummies_around(drawing, hole.bbox(), inside, dummy_gates & hole):
+            found.append(f"dummies {side} of the sites: {count} gates beside every site gate")
     return found
 
 

@@ -21,12 +21,14 @@ import sys
 import klayout.db as kdb
 
 from .gds import CheckError, Drawing, command
-from ..layout.tech import DIFF, LI1, LICON, MCON, MET1, MET2, MET3, POLY, TAP, VIA1, VIA2
+from ..layout.tech import (DIFF, LI1, LICON, MCON, MET1, MET2, MET3, MET4, NWELL, POLY, TAP, VIA1, VIA2,
+                           VIA3)
 
-UNIT_CELLS = ("dac_site", "dac_lowsite", "dac_dummy", "dac_dummy_unit")
-JOINS = ((MET3, VIA2), (VIA2, MET2), (MET2, VIA1), (VIA1, MET1), (MET1, MCON), (MCON, LI1),
-         (LI1, LICON), (LICON, "sd"), (LICON, TAP), (LICON, POLY))
-LAYER_NAMES = {MET3: "met3", VIA2: "via2", MET2: "met2", VIA1: "via1", MET1: "met1", MCON: "mcon",
+UNIT_CELLS = ("dac_site", "dac_lowsite", "dac_dummy", "dac_dummy_unit", "dac_refsite", "dac_copy")
+JOINS = ((MET4, VIA3), (VIA3, MET3), (MET3, VIA2), (VIA2, MET2), (MET2, VIA1), (VIA1, MET1),
+         (MET1, MCON), (MCON, LI1), (LI1, LICON), (LICON, "sd"), (LICON, TAP), (LICON, POLY))
+LAYER_NAMES = {MET4: "met4", VIA3: "via3", MET3: "met3", VIA2: "via2", MET2: "met2", VIA1: "via1",
+               MET1: "met1", MCON: "mcon",
                LI1: "li1", LICON: "licon", TAP: "tap", POLY: "poly", "sd": "source and drain"}
 MOST_PASSES = 1000
 
@@ -34,7 +36,7 @@ MOST_PASSES = 1000
 def conductors(drawing):
     """Every conducting layer, with source and drain diffusion cut apart by the gates."""
     layers = {layer: drawing.region(layer, required=layer in (TAP, LICON, LI1))
-              for layer in (MET3, VIA2, MET2, VIA1, MET1, MCON, LI1, LICON, TAP, POLY)}
+              for layer in (MET4, VIA3, MET3, VIA2, MET2, VIA1, MET1, MCON, LI1, LICON, TAP, POLY)}
     layers["sd"] = (drawing.region(DIFF, required=False) - layers[POLY]).merged()
     return layers
 
@@ -172,13 +174,14 @@ def check(path, top="dac_matrix", cells=UNIT_CELLS):
     layers = conductors(drawing)
     net = pin_net(drawing, layers)
 
-    # taps and the ring
-    off = layers[TAP] - net[TAP]
+    # p taps and the ring; n taps sit in their wells on a supply
+    ptaps = layers[TAP] - drawing.region(NWELL, required=False)
+    off = ptaps.not_interacting(net[TAP])
     if not off.is_empty():
         raise CheckError(f"the tap at {drawing.um(next(off.each()).bbox())} is not on VSS through metal")
 
     found = [f"VSS net: {net[MET1].count()} met1, {net[MET2].count()} met2, {net[MET3].count()} met3 pieces",
-             f"taps: {layers[TAP].count()}, every one on VSS through metal"]
+             f"p taps: {ptaps.count()}, every one on VSS through metal"]
     if not cells:
         return found
 
