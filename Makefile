@@ -9,6 +9,8 @@ SPEC    ?= specs/dac10.yaml
 LIMITS  ?= signoff/dac10.limits.toml
 OUT     ?= build/dac10
 JOBS    ?= $(shell nproc)
+# top block of the antenna check; dac10_core takes its place once it is built
+ANTENNA ?= dac_array
 
 CELLS   := dac_site dac_switch dac_switch_unary dac_switch_bin2 dac_switch_bin1 dac_cell dac_lowsite \
            dac_dummy dac_dummy_unit dac_matrix dac_clkload dac_inv_1 dac_inv_2 dac_inv_4 dac_inv_8 \
@@ -52,10 +54,11 @@ test: unit checks signoff
 unit: $(OUT)/sizes.json $(OUT)/sequence.txt | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-checks: $(OUT)/dac_matrix.gds $(OUT)/dac_array.gds
+checks: $(OUT)/dac_matrix.gds $(OUT)/dac_array.gds $(OUT)/$(ANTENNA).gds
 	$(PYTHON) -m dacgen.checks.rings $(OUT)/dac_matrix.gds
 	$(PYTHON) -m dacgen.checks.vss $(OUT)/dac_matrix.gds
 	$(PYTHON) -m dacgen.checks.sequence $(OUT)/dac_array.gds --top dac_array
+	$(PYTHON) -m dacgen.checks.antenna $(OUT)/$(ANTENNA).gds --top $(ANTENNA)
 
 signoff: all
 	PATH="$(RUN_PATH)" signoff run signoff/dac10.toml

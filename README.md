@@ -53,7 +53,7 @@ two commands.
 | `dacgen/array.py` | the placement of `dac_array`: the matrix over the switch rows, joined by straight NS lines, and the decoder under them |
 | `dacgen/channel.py` | the permutation channel between the decoder and the switch rows: one met3 track per route, packed by the left-edge rule, and the supply buses |
 | `dacgen/sequence.py` | the gradient model and the switching sequence of the MSB sites (`python -m dacgen sequence`); `dacgen/sequence.txt` is its committed result |
-| `dacgen/checks/` | own layout checks on the GDS: `rings.py` (guard ring and dummies), `vss.py` (VSS on metal), `sequence.py` (the switching order read back from `dac_array` and its gradient criterion) |
+| `dacgen/checks/` | own layout checks on the GDS: `rings.py` (guard ring and dummies), `vss.py` (VSS on metal), `sequence.py` (the switching order read back from `dac_array` and its gradient criterion), `antenna.py` with `antenna.tcl` (the kit's antenna rules in Magic on the top block) |
 | `dacgen/netlist.py` | the SPICE writer, for cells and for placements |
 | `dacgen/layout/` | layers and rules, devices and taps, one writer per cell, the tiler of placements |
 | `dacgen/views/` | `picture.py`: a PNG of a cell's layout |

@@ -687,6 +687,9 @@ sign-off command therefore catches this fault too.
   crossings (section 7).
 - The switching sequence is read back from `dac_array` (section 16.5); its
   read-back from `dac10_core` waits for the core.
+- The antenna check runs on `dac_array` (section 16.8); its run on
+  `dac10_core`, with the bias and its wiring to VB and VCAS, waits for the
+  core.
 - The array misses its settling estimate (7.273 ns at ss_cold and 7.092 ns
   at ss_hot against 7 ns), which stands on the pending list.  C_out is 0.49
   pF to 0.56 pF against the 0.3 pF of the settling budget (sections 15.5 and
@@ -1299,6 +1302,84 @@ The study ran 28 decks, at most three at once on one core each, and each
 took 49 s to 68 s.  A first run of the study on the decoder with
 `dac_inv_2` outputs (commit 94970f1) gave a setup of 2.04 ns and a hold of
 -0.17 ns, with the clock path at 1.718 ns.
+
+### 16.8 Antenna check
+
+Sign-off runs no antenna rules, so `make checks` runs Magic's antenna check
+with the kit's rules on the top block: `python3 -m dacgen.checks.antenna
+build/dac10/dac_array.gds --top dac_array` (`dacgen/checks/antenna.py` and
+the Magic script `dacgen/checks/antenna.tcl`).  The Makefile variable
+`ANTENNA` names the block, and `dac10_core` takes the place of `dac_array`
+there once it is built.
+
+The rules are the antenna section of the kit's `sky130A.tech`, in Magic's
+partial model.  At each plane from li1 up, a gate's net is followed as far
+as that plane and the ones below it reach, and the sidewall area of its
+wiring on that plane is held against the gate area on the net.  The limit is
+75 for li1 and 400 for met1 to met5.  A net that reaches diffusion at that plane counts as
+tied down and is given a higher limit.
+
+Magic runs in a temporary folder outside the project, with the GDS, the top
+cell and the report file in `DACGEN_GDS`, `DACGEN_TOP` and `DACGEN_REPORT`:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc dacgen/checks/antenna.tcl
+
+The script reads the GDS (`gds read`), stops if the top cell is not in it,
+extracts connectivity only (`extract no all`, `extract do local`, `extract
+all`), clears the extractor's feedback and runs `antennacheck debug` and
+`antennacheck`.  Magic prints through Tcl's `puts`, so the script catches
+what antennacheck prints and writes it to the report.  The feedback count,
+the net under each violation (`getnode` on the metal of the violating
+plane) and the MOSFETs and distinct gate nets of a flat netlist of the same
+extraction (`ext2spice hierarchy off`) follow, and the line `end of antenna
+check` closes the report.  antennacheck prints a progress line every 100
+gate nets, and these must agree with the gate nets of the flat netlist.
+
+The check passes only on a complete report without violations.  It fails in
+the cases below.
+
+| Case | Message |
+|---|---|
+| violation | one line per violation: net, plane, Magic's ratio and limit, the gate's cell and position in um |
+| GDS file missing | "no such layout" |
+| top cell not in the GDS, or any Tcl error in the script | "Magic stopped: ..." |
+| `magic` not on `PATH`, `PDK_ROOT` unset, the kit's magicrc missing | says which |
+| Magic killed or exiting with a non-zero status | the status and the last lines of Magic's log |
+| Magic still running after 1800 s | "Magic ran past its time limit of 1800 s" |
+| report missing, empty, or without its end marker | says which |
+| a report line, or a line that antennacheck printed, not understood or out of place | the line and its number |
+| no MOSFET gate found | "Magic found no MOSFET gate" |
+| progress count and flat netlist differ | both counts |
+| feedback entries without a printed violation, or the reverse | both counts |
+
+The check passed on `dac_array` on 2026-12-23 in three runs on one core,
+in 145 s, 153 s and 175 s (the last one under `make checks`), at about 0.12
+GB.  In a fourth run, with a time stamp on every line of Magic's output,
+extraction took 17 s and antennacheck 129 s, 126 s of which went to the
+first 100 gate nets.  The results are listed below.
+
+| Figure | Value |
+|---|---|
+| MOSFETs in the flat netlist | 6,735 |
+| Gate nets checked | 557 |
+| Violations | none |
+
+No net of `dac_array` exceeds a limit, so no diode or metal jump was added.
+In `dac_array` the VB, VCAS and CLK pins reach gates only, because the bias
+and the clock source lie outside the block.  `dac10_core` adds the bias.  On
+a copy of `dac_array` with a met2 line of 2,000 um x 0.14 um added to the D5
+pin, run by hand, the check failed with "net D5 at plane metal2, ratio
+2912.93 above limit 400, gate in dac_inv_2_13 at (218.845, -309.525) to
+(218.995, -308.875) um".
+
+`tests/test_antenna_check.py` runs Magic on one `nfet_01v8` drawn with
+klayout.db, whose gate carries licon, li1, mcon and met1.  With a met1 line
+of 2,000 um x 0.14 um on the gate the check fails on net G at plane metal1,
+and with a line of 5 um it passes.  The parser is tested on the reports in
+`tests/cases/antenna_*.txt` (clean, one violation, garbled, without the end
+marker, empty) and on variants of the clean one.  A missing GDS, a missing
+cell, `magic` missing from `PATH`, `PDK_ROOT` unset and a time-out fail
+too.
 
 ## 17. Gate library
 

@@ -637,12 +637,16 @@ decoder, whose times include signoff's own set-up.
 | array (`dac_array` without the matrix's devices, 2,083 instances) | 5 | 45 s | about 4 min | 1.85 GB |
 | decoder (`dac_decoder`, .op at 64 codes and one transient) | 5 | 29 s | about 2.5 min | 0.58 GB |
 | placement-sequence check (`make checks`) | 1 | under 2 s | | |
+| antenna check (`make checks`, Magic on `dac_array`) | 1 | 145 s to 175 s | | 0.12 GB |
 | fault `sites_swapped` (rebuild of `dac_array`, sequence check) | 1 | about 8 s | | |
 
 The gate bench (`python3 -m dacgen.measure.gates`, 34 runs in 5 min 13 s),
 the rows bench (`python3 -m dacgen.measure.rows`) and the setup and hold
 studies are run by hand and not by CI.  With 12.9 minutes on two cores, CI
-stays within the 60 minutes of the architecture's section 5.5.
+stays within the 60 minutes of the architecture's section 5.5.  The antenna
+check joined `make checks` after that CI run and adds 2.5 to 3 minutes on
+one core, which was not measured in CI.  Its times in the table come from
+runs on a machine shared with other jobs, not an idle one.
 
 ### 9.1 Memory of the bench decks
 
