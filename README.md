@@ -49,7 +49,7 @@ two commands.
 | `dacgen/placement.py` | the placement object of a block: instances, nets, pins, wires, rings |
 | `dacgen/place/` | the placement steps, from the YAML sizes to the GDS of each block: `matrix.py` (the 8 x 8 MSB matrix with its dummy ring, guard ring and ground mesh), `switchrows.py` (the 68 switch cells in six rows with the clock tree), `decoder.py` (`dac_decoder` in four gate rows, its outputs in the order of the D pins), `channel.py` (the permutation channel), `array.py` (`dac_array`: matrix, rows, channel and decoder), `reference.py` (the reference and copy units in the matrix's frame), `core.py` (`dac10_core`: the array, the reference and `dac_biasgen`, with the core's pins) |
 | `dacgen/sequence.py` | the gradient model and the switching sequence of the MSB sites (`python -m dacgen sequence`); `dacgen/sequence.txt` is its committed result |
-| `dacgen/checks/` | own layout checks on the GDS: `rings.py` (guard ring and dummies), `vss.py` (VSS on metal), `sequence.py` (the switching order read back from `dac_array` and its gradient criterion) |
+| `dacgen/checks/` | own layout checks on the GDS: `rings.py` (guard ring and dummies), `vss.py` (VSS on metal), `sequence.py` (the switching order read back from `dac_array` and its gradient criterion), `antenna.py` with `antenna.tcl` (the kit's antenna rules in Magic on the top block) |
 | `dacgen/netlist.py` | the SPICE writer, for cells and for placements |
 | `dacgen/layout/` | layers and rules, devices and taps, one writer per cell, the tiler of placements |
 | `dacgen/views/` | `picture.py`: a PNG of a cell's layout |
