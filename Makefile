@@ -10,13 +10,13 @@ LIMITS  ?= signoff/dac10.limits.toml
 OUT     ?= build/dac10
 JOBS    ?= $(shell nproc)
 # top block of the antenna check; dac10_core takes its place once it is built
-ANTENNA ?= dac_array
+ANTENNA ?= dac10_core
 
 CELLS   := dac_site dac_switch dac_switch_unary dac_switch_bin2 dac_switch_bin1 dac_cell dac_lowsite \
            dac_dummy dac_dummy_unit dac_matrix dac_clkload dac_inv_1 dac_inv_2 dac_inv_4 dac_inv_8 \
            dac_inv_16 dac_inv_32 dac_nand2_1 dac_nand2_2 dac_nand3_1 dac_nand3_2 dac_nor2_1 \
            dac_nor2_2 dac_nor3_1 dac_nor3_2 dac_aoi21_1 dac_aoi21_2 dac_oai21_1 dac_oai21_2 \
-           dac_switchrows dac_array dac_decoder
+           dac_switchrows dac_array dac_decoder dac_refsite dac_reference dac10_core
 VIEWS   := $(foreach cell,$(CELLS),$(OUT)/$(cell).gds $(OUT)/$(cell).spice)
 SOURCES := $(wildcard dacgen/*.py dacgen/layout/*.py dacgen/place/*.py)
 
@@ -54,10 +54,13 @@ test: unit checks signoff
 unit: $(OUT)/sizes.json $(OUT)/sequence.txt | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-checks: $(OUT)/dac_matrix.gds $(OUT)/dac_array.gds $(OUT)/$(ANTENNA).gds
+checks: $(OUT)/dac_matrix.gds $(OUT)/dac_array.gds $(OUT)/dac10_core.gds $(OUT)/$(ANTENNA).gds
 	$(PYTHON) -m dacgen.checks.rings $(OUT)/dac_matrix.gds
 	$(PYTHON) -m dacgen.checks.vss $(OUT)/dac_matrix.gds
 	$(PYTHON) -m dacgen.checks.sequence $(OUT)/dac_array.gds --top dac_array
+	$(PYTHON) -m dacgen.checks.rings $(OUT)/dac10_core.gds --top dac10_core
+	$(PYTHON) -m dacgen.checks.vss $(OUT)/dac10_core.gds --top dac10_core
+	$(PYTHON) -m dacgen.checks.sequence $(OUT)/dac10_core.gds --top dac10_core
 	$(PYTHON) -m dacgen.checks.antenna $(OUT)/$(ANTENNA).gds --top $(ANTENNA)
 
 signoff: all
