@@ -14,7 +14,7 @@ CELLS   := dac_site dac_switch dac_switch_unary dac_switch_bin2 dac_switch_bin1 
            dac_dummy dac_dummy_unit dac_matrix dac_clkload dac_inv_1 dac_inv_2 dac_inv_4 dac_inv_8 \
            dac_inv_16 dac_inv_32 dac_nand2_1 dac_nand2_2 dac_nand3_1 dac_nand3_2 dac_nor2_1 \
            dac_nor2_2 dac_nor3_1 dac_nor3_2 dac_aoi21_1 dac_aoi21_2 dac_oai21_1 dac_oai21_2 \
-           dac_switchrows dac_array dac_decoder
+           dac_switchrows dac_array dac_decoder dac_copy dac_biasgen
 VIEWS   := $(foreach cell,$(CELLS),$(OUT)/$(cell).gds $(OUT)/$(cell).spice)
 SOURCES := $(wildcard dacgen/*.py dacgen/layout/*.py dacgen/place/*.py)
 

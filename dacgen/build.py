@@ -7,12 +7,12 @@ import os
 from . import cells, decoder, gates, netlist, sizes
 from .place import array, matrix, switchrows
 from .place import decoder as decoder_layout
-from .layout import cell, dummy, gates as gate_layout, site, switch, tiler
+from .layout import bias, cell, dummy, gates as gate_layout, site, switch, tiler
 from .layout.canvas import Box, new_layout
 
 WRITERS = {**cell.WRITERS, "dac_lowsite": site.draw, "dac_dummy": dummy.draw,
            "dac_dummy_unit": dummy.draw, "dac_cell": cell.draw, "dac_copy": site.draw,
-           "dac_switch_unary": switch.draw, "dac_switch_bin2": switch.draw,
+           "dac_biasgen": bias.draw, "dac_switch_unary": switch.draw, "dac_switch_bin2": switch.draw,
            "dac_switch_bin1": switch.draw, switchrows.LOAD: switch.draw,
            **{name: gate_layout.draw for name in gates.GATES}}
 DESCRIPTIONS = {**cells.CELLS, switchrows.LOAD: switchrows.dac_clkload, **gates.GATES}

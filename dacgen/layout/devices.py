@@ -27,6 +27,7 @@ KINDS = {
     "nfet_01v8_lvt": {"implant": NSDM, "lvt": True,  "well": False},
     "nfet_01v8":     {"implant": NSDM, "lvt": False, "well": False},
     "pfet_01v8":     {"implant": PSDM, "lvt": False, "well": True},
+    "pfet_01v8_lvt": {"implant": PSDM, "lvt": True,  "well": True},
 }
 
 # Kit bins this project draws within (W per finger, L), in um
@@ -34,6 +35,7 @@ BINS = {
     "nfet_01v8_lvt": {"w": (0.42, 100.0), "l": (0.15, 20.2)},
     "nfet_01v8":     {"w": (0.42, 100.0), "l": (0.15, 100.0)},
     "pfet_01v8":     {"w": (0.42, 100.0), "l": (0.15, 100.0)},
+    "pfet_01v8_lvt": {"w": (0.42, 100.0), "l": (0.35, 100.0)},
 }
 
 # ------------------------------------------------------------------------------
