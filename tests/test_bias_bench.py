@@ -62,6 +62,13 @@ def test_missing_corner_fails():
 # Decks and printout
 # ------------------------------------------------------------------------------
 
+def test_mismatch_header_switches_the_continuous_models_mismatch_on():
+    header = ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.include parameters_fet_tt.spice\n"
+    text = bias.mismatch_header(header, 5102)
+    assert ".param MC_MM_SWITCH=1" in text and ".param MC_PR_SWITCH=0" in text
+    assert text.startswith(".option seed=5102")
+
+
 def test_mismatch_header_takes_the_mismatch_section():
     text = bias.mismatch_header(HEADER, 5101)
     assert ".option seed=5101" in text and "sky130.lib.spice tt_mm" in text

@@ -126,8 +126,14 @@ def read_table(path):
 
 
 def mismatch_header(header, seed):
-    """The typical header with the kit's mismatch section and a seed of its own."""
-    text, count = re.subn(r"(?m)^(\.lib\s+\S+\s+)tt\s*$", rf"\g<1>{mismatch.MISMATCH_SECTION}", header)
+    """The typical header with the kit's mismatch switched on and a seed of its own.
+
+    The sign-off header sets the switch MC_MM_SWITCH of the kit's continuous
+    models; a header written by hand names the library section instead.
+    """
+    text, count = re.subn(r"(?mi)^(\.param\s+mc_mm_switch\s*=\s*)0\s*$", r"\g<1>1", header)
+    if count == 0:
+        text, count = re.subn(r"(?m)^(\.lib\s+\S+\s+)tt\s*$", rf"\g<1>{mismatch.MISMATCH_SECTION}", header)
     if count != 1:
         raise BenchError("the header names no typical library section to draw mismatch from")
     return f".option seed={seed}\n{text}"
