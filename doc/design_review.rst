@@ -33,8 +33,7 @@ part of the work that will carry the check.
        on all seven terms (worst 0.959 times the deviation), an order just
        past the bound on one term fails, the row-by-row order fails (2.3 to
        18.2 times), and one term on a 2 x 2 case by hand.  Read back from
-       the layout of the core: not yet built
-       (``brief:invariant:sequence_gradients``).
+       the layout of ``dac10_core`` by ``make checks``: worst 0.959.
    * - 2
      - Switch body effect ignored: the tail sits near 0.5 V at ss_cold and a
        fixed VCAS of 1.11 V was said to put the cascode in triode.
@@ -47,7 +46,10 @@ part of the work that will carry the check.
        case is ``tests/test_cell_bench.py``
        ``test_fixed_vcas_puts_the_cascode_in_triode_at_ss_cold``, a listed
        miss: on the extracted cell the cascode keeps +20.7 mV of
-       V_ds - V_dsat there (``doc/cells.md``, section 6).
+       V_ds - V_dsat there (``doc/cells.md``, section 6).  Run again with
+       the bias in place on 2026-12-23: +20.4 mV, output resistance 250
+       Mohm against 873 Mohm with the bias's VCAS (``doc/core.md``,
+       section 1.2), still a listed miss.
    * - 3
      - A crossing at 65 % of DVDD leaves both switches off; the tail falls
        and NS kicks VB.
@@ -291,10 +293,15 @@ with the part that will carry the check.
        current, so VCAS swings from 0.68 V to 1.17 V for a copy error of
        0 to 5 %.
      - high
-     - Not yet built.  Every bias branch will have one element that sets
-       its current, and the bias will be run with the copy at -2 %, 0 and
-       +2 % and over 40 mismatch samples.
-     - Not yet built: the reference and cascode bias with ``dac10_core``.
+     - VCAS is the midpoint of two equal pfet_01v8_lvt diodes from DVDD to
+       an offset diode fed by a 2 LSB copy; the divider holds no current
+       source, so no two currents balance on VCAS (``doc/core.md``,
+       section 1).
+     - Rows ``bias_vcas_error`` and ``bias_margin`` of the bias bench at
+       every corner, with the copy at -2 %, 0 and +2 % and 40 mismatch
+       draws at tt: VCAS within 21.6 mV of the rule.  Crossings by hand
+       (``doc/core.md``, section 1.1), with a listed miss of the binary1
+       switch margin (23.9 mV) at ff, 125 C, 1.4 V.
    * - 17
      - A transient per timing row and corner would push CI on two cores
        past its time.

@@ -61,4 +61,5 @@ two commands.
 | `doc/cells.md` | the datasheet of the current cell, the sites, the matrix, its switching sequence and its layout checks, the switch rows, `dac_array` with the permutation channel, the gate library and `dac_decoder` |
 | `doc/mismatch.md` | the unit device's matching and square-law figures |
 | `doc/sizing.md` | the sizer's equations, sizes, headroom and the sigma(I)/I check |
+| `doc/core.md` | the datasheet of the bias and `dac10_core`: devices, VCAS against the rule, floorplan, pins, area, supply current |
 | `doc/design_review.rst` | the review findings and what covers each |
