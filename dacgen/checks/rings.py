@@ -94,16 +94,20 @@ def check(path, top="dac_matrix", sources=SOURCES, dummies=DUMMIES):
     """Lines of what was found; raises CheckError at the first fault."""
     drawing = Drawing(path, top)
     expected = RINGS.get(top, 1)
+    if expected == 1:
+        gates = drawing.gates()
+        if gates.is_empty():
+            raise CheckError(f"{path}: {top} holds no device")
+        rings = find_rings(drawing, gates, expected)
     site_gates = drawing.gates_of(sources)
     dummy_gates = drawing.gates_of(dummies)
     if site_gates.is_empty():
         raise CheckError(f"{top} places no source site ({', '.join(sources)})")
     if dummy_gates.is_empty():
         raise CheckError(f"{top} places no dummy ({', '.join(dummies)})")
-    gates = drawing.gates() if expected == 1 else (site_gates | dummy_gates).merged()
-    if gates.is_empty():
-        raise CheckError(f"{path}: {top} holds no device")
-    rings = find_rings(drawing, gates, expected)
+    if expected != 1:
+        gates = (site_gates | dummy_gates).merged()
+        rings = find_rings(drawing, gates, expected)
     holes = kdb.Region()
     for ring in rings:
         holes.insert(hole_of(ring))
@@ -111,11 +115,14 @@ def check(path, top="dac_matrix", sources=SOURCES, dummies=DUMMIES):
     if not outside.is_empty():
         raise CheckError(f"a device at {drawing.um(outside.bbox())} lies outside the guard ring")
 
-    found = [f"devices: {gates.count()} gates, every one inside a ring"]
-    for ring in rings:
+    found = []
+    for index, ring in enumerate(rings):
         covered(drawing, ring)
         hole = hole_of(ring)
         found.append(f"guard ring: one closed tap loop at {drawing.um(ring.bbox())}, one hole, li1 and met1 over it")
+        if index == 0:
+            found.append(f"devices: {gates.count()} gates, every one inside "
+                         f"{'the ring' if len(rings) == 1 else 'a ring'}")
         inside = site_gates & hole
         for side, count in dummies_around(drawing, hole.bbox(), inside, dummy_gates & hole):
             found.append(f"dummies {side} of the sites: {count} gates beside every site gate")
