@@ -99,8 +99,7 @@ FIXED = {
                                             "(studies/vcas_divider.py)"),
     "bias_divider":     Device(1.0, 0.5, 1, "pfet_01v8_lvt diodes of the VCAS divider, each in its own well, "
                                             "chosen by studies/vcas_divider.py"),
-    "bias_decap":       Device(5.0, 5.0, 40, "nfet_01v8 gate capacitance on VCAS, about 8.5 pF, in the "
-                                            "column under the reference that the core's outline holds anyway"),
+    "bias_decap":       Device(5.0, 5.0, 4, "nfet_01v8 gate capacitance on VCAS, about 0.85 pF"),
 }
 
 

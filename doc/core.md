@@ -29,7 +29,7 @@ The devices of `dac_biasgen` are listed below.
 | MNB | nfet_01v8_lvt | 4/1 | VOFF | VOFF | VSS | VSS |
 | MPH | pfet_01v8_lvt | 1/0.5 | VCAS | VCAS | DVDD | DVDD |
 | MPL | pfet_01v8_lvt | 1/0.5 | VOFF | VOFF | VCAS | VCAS |
-| MCAP | nfet_01v8 | 5/5 x 40 | VSS | VCAS | VSS | VSS |
+| MCAP | nfet_01v8 | 5/5 x 4 | VSS | VCAS | VSS | VSS |
 
 The 16 reference units and the two copy units are the matrix's unit stack
 (two 4.92/10.58 um in series), drawn by the site writer in
