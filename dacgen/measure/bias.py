@@ -16,7 +16,7 @@ of every run is the corner's figure.
 """
 
 import argparse
-import os
+import json
 import re
 import sys
 from dataclasses import dataclass
@@ -111,7 +111,6 @@ def plan(table):
 
 
 def read_table(path):
-    import json
     try:
         data = json.loads(Path(path).read_text())
     except OSError as error:

@@ -34,8 +34,9 @@ The devices of `dac_biasgen` are listed below.
 The 16 reference units and the two copy units are the matrix's unit stack
 (two 4.92/10.58 um in series), drawn by the site writer in
 `dac_reference` with the matrix's frame: dummy pairs on both sides, dummy
-units above and below, and a guard ring of their own.  MCAP (about 8.5 pF)
-fills the column under the reference, which the core's outline holds anyway.
+units above and below, and a guard ring of their own.  MCAP gives about
+0.85 pF.  A 40-finger MCAP (about 8.5 pF) in the column under the reference
+failed LU.2 (no p tap within 15 um) and was taken back.
 
 ### 1.1 VCAS against the rule
 
@@ -98,7 +99,8 @@ cell current rises 0.60 % above IREF.
 VCAS is no longer an ideal source in the cell bench, so the cascode's gate
 moves with each transition.  The NS movement rose from 1.88 mV to 2.31 mV
 at ss, -40 C, 1.8 V and at ff_cold with high capacitance (crossings) with
-0.85 pF of MCAP, and to 2.14 mV and 2.16 mV with 8.5 pF, against the 2 mV
+0.85 pF of MCAP (`signoff sim signoff/crossings.toml cell --corner NAME`), and to
+2.14 mV and 2.16 mV with the 8.5 pF trial, against the 2 mV
 of the cell row.  At the five corners the row is met (worst 1.96 mV).  It
 is a listed miss of the crossing study.
 
