@@ -69,13 +69,16 @@ part of the work that will carry the check.
      - The row ``hold_margin`` on ``dac_array`` (the decoder's shortest
        delay less the clock insertion delay, at least 0 ns) from the array
        bench at every corner, least 0.102 ns at ff_cold.  Setup (2.18 ns
-       at ss_cold) and hold (-0.22 ns at ff_cold) at the D pins, measured
+       at ss_cold, for steps moving all ten bits) and hold (-0.22 ns at
+       ff_cold) at the D pins, measured
        by moving the D edge on the array bench's deck
        (``studies/setup_hold.py``), with the latch's own figures from
        ``studies/latch_timing.py`` and the setup compared with its hand
        sum in ``tests/test_setup_hold.py`` (``doc/cells.md``, sections 5.5
-       and 16.7).  The decoder's longest path (0 to 511) is not in that
-       deck; its setup is estimated, not measured.
+       and 16.7).  The longest of the decoder bench's steps (0 to 511) is
+       not in that deck; its setup is estimated, not measured.  A step in
+       which D7 alone completes R7 (895 to 896) is slower and fails that
+       setup at ss_cold.
    * - 5
      - Settling band written as 0.489 mV, which is 1 LSB, not 0.5 LSB.
      - medium

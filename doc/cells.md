@@ -677,23 +677,24 @@ sign-off command therefore catches this fault too.
 
 - The switch cell is about 3.6 times the architecture's 156 um2 per switch
   place (section 4.6).
-- The VCAS rule is ideal in the bench; the replica bias that realises it is
-  not built.
+- The cell bench takes VB and VCAS from the bias cells of `dac10_core`,
+  whose VCAS is held against the rule by the bias bench (datasheet of
+  dac10_core and its bias, section 1.1); sections 5.1 to 5.3 still describe
+  the bench with the rule's VCAS from an ideal source.
 - The fixed-VCAS case of review finding 2 is a listed miss (section 6).
 - Mismatch was not simulated on the cell; no row of the cell has samples.
 - The row rise of 0.84 um has 0.01 um of DRC margin on each side (section
   11.1), and any change of the unit needs `studies/row_pitch.py` again.
 - The NS movement comes within 0.12 mV of its 2 mV row at two corner
   crossings (section 7).
-- The switching sequence is read back from `dac_array` (section 16.5); its
-  read-back from `dac10_core` waits for the core.
-- The antenna check runs on `dac_array` (section 16.9); its run on
-  `dac10_core`, with the bias and its wiring to VB and VCAS, waits for the
-  core.
+- The switching sequence and the antenna check were first run on
+  `dac_array` (sections 16.5 and 16.9); `make checks` now runs both on
+  `dac10_core` (datasheet of dac10_core and its bias, section 2.4).
 - The array misses its settling estimate (7.273 ns at ss_cold and 7.092 ns
   at ss_hot against 7 ns), which stands on the pending list.  C_out is 0.49
   pF to 0.56 pF against the 0.3 pF of the settling budget (sections 15.5 and
-  16.6).
+  16.6).  The estimate holds VB and VCAS ideal, and the extracted core with
+  its own bias misses the specification's 8 ns settling row (section 16.6).
 - The clock skew is 34.8 ps at ss_cold against the 20 ps target (section
   16.6).
 - The low-order drivers fall 7 ps to 13 ps early by the driver model,
@@ -709,9 +710,12 @@ sign-off command therefore catches this fault too.
 - The gates' FO4 delays were measured at tt and ss_cold only (section 17.3).
 - The decoder bench loads every output with 20 fF; the channel and the
   latch inputs are in the array bench only.
-- The decoder's 68 outputs pass four gates each but do not match in delay:
-  the longest delay (T31 through C7's NOR3 and the channel tracks, 2.789 ns
-  at ss_cold) is 4.9 times the shortest (B1, 0.572 ns) (section 18.7).
+- The decoder's 68 outputs pass four gates each but do not match in delay.
+  Of the decoder bench's steps, the longest delay (T31 at the step from 0
+  to 511, 3.073 ns at ss_cold) is 4.7 times the shortest (0.652 ns)
+  (section 18.7).  A step in which D7 alone completes R7, such as 895 to
+  896, is not among the bench's steps; it brings T56 up later than that and
+  fails the setup of section 16.7 at ss_cold.
 - The hold margin of the array bench comes from one pair of transitions in
   which all ten bits move together, so each output is timed once each way
   but not from every input that can move it.  It is least at ff_cold
@@ -893,7 +897,9 @@ part is the rest.
 The results below come from `signoff run signoff/dac10.toml` on 2026-12-23
 (each corner's `build/signoff/dac10/spec/rows/CORNER/command.log`).  The
 clock path is met at every corner.  The settling estimate misses 7 ns at
-ss_cold and ss_hot and stands on the pending list with these figures.
+ss_cold and ss_hot and stands on the pending list with these figures.  It
+holds the cell currents and VCAS ideal, and the extracted core with its own
+bias misses the specification's 8 ns settling row (section 16.6).
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -1200,10 +1206,13 @@ The figures at the five corners are listed below.
 The clock path is met at every corner, and the hold margin is positive at
 every corner, least at ff_cold (0.102 ns).  The settling estimate misses 7
 ns at ss_cold and ss_hot, as it did with the rows bench (section 15.5), and
-stays on the pending list.  The clock path at ss_cold is 15 ps longer than
-the rows bench's with ideal D sources (1.434 ns), and the insertion delay
-is the clock tree's of section 15.2 plus the CLK line in the channel and
-over the decoder.
+stays on the pending list.  The estimate holds VB and VCAS ideal, and the
+extracted core with its own bias misses the specification's 8 ns settling
+row at ss_cold, ss_hot and ff_hot, because after a full-scale step VB and
+VCAS recover over microseconds.  The clock path at ss_cold is 15 ps longer
+than the rows bench's with ideal D sources (1.434 ns), and the insertion
+delay is the clock tree's of section 15.2 plus the CLK line in the channel
+and over the decoder.
 
 The first array run, with the decoder's `dac_inv_2` on the D lines, put
 the clock path at 1.718 ns at ss_cold, 0.28 ns over the rows bench.  The D
@@ -1277,8 +1286,14 @@ results are listed below.
 | clk_path_ns at launch 0 | ns | 1.449 | 0.467 |
 | Latch setup or hold | ns | -0.131 | -0.055 |
 
-D must therefore be in place 2.18 ns before the falling CLK edge at
-ss_cold, and may change from 0.22 ns before the rising edge at ff_cold.
+For the steps that the study measured, in which all ten bits move
+together, D must therefore be in place 2.18 ns before the falling CLK edge
+at ss_cold, and may change from 0.22 ns before the rising edge at ff_cold.
+A step in which D7 alone completes R7, such as 895 to 896, arrives later
+and fails that setup at ss_cold: R7's `dac_nor3_2` then rises alone through
+its three series PMOS while it drives 16 AOI21 inputs and a channel track,
+and the latches take eight thermometer lines low until the decoder has
+settled.
 The figures come from the run of 2026-12-23 on commit e13620e, with the
 decoder's `dac_inv_8` outputs.  At a launch of -0.22 ns the gates of B0
 moved by 118 mV, under the 180 mV limit, and at -0.23 ns the B1 and B0
@@ -1293,13 +1308,14 @@ first, have the shortest decoder paths.  The ratio of two small negative
 numbers is no factor test, so `tests/test_setup_hold.py` holds only the
 measured setup within 0.75 to 1.33 times its hand sum.
 
-The deck moves all ten bits at once, from 0 to 1023 and back.  The
-decoder's longest path (T31 at the step from 0 to 511, section 18.7) is not
-in it, and on the decoder bench's 20 fF loads it is 0.23 ns longer at
-ss_cold than the longest delay of this deck.  The setup for that step is
-therefore estimated at about 2.41 ns, and it was not measured at transistor
-level.  The insertion delay of the hand sums is taken at the rising CLK
-edge, where the array bench measures it.  For setup the latch opens on the
+The deck moves all ten bits at once, from 0 to 1023 and back.  The longest
+delay of the decoder bench's steps (T31 at the step from 0 to 511, section
+18.7) is not in it, and on the decoder bench's 20 fF loads it is 0.23 ns
+longer at ss_cold than the longest delay of this deck.  The setup for that
+step is therefore estimated at about 2.41 ns, and it was not measured at
+transistor level.  Neither deck holds a step in which D7 alone completes
+R7.  The insertion delay of the hand sums is taken at the rising CLK edge,
+where the array bench measures it.  For setup the latch opens on the
 falling edge, whose insertion delay was not measured.
 
 The study ran 28 decks, at most three at once on one core each, and each
@@ -1853,10 +1869,12 @@ grew.  The decoder's shortest delay against the clock tree's insertion
 delay is now measured on one deck, with the channel and the latch inputs
 as the load, as the hold margin of the array bench (section 16.6).
 
-At every corner the longest delay falls on T31 at the step from 0 to 511,
-which rises only when both R3 and C7 have risen, and the shortest on B1 or
-T1 at the step from 0 to 1023.  With the earlier `dac_inv_2` outputs, the
-longest delay at tt on the schematic alone was 0.884 ns with no glitch
+At every corner the longest delay of the bench's steps falls on T31 at the
+step from 0 to 511, which rises only when both R3 and C7 have risen, and
+the shortest on B1 or T1 at the step from 0 to 1023.  The bench holds no
+step in which D7 alone completes R7; such a step, for example 895 to 896,
+is slower than T31's (section 16.7).  With the earlier `dac_inv_2` outputs,
+the longest delay at tt on the schematic alone was 0.884 ns with no glitch
 (`signoff sim signoff/dac10.toml decoder --corner tt --schematic`), so the
 extracted wiring added 0.36 ns to it.  A glitch counts in both delays, so
 every glitch has ended by the longest delay of its corner.
