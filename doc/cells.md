@@ -677,10 +677,11 @@ sign-off command therefore catches this fault too.
 
 - The switch cell is about 3.6 times the architecture's 156 um2 per switch
   place (section 4.6).
-- The cell bench takes VB and VCAS from the bias cells of `dac10_core`,
-  whose VCAS is held against the rule by the bias bench (datasheet of
-  dac10_core and its bias, section 1.1); sections 5.1 to 5.3 still describe
-  the bench with the rule's VCAS from an ideal source.
+- The cell bench takes VB and VCAS from the bias of `dac10_core`
+  (`dac_biasgen`, with a `dac_site` as its 16-unit reference and
+  `dac_copy`), whose VCAS is held against the rule by the bias bench
+  (datasheet of dac10_core and its bias, section 1.1); sections 5.1 to 5.3
+  still describe the bench with the rule's VCAS from an ideal source.
 - The fixed-VCAS case of review finding 2 is a listed miss (section 6).
 - Mismatch was not simulated on the cell; no row of the cell has samples.
 - The row rise of 0.84 um has 0.01 um of DRC margin on each side (section
